@@ -1,0 +1,39 @@
+# elbow-rail: build, simulate and check.
+#   make build   netlists of the xschem leaves and the controller's Verilator library
+#   make sim     the whole regulator at the typical corner from reset (figures and a PNG)
+#   make check   the project's tests, then signoff run on each configuration in signoff/
+
+SHELL       := /bin/bash
+PDK_ROOT    ?= /opt/pdk
+export PDK_ROOT
+export PDK  := ihp-sg13g2
+XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# top_is_subckt: each leaf netlists as a .subckt; undo_type memory: safe for parallel runs.
+XSCHEM      := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+PYTHON      ?= python3
+
+LEAVES      := sa_comp gate_drv pmos_array
+LEAF_NETS   := $(LEAVES:%=build/cells/%.spice)
+
+.PHONY: all build netlists sim check test clean
+all: build
+
+build: netlists
+
+netlists: build/sa_comp.spice build/array_core.spice
+
+build/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/cells $(HOME)/.xschem
+	cd cells && $(XSCHEM) -o $(CURDIR)/build/cells -N $*.spice $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+# sa_comp is a leaf on its own.
+build/sa_comp.spice: build/cells/sa_comp.spice
+	cp $< $@
+
+# array_core: the SPICE level above its two leaves, with the leaves' netlists.
+build/array_core.spice: spice/array_core.spice build/cells/gate_drv.spice build/cells/pmos_array.spice
+	cat build/cells/gate_drv.spice build/cells/pmos_array.spice spice/array_core.spice > $@
+
+clean:
+	rm -rf build
