@@ -15,10 +15,28 @@ PYTHON      ?= python3
 LEAVES      := sa_comp gate_drv pmos_array
 LEAF_NETS   := $(LEAVES:%=build/cells/%.spice)
 
-.PHONY: all build netlists sim check test clean
+.PHONY: all build netlists cosim sim check test signoff clean
 all: build
 
-build: netlists
+build: netlists cosim
+
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM_DIR     := build/signoff/elbow_rail.sim.startup/spec/startup/tt
+
+# The main job: the whole regulator at the typical corner from reset, 0.5 mA.
+sim: build
+	signoff sim signoff/elbow_rail.toml startup --corner tt
+	SIGNOFF_VDD=1.2 $(PYTHON) benches/plot_ip.py $(SIM_DIR)/ip.txt build/sim/startup_tt.png \
+	  "elbow_rail startup, tt, 0.5 mA (schematic, ngspice)"
+
+# The project's own tests (measurement scripts, controller), then sign-off on each configuration.
+test: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+check: test signoff
 
 netlists: build/sa_comp.spice build/array_core.spice
 

@@ -1,0 +1,38 @@
+* Standard stimulus of every whole-IP bench (Architecture, "Benches").
+* The deck that includes this sets: tclk0 (first rising CLK edge), trst (RST_N release),
+* ten (EN rising), toff and ton (EN falls at toff and rises again at ton; decks that keep EN
+* high set them past the run's end), and a source "Viprof iprof 0 ..." whose value in volts is the extra sink
+* current in mA on top of the 18 kohm (50 uA at 0.9 V).
+* Each source reaches its pin through its own resistance, with real edges.
+Vvin   vin_src 0 {vdd}
+Rvin   vin_src vin 1
+Vclk   clk_src 0 pulse(0 {vdd} {tclk0} 1n 1n 49n 100n)
+Rclk   clk_src clk 50
+Vref   vref_src 0 0.9
+Rref   vref_src vref 10k
+Cref   vref 0 1p
+Vdroop vdroop_src 0 0.87
+Rdroop vdroop_src vdroop 10k
+Cdroop vdroop 0 1p
+Vrst   rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
+Rrst   rst_src rst_n 1k
+Ven    en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0 {ton} 0 {ton+1n} {vdd})
+Ren    en_src en 1k
+* The IP's ground pin through a 0 V meter: i(vvss) is the ground current (iq bench).
+Vvss   vss 0 0
+xdut vin vss vout vref vdroop clk rst_n en d7 d6 d5 d4 d3 d2 d1 d0 elbow_rail
+* Each D pin drives a pin load.
+Cd7 d7 0 5f
+Cd6 d6 0 5f
+Cd5 d5 0 5f
+Cd4 d4 0 5f
+Cd3 d3 0 5f
+Cd2 d2 0 5f
+Cd1 d1 0 5f
+Cd0 d0 0 5f
+* The load: 1 nF with 0.1 ohm ESR, 18 kohm, and a sink I_load(t) * tanh(VOUT / 0.1 V), so an
+* idle array never drives VOUT negative (DR-4).
+Resr   vout vcap 0.1
+Cout   vcap 0 1n
+Rload  vout 0 18k
+Bload  vout 0 I = 1m * v(iprof) * tanh(v(vout) / 0.1)

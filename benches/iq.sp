@@ -1,0 +1,17 @@
+* iq: the IP at the 50 uA load (the 18 kohm alone); mean current into its VSS pin, the
+* ground current, which holds no load current, over 5 us after start-up; 10 us.
+* Prints iq_ua (benches/ipmeas.py iq).
+.include ../spice/ctrl_cosim.spice
+.include ../spice/elbow_rail.spice
+.param tclk0=10n trst=0.2u ten=0.5u toff=1 ton=2
+.include ip_stimulus.spice
+Viprof iprof 0 0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(en) v(iprof) v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(vvss) i(vvin)
+tran 0.5n 10u
+wrdata ip.txt v(vout) v(en) v(iprof) v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) i(vvss) i(vvin)
+.endc
+.end

@@ -1,0 +1,229 @@
+"""Tests of the whole-IP measurements (benches/ipmeas.py) on signals with known answers."""
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import ipmeas  # noqa: E402
+
+VDD = 1.2
+
+
+def write(path, cols):
+    names = list(cols)
+    data = np.column_stack([cols[n] for n in names])
+    with open(path, "w") as f:
+        f.write(" ".join(names) + "\n")
+        np.savetxt(f, data, fmt="%.12e")
+    return str(path)
+
+
+def clock(t, period=100e-9, t0=10e-9):
+    return np.where(((t - t0) % period) < period / 2, VDD, 0.0) * (t >= t0)
+
+
+def bits(word, t):
+    return {f"v(d{i})": np.where((word >> i) & 1, VDD, 0.0) for i in range(8)}
+
+
+def tgrid(t_end, dt=0.5e-9):
+    """A non-uniform time grid from 0 to t_end, as ngspice writes one."""
+    t = np.unique(np.concatenate((np.arange(0, t_end, dt), np.arange(0, t_end, 3 * dt) + 0.2 * dt, [t_end])))
+    return t[t <= t_end]
+
+
+# ---------------------------------------------------------------- primitives
+def test_mean_non_uniform_grid():
+    t = tgrid(2e-6)
+    v = 0.9 + 0.01 * np.sin(2 * np.pi * t / 100e-9)
+    assert ipmeas.mean(t, v, 0.5e-6, 1.5e-6) == pytest.approx(0.9, abs=1e-5)
+    # a ramp's mean is its middle value, whatever the sampling
+    assert ipmeas.mean(t, t, 0.3e-6, 0.7e-6) == pytest.approx(0.5e-6, rel=1e-6)
+
+
+def test_peak_to_peak_and_edges():
+    t = tgrid(1e-6)
+    v = 0.9 + 0.004 * np.sin(2 * np.pi * t / 100e-9)
+    assert ipmeas.peak_to_peak(t, v, 0.2e-6, 0.8e-6) == pytest.approx(0.008, rel=1e-3)
+    clk = clock(t)
+    up = ipmeas.rising_edges(t, clk, VDD / 2)
+    down = ipmeas.falling_edges(t, clk, VDD / 2)
+    assert up[0] == pytest.approx(10e-9, abs=1e-9)
+    assert down[0] == pytest.approx(60e-9, abs=1e-9)
+
+
+def test_settle_time_from_either_side():
+    t = tgrid(3e-6)
+    for sign in (+1, -1):
+        # exponential approach from 0.1 V away, tau 0.2 us: within 20 mV after tau ln 5
+        v = 0.9 + sign * 0.1 * np.exp(-t / 0.2e-6)
+        st, ok = ipmeas.settle_time(t, v, 0.9, 0.02, 0.0, 3e-6)
+        assert ok
+        assert st == pytest.approx(0.2e-6 * np.log(5), rel=0.02)
+
+
+def test_settle_time_not_settled_is_the_whole_span():
+    t = tgrid(1e-6)
+    v = np.full_like(t, 0.8)
+    st, ok = ipmeas.settle_time(t, v, 0.9, 0.02, 0.1e-6, 1e-6)
+    assert not ok and st == pytest.approx(0.9e-6)
+
+
+def test_window_outside_data_fails():
+    t = tgrid(1e-6)
+    with pytest.raises(ipmeas.MeasureError):
+        ipmeas.mean(t, t, 0.5e-6, 2e-6)
+
+
+def test_code_reads_bits_msb_and_lsb():
+    t = tgrid(1e-6)
+    d = {"time": t, **bits(np.full(len(t), 0b10000001), t)}
+    assert set(ipmeas.code(d, VDD)) == {129}
+    d = {"time": t, **bits(np.full(len(t), 0b01111110), t)}
+    assert set(ipmeas.code(d, VDD)) == {126}
+
+
+# ---------------------------------------------------------------- benches
+def startup_wave(tmp_path, mean_v=0.905, ripple=0.010):
+    t = tgrid(12e-6)
+    ten = 1e-6
+    en = np.where(t >= ten, VDD, 0.0)
+    v = np.clip((t - ten) / 1e-6, 0, 1) * 0.9
+    tri = ripple * (np.abs(((t / 200e-9) % 1.0) - 0.5) * 2 - 0.5)  # triangle, p-p = ripple
+    v = np.where(t >= 2e-6, mean_v + tri, v)
+    word = np.where(t > ten, 60, 0)
+    cols = {"time": t, "v(vout)": v, "v(en)": en, "v(iprof)": np.full(len(t), 0.45),
+            "v(clk)": clock(t), **bits(word, t)}
+    return write(tmp_path / "ip.txt", cols), ten
+
+
+def test_startup_figures(tmp_path):
+    path, ten = startup_wave(tmp_path)
+    f = ipmeas.startup(ipmeas.load(path), VDD)
+    assert f["vout_err_mv"] == pytest.approx(5.0, abs=0.1)
+    assert f["ripple_mv"] == pytest.approx(10.0, abs=0.2)
+    # the ramp reaches 0.88 V at ten + 0.88 / 0.9 us; the ripple stays inside the band
+    assert f["startup_us"] == pytest.approx(0.88 / 0.9, abs=0.01)
+    assert f["overshoot_mv"] == pytest.approx(10.0, abs=0.2)
+    assert f["ss_searches"] == 0
+    assert f["vout_t0_v"] == 0.0 and f["vout_min_v"] == 0.0
+
+
+def test_startup_error_sign_below(tmp_path):
+    path, _ = startup_wave(tmp_path, mean_v=0.888)
+    f = ipmeas.startup(ipmeas.load(path), VDD)
+    assert f["vout_err_mv"] == pytest.approx(12.0, abs=0.1)
+    assert f["vout_mean_mv"] == pytest.approx(888.0, abs=0.1)
+
+
+def loadreg_wave(tmp_path, errs):
+    t = tgrid(3e-6 + 2.5e-6 * len(errs))
+    en = np.where(t >= 0.5e-6, VDD, 0.0)
+    prof = np.zeros_like(t)
+    v = np.full_like(t, 0.9)
+    for k, e in enumerate(errs):
+        a = 3e-6 + 2.5e-6 * k if k else 0.0
+        sel = t >= a
+        prof[sel] = 0.1 * (k + 1) if k else 0.0
+        v[sel] = 0.9 + e
+    return write(tmp_path / "ip.txt", {"time": t, "v(vout)": v, "v(en)": en, "v(iprof)": prof,
+                                       "v(clk)": clock(t), **bits(np.zeros(len(t), int), t)})
+
+
+@pytest.mark.parametrize("errs", [(0.002, -0.012, 0.005), (0.005, -0.012, 0.002), (-0.012, 0.005, 0.002)])
+def test_loadreg_worst_level_in_any_order(tmp_path, errs):
+    f = ipmeas.loadreg(ipmeas.load(loadreg_wave(tmp_path, errs)), VDD)
+    assert f["vout_err_mv"] == pytest.approx(12.0, abs=0.05)
+    assert f["level1_err_mv"] == pytest.approx(errs[0] * 1e3, abs=0.05)
+    # level 2 sinks 0.2 mA on top of the 18 kohm's 50 uA
+    assert f["level2_load_ua"] == pytest.approx(250.0, abs=0.1)
+
+
+def step_wave(tmp_path, dip=0.1, tau=0.3e-6):
+    t = tgrid(12e-6)
+    ts, tr = 5e-6, 8.5e-6
+    prof = np.interp(t, [0, ts, ts + 10e-9, tr, tr + 10e-9, 12e-6], [0, 0, 0.45, 0.45, 0, 0])
+    v = np.full_like(t, 0.9)
+    after = (t > ts) & (t < tr)
+    # a dip of `dip` volts reached 100 ns after the step, then an exponential return
+    x = t[after] - ts
+    v[after] = 0.9 - dip * np.where(x < 100e-9, x / 100e-9, np.exp(-(x - 100e-9) / tau))
+    rel = t >= tr
+    x = t[rel] - tr
+    v[rel] = 0.9 + 0.05 * np.where(x < 50e-9, x / 50e-9, np.exp(-(x - 50e-9) / tau))
+    en = np.where(t >= 0.5e-6, VDD, 0.0)
+    return write(tmp_path / "ip.txt", {"time": t, "v(vout)": v, "v(en)": en, "v(iprof)": prof,
+                                       "v(clk)": clock(t), **bits(np.zeros(len(t), int), t)}), tau
+
+
+def test_step_figures(tmp_path):
+    path, tau = step_wave(tmp_path)
+    f = ipmeas.step(ipmeas.load(path), VDD)
+    assert f["undershoot_mv"] == pytest.approx(100.0, abs=0.5)
+    # back within 20 mV of 0.9 V once 0.1 exp(-x / tau) < 0.02
+    assert f["recovery_us"] == pytest.approx((100e-9 + tau * np.log(5)) * 1e6, abs=0.01)
+    assert f["release_overshoot_mv"] == pytest.approx(50.0, abs=0.5)
+    assert f["release_recovery_us"] == pytest.approx((50e-9 + tau * np.log(2.5)) * 1e6, abs=0.01)
+    # VOUT crosses 0.87 V 30 ns after the step at 5.000 us; the rising edge before is at 5.010 us
+    assert f["droop_cross_phase_ns"] == pytest.approx(20.0, abs=1.0)
+
+
+def test_iq_sign_and_scale(tmp_path):
+    t = tgrid(10e-6)
+    cols = {"time": t, "v(vout)": np.full_like(t, 0.9), "v(en)": np.where(t > 0.5e-6, VDD, 0.0),
+            "v(iprof)": np.zeros_like(t), "v(clk)": clock(t), **bits(np.zeros(len(t), int), t),
+            "i(vvss)": 3e-6 + 1e-6 * np.sin(2 * np.pi * t / 100e-9), "i(vvin)": np.full_like(t, -53e-6)}
+    f = ipmeas.iq(ipmeas.load(write(tmp_path / "ip.txt", cols)), VDD)
+    assert f["iq_ua"] == pytest.approx(3.0, abs=0.01)
+    assert f["iin_ua"] == pytest.approx(53.0, abs=0.01)
+
+
+def test_enable_code_off(tmp_path):
+    t = tgrid(10e-6)
+    en = np.interp(t, [0, 0.5e-6, 0.501e-6, 4e-6, 4.001e-6, 6e-6, 6.001e-6, 10e-6],
+                   [0, 0, VDD, VDD, 0, 0, VDD, VDD])
+    word = np.where((t > 0.6e-6) & (t < 4.2e-6), 77, 0)
+    word = np.where(t > 6.3e-6, 70, word)
+    v = np.where(t > 6.5e-6, 0.9, 0.85)
+    cols = {"time": t, "v(vout)": v, "v(en)": en, "v(iprof)": np.zeros_like(t), "v(clk)": clock(t),
+            **bits(word, t), "v(xdut.clkd)": clock(t, t0=15e-9)}
+    f = ipmeas.enable(ipmeas.load(write(tmp_path / "ip.txt", cols)), VDD)
+    assert f["code_before_off"] == 77
+    assert f["code_off_max"] == 0
+    assert f["clkd_edges_off"] == 20
+    assert f["reenable_us"] == pytest.approx(0.5, abs=0.01)
+
+
+# ---------------------------------------------------------------- bad input must fail
+@pytest.mark.parametrize("case", ["ip_garbled.txt", "ip_short_row.txt", "no_such_file.txt"])
+def test_bad_files_fail(case):
+    with pytest.raises(ipmeas.MeasureError):
+        ipmeas.load(os.path.join(HERE, "cases", case))
+
+
+def test_missing_vector_fails(tmp_path):
+    t = tgrid(1e-6)
+    path = write(tmp_path / "ip.txt", {"time": t, "v(vout)": t})
+    with pytest.raises(ipmeas.MeasureError):
+        ipmeas.startup(ipmeas.load(path), VDD)
+
+
+def test_cli_fails_on_garbled_file_and_prints_nothing():
+    env = dict(os.environ, SIGNOFF_VDD="1.2")
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "ipmeas.py"), "startup",
+                        os.path.join(HERE, "cases", "ip_garbled.txt")], capture_output=True, text=True, env=env)
+    assert r.returncode != 0 and r.stdout == ""
+
+
+def test_cli_prints_figures(tmp_path):
+    path, _ = startup_wave(tmp_path)
+    env = dict(os.environ, SIGNOFF_VDD="1.2")
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "ipmeas.py"), "startup", path],
+                       capture_output=True, text=True, env=env)
+    assert r.returncode == 0
+    assert "vout_err_mv = 5" in r.stdout
