@@ -1,0 +1,70 @@
+#!/usr/bin/env bash
+# The controller through the kit's stock OpenROAD flow, then its figures:
+#   route_violations  violations after detailed routing (the router's last count)
+#   slack_slow_ns     worst setup or hold slack at the slow corner, 5% derate, routed parasitics
+#   slack_fast_ns     the same at the fast corner
+#   logic_power_uw    the controller's power at the typical corner (flow's activity defaults)
+# Each corner is timed alone, with only its Liberty loaded. A figure that can't be read
+# makes the script fail: nothing is printed as a default.
+set -euo pipefail
+ROOT=$(cd "$(dirname "$0")/.." && pwd)
+WORK=${FLOW_WORK:-$ROOT/build/flow}
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+mkdir -p "$WORK"
+cd "$WORK"
+export TMPDIR=/tmp   # yosys-abc hangs where TMPDIR is long
+NUM_CORES=$(nproc)
+export NUM_CORES
+log=$WORK/flow.log
+if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" FLOW_DIR="$ROOT/flow" \
+      WORK_HOME="$WORK" >"$log" 2>&1; then
+  tail -n 40 "$log" >&2
+  echo "flow: the OpenROAD flow failed (log $log)" >&2
+  exit 1
+fi
+res=$WORK/results/ihp-sg13g2/elbow_rail_ctrl/base
+logs=$WORK/logs/ihp-sg13g2/elbow_rail_ctrl/base
+for f in "$res/6_final.odb" "$res/6_final.spef" "$logs/5_2_route.log"; do
+  [ -s "$f" ] || { echo "flow: missing $f" >&2; exit 1; }
+done
+
+# The router prints its count after every iteration; the last one is the routed result.
+viol=$(grep -o 'Number of violations = [0-9]*' "$logs/5_2_route.log" | tail -n 1 | grep -o '[0-9]*$' || true)
+[ -n "$viol" ] || { echo "flow: no violation count in 5_2_route.log" >&2; exit 1; }
+echo "route_violations = $viol"
+
+plat=$FLOW_HOME/platforms/ihp-sg13g2/lib
+sta_corner() {  # $1 = liberty file; prints the worst of setup and hold slack in ns
+  openroad -no_init -exit <<TCL 2>&1 | tee -a "$WORK/sta.log" | sed -n 's/^SLACK //p'
+read_db $res/6_final.odb
+read_liberty $1
+read_sdc $ROOT/flow/constraint.sdc
+read_spef $res/6_final.spef
+set_propagated_clock [all_clocks]
+# worst_slack_cmd answers in seconds
+set s [sta::worst_slack_cmd max]
+set h [sta::worst_slack_cmd min]
+puts "SLACK [expr {min(\$s, \$h) * 1e9}]"
+TCL
+}
+: > "$WORK/sta.log"
+slow=$(sta_corner "$plat/sg13g2_stdcell_slow_1p08V_125C.lib")
+fast=$(sta_corner "$plat/sg13g2_stdcell_fast_1p32V_m40C.lib")
+for v in "$slow" "$fast"; do
+  [[ $v =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]] || { echo "flow: unreadable slack '$v' (see $WORK/sta.log)" >&2; exit 1; }
+done
+echo "slack_slow_ns = $slow"
+echo "slack_fast_ns = $fast"
+
+# report_power's Total row: internal, switching, leakage, total (W), share.
+pw=$(openroad -no_init -exit <<TCL 2>&1 | tee -a "$WORK/sta.log" | awk '$1 == "Total" && NF >= 5 {printf "%.4g", $5 * 1e6}'
+read_db $res/6_final.odb
+read_liberty $plat/sg13g2_stdcell_typ_1p20V_25C.lib
+read_sdc $ROOT/flow/constraint.sdc
+read_spef $res/6_final.spef
+set_propagated_clock [all_clocks]
+report_power
+TCL
+)
+[[ $pw =~ ^[0-9.]+(e[-+]?[0-9]+)?$ ]] || { echo "flow: unreadable power '$pw'" >&2; exit 1; }
+echo "logic_power_uw = $pw"
