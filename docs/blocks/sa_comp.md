@@ -1,0 +1,84 @@
+# sa_comp: StrongARM comparator with SR latch and CLKD/CLKU clocks
+
+xschem leaf `cells/sa_comp.sch` (symbol `cells/sa_comp.sym`), two instances in the IP
+(xcmp_reg: INP = VREF, Q = UP; xcmp_droop: INP = VDROOP, Q = DROOP; INN = VOUT in both).
+Netlist: `make build/sa_comp.spice`. Bench: `benches/comp.sp` with `benches/comp_meas.py`.
+
+## Ports
+
+`CLK EN INP INN Q QB CLKD CLKU VDD VSS` (the order of the .subckt line xschem writes).
+
+| port | meaning |
+|---|---|
+| CLK | 10 MHz clock, 0 to VIN; the decision is taken on its rising edge |
+| EN | high: the core is clocked. Low: core held in precharge (no decision, no dynamic current), SR latch cleared to Q = 0, QB = 1. CLKD and CLKU keep running |
+| INP, INN | inputs, 0.87 to 0.92 V; each goes through its own 9.9 kohm rppd to a gate with 0.5 pF cmim |
+| Q, QB | Q = 1 when INP > INN; held through the precharge half |
+| CLKD | CLK delayed: the controller's capture clock (samples Q) |
+| CLKU | CLKD delayed: the controller's code-update clock |
+| VDD, VSS | VIN (1.1 to 1.3 V) and ground |
+
+## Circuit
+
+- Clock: CLK -> inverter -> ckb -> inverter -> ck. The delay chain starts at ckb; the core clock is
+  clkc = NOT NAND(ck, EN), taken after that tap, so EN gates the core only.
+- StrongARM: tail 0.3u/1u (a current limit, so the input pair works at low overdrive and its gain
+  ahead of the latch is highest), NMOS input pair 2.5u/0.6u, N cross pair 1u/0.4u, P cross pair
+  0.3u/0.2u, precharge of the X and D nodes.
+- Each X node drives an inverter (the same load whatever the latch state), the inverters drive a NOR
+  SR latch. The brief asked for a NAND SR latch on X: it left a ~1 mV memory of the last decision
+  (docs/failures/sa_comp_latch_memory.md).
+- EN low clears the latch through one NMOS on Q (docs/failures/sa_comp_metastable_start.md): a defined
+  start, also after a failed operating point, as long as EN starts low (it comes from a reset flop).
+  Started with EN high and no clock edge, the latch can sit at its midpoint (seen at fast_hot: Q = QB
+  = 0.59 V and 24 uA through the NOR gates).
+- Kickback (DR-7): the same rppd + cmim network on both inputs, inside the cell. The tail's kick is
+  set by the internal 5 ns RC on both gates, whatever the source resistance (0 to 10 kohm), so it is
+  common-mode. It also delays VOUT's sensing by ~5 ns.
+- Delay chain: D1 (0.15u/6u PMOS on the output side of a minimum switch) rises slowly, D2 turns it
+  into a fall, D3 drives CLKD; U2 (0.15u/11u) then U3, U4 make CLKU from the same point. Every stage
+  meets a slow edge with a weak device (0.15u/1u) on the other side, so the crowbar current stays small.
+- Local VIN decoupling 0.15 pF (cmim). Wire loads: 0.3 to 1 fF per internal net, estimates.
+
+## Figures
+
+All from `signoff sim signoff/elbow_rail.toml comp --corner C` (schematic netlist, models at the
+corner, the standard stimulus of the brief: VDD through 1 ohm, CLK through 50 ohm with 1 ns edges, EN
+through 1 kohm, INP through 10 kohm or 0 ohm with 1 pF, INN on 1 nF through 0.1 ohm, Q/QB 3 fF,
+CLKD/CLKU 10 fF). Offsets are quantised by the fine ramp (0.6 mV a period, up and down grids 0.3 mV
+apart): +-0.15 mV each, so kick_shift_mv is good to about +-0.3 mV and reads alike at every corner.
+
+| figure | tt (1.2 V, 27 C) | slow_cold (ss, 1.1 V, -40 C) | fast_hot (ff, 1.3 V, 105 C) | limit / budget |
+|---|---|---|---|---|
+| offset_mv (10 kohm, nominal models) | -0.65 | -0.63 | -0.66 | sigma near 5 |
+| offset_0ohm_mv | +0.10 | +0.12 | +0.09 | |
+| kick_shift_mv | 0.75 | 0.75 | 0.75 | <= 2 (DR-7) |
+| tdec_ns (1 mV, slower sign) | 1.57 | 2.29 | 1.33 | |
+| clkd_ns | 3.93 | 5.17 | 3.02 | > tdec; <= ~10 at slow_cold |
+| clkd_margin_ns | 2.36 | 2.88 | 1.70 | >= 1 (row capture_margin) |
+| clku_ns | 10.25 | 13.50 | 7.85 | <= 16 at slow_cold |
+| clku_ns - clkd_ns | 6.32 | 8.34 | 4.83 | >= 4 |
+| energy_fj per 100 ns period | 161.9 | 122.7 | 241.8 | |
+| iq_ua (mean, 10 MHz) | 1.35 | 1.12 | 1.86 | 1.4 at tt (1.0 core + 0.4 clocks) |
+
+Offset with mismatch: `signoff sim signoff/elbow_rail.toml comp --corner tt --samples 20`
+(schematic, fixed seeds 1 to 20): 20 of 20 runs gave figures; offset_mv mean +0.31 mV,
+**sigma 4.74 mV**, range -9.0 to +6.8 mV; kick_shift_mv at most 0.75 mV; clkd_margin_ns at least
+2.04 ns; tdec_ns 1.53 to 1.61 ns.
+
+Power split at tt (scratch run of the same netlist with the clock running and EN held low, so only
+the clock buffers, the chain and its loads draw): 0.70 uA for the clock buffers, the CLKD/CLKU chain
+and the 2 x 10 fF bench loads (0.24 uA of it is charging those loads), hence about 0.65 uA for the
+comparator core and latch. Against the plan: core 0.65 uA of 1.0 uA; clocks 0.70 uA of 0.4 uA,
+**over by 0.3 uA**; the sum 1.35 uA is within the 1.4 uA of both. fast_hot draws 1.86 uA
+(leakage at 105 C; the Iq row is judged at tt).
+
+## Not done or not met
+
+- Clock-chain power: 0.70 uA against 0.4 uA (above). A long-channel stage costs about its channel
+  charge per ns of delay; the 10 fF loads alone take 0.24 uA.
+- Bench run time: 20.4 to 21.1 s of CPU per corner run (measured with the machine loaded, load
+  average 15 to 25 on 8 cores), against <= 20 s. Most of it is the delay chain's slow edges.
+- Offset sigma was run at tt only; slow_cold and fast_hot were run without mismatch.
+- No layout; the wire loads are estimates. No noise estimate (.noise) was made.
+- The crossings of the corners (fast and hot at low supply, etc.) were not run.

@@ -1,0 +1,13 @@
+# sa_comp: "timestep too small" at fast_hot
+
+**Seen** (`signoff sim signoff/elbow_rail.toml comp --corner fast_hot`, schematic, before the local
+decoupling capacitor): run 2 of the deck stopped at 1.35063 us, "trouble with node vdd", during a
+decision with the input 0.2 mV from the offset; no figures.
+
+**Cause.** Numerical: the same deck passed with `.option rshunt=1e12`, with a 1 ns maximum step, or
+with a 37 fF capacitor on VDD inside the cell. The circuit itself resolved normally up to the failure.
+
+**Fix.** A local VIN decoupling capacitor in the cell (cmim 10 x 10 um, 0.15 pF), which a layout
+would carry anyway; fast_hot then ran through. This is a change that moved the solver off its bad
+point, not a proof: a later seed can meet the same failure. rshunt in [spice] options would be the
+general remedy (the lead's file).
