@@ -1,0 +1,96 @@
+"""ctrl_cosim in ngspice (d_cosim + Verilator): reset gives code 0, UP and DROOP held high search
+the code up, EN low returns the code to 0 while CLKD keeps running, EN high searches again.
+Runs tests/cases/ctrl_cosim.cir on spice/ctrl_cosim.spice with $ROOT put in; builds
+build/cosim/elbow_rail_cosim.so with vlnggen when it is missing or older than the RTL."""
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SO = os.path.join(ROOT, "build", "cosim", "elbow_rail_cosim.so")
+RTL = [os.path.join(ROOT, "rtl", "elbow_rail_cosim.v"), os.path.join(ROOT, "rtl", "elbow_rail_ctrl.sv")]
+VDD = 1.2
+
+
+def build_so():
+    """The build command of the library (the same as the Makefile rule should run)."""
+    if os.path.exists(SO) and os.path.getmtime(SO) > max(os.path.getmtime(f) for f in RTL):
+        return
+    d = os.path.dirname(SO)
+    os.makedirs(d, exist_ok=True)
+    shutil.rmtree(os.path.join(d, "elbow_rail_cosim_obj_dir"), ignore_errors=True)
+    r = subprocess.run(["ngspice", "-b", "vlnggen"] + RTL, cwd=d, capture_output=True, text=True)
+    assert r.returncode == 0 and os.path.exists(SO), f"vlnggen failed:\n{r.stdout[-3000:]}{r.stderr[-3000:]}"
+
+
+def decode(cols, vdd=VDD):
+    """Code from D7..D0 voltages (columns in that order): bit set above vdd/2."""
+    bits = (np.asarray(cols) > vdd / 2).astype(int)
+    return bits @ (2 ** np.arange(7, -1, -1))
+
+
+def read_wrdata(path, n):
+    a = np.loadtxt(path, ndmin=2)
+    if a.shape[1] != 2 * n:
+        raise ValueError(f"{path}: {a.shape[1]} columns, expected {2 * n}")
+    return a[:, 0], a[:, 1::2]
+
+
+def test_decode_known_and_garbled(tmp_path):
+    assert decode([[1.2, 0, 1.2, 0, 0, 1.2, 0, 1.2]])[0] == 0b10100101
+    assert decode([[0, 0, 0, 0, 0, 0, 0, 1.1]])[0] == 1
+    p = tmp_path / "bad.txt"
+    p.write_text("0 1 2\n")
+    with pytest.raises(ValueError):
+        read_wrdata(str(p), 10)
+    with pytest.raises(OSError):
+        read_wrdata(str(tmp_path / "missing.txt"), 10)
+
+
+@pytest.fixture(scope="module")
+def sim(tmp_path_factory):
+    build_so()
+    d = tmp_path_factory.mktemp("ctrl_cosim")
+    with open(os.path.join(ROOT, "spice", "ctrl_cosim.spice")) as f:
+        sub = f.read().replace("$ROOT", ROOT)
+    (d / "ctrl_cosim.spice").write_text(sub)
+    shutil.copy(os.path.join(ROOT, "tests", "cases", "ctrl_cosim.cir"), d)
+    r = subprocess.run(["ngspice", "-b", "ctrl_cosim.cir"], cwd=d, capture_output=True, text=True)
+    out = d / "ctrl_cosim_out.txt"
+    assert r.returncode == 0 and out.exists(), f"ngspice failed:\n{r.stdout[-3000:]}{r.stderr[-3000:]}"
+    assert "error" not in (r.stdout + r.stderr).lower(), r.stdout[-3000:]
+    t, cols = read_wrdata(str(out), 10)  # clkd, d7..d0, cmp_en
+    return t, cols[:, 0], decode(cols[:, 1:9]), cols[:, 9]
+
+
+def at(t, x, when):
+    return x[np.searchsorted(t, when)]
+
+
+def test_reset_gives_code_0(sim):
+    t, clkd, code, cmp_en = sim
+    m = (t > 20e-9) & (t < 0.3e-6)
+    assert code[m].max() == 0
+    assert cmp_en[m].max() < 0.1 * VDD
+
+
+def test_up_searches_code_up(sim):
+    t, clkd, code, cmp_en = sim
+    m = (t > 0.3e-6) & (t < 4.0e-6)
+    assert np.all(np.diff(code[m]) >= 0)  # UP and DROOP high: the code only climbs
+    assert at(t, code, 1.5e-6) >= 64  # the droop jump S0
+    assert at(t, code, 3.9e-6) == 255  # raised again after W held periods, saturated, no wrap
+    assert at(t, cmp_en, 3.9e-6) > 0.9 * VDD
+
+
+def test_en_low_returns_code_0_with_clkd_running(sim):
+    t, clkd, code, cmp_en = sim
+    m = (t > 4.5e-6) & (t < 5.5e-6)
+    assert code[m].max() == 0
+    assert cmp_en[m].max() < 0.1 * VDD
+    rising = np.sum((clkd[m][:-1] < VDD / 2) & (clkd[m][1:] >= VDD / 2))
+    assert rising >= 9  # CLKD keeps running (10 MHz over 1 us)
+    assert at(t, code, 6.9e-6) >= 64  # enable again: the search starts again
