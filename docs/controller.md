@@ -254,4 +254,15 @@ the 10 us limit. Start-up overshoot is up to 112 mV at LSB 10 uA.
    of 4 to 5.
 4. The droop window with both offsets at 3 sigma, opposite in sign, is 0 mV, so false searches
    follow. DR-10's 9 mV window (3 sigma of the difference) leaves 1 to 6 mV beyond the ripple.
-5. Not done: the optional tests/logic bench and the Icarus reset test, and any transistor run.
+5. Not done: the self-checking logic bench around the model (`failures = N`), and any transistor
+   run.
+
+## Reset test (Icarus)
+
+`bash tests/logic/ctrl_reset.sh` compiles `tests/logic/ctrl_reset_tb.sv` with the RTL. Every input
+starts unknown. RST_N is asserted between clock edges, then released with EN high and random,
+fixed-seed UP decisions. d and cmp_en are sampled 1 ns before every CLKD and CLKU edge (601
+samples). It prints `unknown_outputs = 0` and takes under 1 s. `tests/test_ctrl_reset.py` also runs
+it on a copy of the RTL with a deliberate test bug (the code register without reset), and the
+figure becomes non-zero. In this Icarus, `$isunknown({d, cmp_en})` reported every sample unknown
+even when the values printed were 0 and 1, so the test uses `(^{d, cmp_en}) === 1'bx`.
