@@ -15,10 +15,13 @@ PYTHON      ?= python3
 LEAVES      := sa_comp gate_drv pmos_array
 LEAF_NETS   := $(LEAVES:%=build/cells/%.spice)
 
-.PHONY: all build netlists cosim sim check test signoff clean
+.PHONY: all build netlists cosim sim check test signoff model reset clean
 all: build
 
 build: netlists cosim
+
+COSIM_SO    := build/cosim/elbow_rail_cosim.so
+cosim: $(COSIM_SO)
 
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR     := build/signoff/elbow_rail.sim.startup/spec/startup/tt
@@ -52,6 +55,22 @@ build/sa_comp.spice: build/cells/sa_comp.spice
 # array_core: the SPICE level above its two leaves, with the leaves' netlists.
 build/array_core.spice: spice/array_core.spice build/cells/gate_drv.spice build/cells/pmos_array.spice
 	cat build/cells/gate_drv.spice build/cells/pmos_array.spice spice/array_core.spice > $@
+
+# The controller as a Verilator library for ngspice's d_cosim (vlnggen ends with 'quit' on a
+# failure and may still exit 0: the library's presence is checked).
+$(COSIM_SO): rtl/elbow_rail_cosim.v rtl/elbow_rail_ctrl.sv
+	@mkdir -p build/cosim
+	rm -rf $@ build/cosim/elbow_rail_cosim_obj_dir
+	cd build/cosim && ngspice -b vlnggen ../../rtl/elbow_rail_cosim.v ../../rtl/elbow_rail_ctrl.sv > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	@test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
+
+# The loop model's records (limit cycle, ten step phases, start-up), from the model.
+model:
+	$(PYTHON) model/run.py && $(PYTHON) model/plot.py
+
+# The controller's reset test in Icarus: unknown outputs after reset.
+reset:
+	bash tests/logic/ctrl_reset.sh
 
 clean:
 	rm -rf build
