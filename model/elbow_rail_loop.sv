@@ -2,39 +2,44 @@
 // unchanged). Runs in Icarus (iverilog -g2012). Time unit 1 ns.
 //
 // The loop's equations, per fixed step DT (forward Euler on the capacitor voltage vc):
-//   Vov        = VIN - 0.45 V                                  (unit PMOS overdrive, hand-entered)
-//   I_unit(v)  = LSB * (Vov - v/2) * v / ((Vov - 0.1) * 0.2)  for v = VIN - VOUT < Vov (triode);
-//              = LSB * Vov^2 / 2 / ((Vov - 0.1) * 0.2)          for v >= Vov (saturation)
-//                so one unit gives LSB at VDS = 0.2 V (DR-5)
+//   I_unit(v)  = K * (Vov - v/2) * v        for v = VIN - VOUT < Vov (triode; long-channel unit)
+//              = K * Vov^2 / 2              for v >= Vov
+//                K and Vov per corner, fitted to the array bench's I(code 128, VOUT 0.6..1.1 V)
+//                (model/run.py CORNERS); the LSB at VOUT 0.9 V follows from them
 //   I_array    = code * I_unit(VIN - VOUT) + (255 - code) * I_leak
 //   I_load     = VOUT / 18 kohm + I_sink(t) * tanh(VOUT / 0.1 V)   (DR-4)
 //   i_c        = I_array - I_load,   VOUT = vc + R_esr * i_c,   vc += DT * i_c / C
-// Comparators sample VOUT at each rising CLK edge while cmp_en is high:
-//   UP = (VOUT < VREF + off_reg), DROOP = (VOUT < VDROOP + off_droop), valid T_DEC later.
-// The controller captures at clk_cap = CLK + T_CAP and updates at clk_upd = CLK + T_UPD; the code
-// reaches the array T_DRV after clk_upd.
+// Comparators sample VOUT at each rising CLK edge while cmp_en is high, through their input filter
+// (9.9 kohm rppd onto 0.5 pF: vs += DT * (VOUT - vs) / TAU_S):
+//   UP = (vs < VREF + off_reg), DROOP = (vs < VDROOP + off_droop), valid t_dec later.
+// The controller captures at clk_cap = CLK + t_cap and updates at clk_upd = CLK + t_upd; the code
+// reaches the array t_drv after clk_upd (d_cosim 0.3 ns, output RC, gate drivers <= 0.65 ns).
+// Timing per corner from the sa_comp bench (model/run.py CORNERS).
 //
-// Plusargs (reals unless said): lsb_ua vin leak_na off_reg_mv off_droop_mv phase_ns t_rst_ns t_en_ns
-//   t_end_ns i0_ua (sink before the first step) t1_ns i1_ua (first step) t2_ns i2_ua (second step)
+// Plusargs (reals unless said): k_ua_v2 vov vin leak_na t_dec t_cap t_upd t_drv off_reg_mv off_droop_mv phase_ns t_rst_ns t_en_ns
+//   t_end_ns i0_ua (sink before the first step), tK_ns iK_ua for K = 1..7 (step K: time, new sink)
 //   trace=<file> (written every TRACE_NS: t_ns vout_v code mode gain_exp)
 
 `timescale 1ns / 1ps
 
 module elbow_rail_loop #(
-    parameter int KICK       = 3,
-    parameter int N_RUN      = 5,
-    parameter int G_MAX      = 3,
-    parameter int W_HOLD     = 8,
-    parameter int S0_LOG2    = 6,
-    parameter bit SKIP_STALE = 1'b0
+    parameter int KICK      = 3,
+    parameter int N_RUN     = 5,
+    parameter int G_MAX     = 0,
+    parameter int W_HOLD    = 16,
+    parameter int W_DROOP   = 4,
+    parameter int S0_LOG2   = 6,
+    parameter int R_LOG2    = 5,
+    parameter int LAND_LOG2 = 5,
+    parameter int N_DN      = 3,
+    parameter int W_DN      = 1,
+    parameter bit LAND_SAR  = 1'b0,
+    parameter bit FIRST_Q   = 1'b1
 );
   // ---- fixed constants of the loop ----
   localparam real DT = 0.5;  // ns, integration step
   localparam real TCLK = 100.0;  // ns, 10 MHz
-  localparam real T_DEC = 3.0;  // ns, comparator decision after CLK (slow corner ~4 ns)
-  localparam real T_CAP = 6.0;  // ns, CLKD after CLK
-  localparam real T_UPD = 10.0;  // ns, CLKU after CLK
-  localparam real T_DRV = 4.0;  // ns, driver chain: the code reaches the gates at CLK + 14 ns
+  localparam real TAU_S = 4.95;  // ns, comparator input filter, 9.9 kohm x 0.5 pF
   localparam real C_OUT = 1.0e-9;  // F
   localparam real R_ESR = 0.1;  // ohm
   localparam real R_LOAD = 18.0e3;  // ohm
@@ -44,9 +49,11 @@ module elbow_rail_loop #(
   localparam real TRACE_NS = 2.0;
 
   // ---- run parameters ----
-  real lsb_ua = 10.0, vin = 1.2, leak_na = 2.0, off_reg_mv = 0.0, off_droop_mv = 0.0;
+  real k_ua_v2 = 61.5, vov = 0.732, vin = 1.2, leak_na = 0.01,
+      t_dec = 1.8, t_cap = 3.9, t_upd = 10.3, t_drv = 1.5, off_reg_mv = 0.0, off_droop_mv = 0.0;
   real phase_ns = 0.0, t_rst_ns = 200.0, t_en_ns = 500.0, t_end_ns = 20000.0;
-  real i0_ua = 0.0, t1_ns = 1.0e12, i1_ua = 0.0, t2_ns = 1.0e12, i2_ua = 0.0;
+  real i0_ua = 0.0;
+  real ts_ns[1:7], is_ua[0:7];  // load steps: at ts_ns[k] the sink ramps to is_ua[k] over T_EDGE
   string trace = "loop_trace.txt";
   integer fd;
 
@@ -62,8 +69,14 @@ module elbow_rail_loop #(
       .N_RUN(N_RUN),
       .G_MAX(G_MAX),
       .W_HOLD(W_HOLD),
+      .W_DROOP(W_DROOP),
       .S0_LOG2(S0_LOG2),
-      .SKIP_STALE(SKIP_STALE)
+      .R_LOG2(R_LOG2),
+      .LAND_LOG2(LAND_LOG2),
+      .N_DN(N_DN),
+      .W_DN(W_DN),
+      .LAND_SAR(LAND_SAR),
+      .FIRST_Q(FIRST_Q)
   ) dut (
       .clk_cap(clk_cap),
       .clk_upd(clk_upd),
@@ -75,19 +88,17 @@ module elbow_rail_loop #(
       .cmp_en(cmp_en)
   );
 
-  always @(clk) clk_cap <= #(T_CAP) clk;
-  always @(clk) clk_upd <= #(T_UPD) clk;
-  always @(d) d_arr <= #(T_DRV) d;
+  always @(clk) clk_cap <= #(t_cap) clk;
+  always @(clk) clk_upd <= #(t_upd) clk;
+  always @(d) d_arr <= #(t_drv) d;
 
   // ---- analog state ----
-  real vc = 0.0, vout = 0.0, i_arr = 0.0, i_ld = 0.0, i_c = 0.0, t = 0.0;
+  real vc = 0.0, vout = 0.0, vs = 0.0, i_arr = 0.0, i_ld = 0.0, i_c = 0.0, t = 0.0;
 
   function automatic real i_unit(input real vds);
-    real vov, norm;
-    vov  = vin - 0.45;
-    norm = (vov - 0.1) * 0.2;
-    if (vds >= vov) return lsb_ua * 1.0e-6 * vov * vov / 2.0 / norm;
-    else return lsb_ua * 1.0e-6 * (vov - vds / 2.0) * vds / norm;
+    if (vds <= 0.0) return 0.0;
+    if (vds >= vov) return k_ua_v2 * 1.0e-6 * vov * vov / 2.0;
+    else return k_ua_v2 * 1.0e-6 * (vov - vds / 2.0) * vds;
   endfunction
 
   function automatic real tanh_r(input real x);
@@ -100,9 +111,10 @@ module elbow_rail_loop #(
 
   function automatic real i_sink(input real tn);
     real i;
-    i = i0_ua;
-    if (tn >= t1_ns) i = (tn >= t1_ns + T_EDGE) ? i1_ua : i0_ua + (i1_ua - i0_ua) * (tn - t1_ns) / T_EDGE;
-    if (tn >= t2_ns) i = (tn >= t2_ns + T_EDGE) ? i2_ua : i1_ua + (i2_ua - i1_ua) * (tn - t2_ns) / T_EDGE;
+    i = is_ua[0];
+    for (int k = 1; k <= 7; k++)
+      if (tn >= ts_ns[k])
+        i = (tn >= ts_ns[k] + T_EDGE) ? is_ua[k] : is_ua[k-1] + (is_ua[k] - is_ua[k-1]) * (tn - ts_ns[k]) / T_EDGE;
     return i * 1.0e-6;
   endfunction
 
@@ -117,13 +129,18 @@ module elbow_rail_loop #(
   // ---- comparators: decide at each rising CLK edge when their clock is enabled ----
   always @(posedge clk) begin
     if (cmp_en) begin
-      up    <= #(T_DEC) (vout < V_REF + off_reg_mv * 1.0e-3);
-      droop <= #(T_DEC) (vout < V_DROOP + off_droop_mv * 1.0e-3);
+      up    <= #(t_dec) (vs < V_REF + off_reg_mv * 1.0e-3);
+      droop <= #(t_dec) (vs < V_DROOP + off_droop_mv * 1.0e-3);
     end
   end
 
   initial begin
-    void'($value$plusargs("lsb_ua=%f", lsb_ua));
+    void'($value$plusargs("k_ua_v2=%f", k_ua_v2));
+    void'($value$plusargs("vov=%f", vov));
+    void'($value$plusargs("t_dec=%f", t_dec));
+    void'($value$plusargs("t_cap=%f", t_cap));
+    void'($value$plusargs("t_upd=%f", t_upd));
+    void'($value$plusargs("t_drv=%f", t_drv));
     void'($value$plusargs("vin=%f", vin));
     void'($value$plusargs("leak_na=%f", leak_na));
     void'($value$plusargs("off_reg_mv=%f", off_reg_mv));
@@ -133,18 +150,27 @@ module elbow_rail_loop #(
     void'($value$plusargs("t_en_ns=%f", t_en_ns));
     void'($value$plusargs("t_end_ns=%f", t_end_ns));
     void'($value$plusargs("i0_ua=%f", i0_ua));
-    void'($value$plusargs("t1_ns=%f", t1_ns));
-    void'($value$plusargs("i1_ua=%f", i1_ua));
-    void'($value$plusargs("t2_ns=%f", t2_ns));
-    void'($value$plusargs("i2_ua=%f", i2_ua));
+    is_ua[0] = i0_ua;
+    for (int k = 1; k <= 7; k++) begin
+      string a;
+      real x;
+      x = 1.0e12;
+      a = $sformatf("t%0d_ns=%%f", k);
+      void'($value$plusargs(a, x));
+      ts_ns[k] = x;
+      x = is_ua[k-1];
+      a = $sformatf("i%0d_ua=%%f", k);
+      void'($value$plusargs(a, x));
+      is_ua[k] = x;
+    end
     void'($value$plusargs("trace=%s", trace));
     fd = $fopen(trace, "w");
     if (fd == 0) begin
       $display("error = cannot open %s", trace);
       $finish(1);
     end
-    $fwrite(fd, "# lsb_ua=%g vin=%g leak_na=%g off_reg_mv=%g off_droop_mv=%g phase_ns=%g\n", lsb_ua,
-            vin, leak_na, off_reg_mv, off_droop_mv, phase_ns);
+    $fwrite(fd, "# k_ua_v2=%g vov=%g vin=%g leak_na=%g off_reg_mv=%g off_droop_mv=%g phase_ns=%g\n",
+            k_ua_v2, vov, vin, leak_na, off_reg_mv, off_droop_mv, phase_ns);
     $fwrite(fd, "# t_ns vout_v code mode gain_exp\n");
   end
 
@@ -181,6 +207,7 @@ module elbow_rail_loop #(
         next_trace = next_trace + TRACE_NS;
       end
       vc = vc + DT * 1.0e-9 * i_c / C_OUT;
+      vs = vs + DT * (vout - vs) / TAU_S;
       #(DT);
       t = $realtime;
     end

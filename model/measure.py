@@ -5,7 +5,7 @@ printed only from a measurement that ran.
 """
 import numpy as np
 
-TRACK, SKIP, HOLD = 0, 1, 2  # controller modes (rtl/elbow_rail_ctrl.sv)
+TRACK, SAR, HOLD, DOWN = 0, 1, 2, 3  # controller modes (rtl/elbow_rail_ctrl.sv)
 
 
 def read_trace(path):
@@ -72,12 +72,12 @@ def settle_time(t, v, t_start, target, band, t_end):
 
 
 def search_entries(t, mode, gain, t0, t1):
-    """Number of search entries in [t0, t1]: a droop jump (mode from TRACK to SKIP or HOLD) or
-    the PD gain leaving 1 LSB (gain exponent from 0 to above 0)."""
+    """Number of search entries in [t0, t1]: a droop jump (mode from TRACK to HOLD), a release
+    cut (TRACK to DOWN) or the PD gain leaving 1 LSB in TRACK (gain exponent from 0 to above 0)."""
     m = window(t, t0, t1)
     md, g = mode[m], gain[m]
-    jumps = (md[:-1] == TRACK) & np.isin(md[1:], (SKIP, HOLD))
-    rises = (g[:-1] == 0) & (g[1:] > 0) & (md[1:] == TRACK)
+    jumps = (md[:-1] == TRACK) & np.isin(md[1:], (HOLD, DOWN))
+    rises = (g[:-1] == 0) & (g[1:] > 0) & (md[:-1] == TRACK) & (md[1:] == TRACK)
     return int(np.sum(jumps) + np.sum(rises))
 
 

@@ -17,7 +17,7 @@ import measure as ms  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "model")
-LSBS = ["6.3", "10", "15"]
+LSBS = ["7.92", "10.7", "13.17"]  # slow_cold, tt, fast_hot (model/run.py CORNERS)
 
 
 def main():

@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 """Run the elbow-rail loop model (model/elbow_rail_loop.sv around rtl/elbow_rail_ctrl.sv) in Icarus.
 
-    python3 model/run.py [limit] [step] [startup] [--jobs N] [--out build/model] [-P NAME=VALUE]...
+    python3 model/run.py [limit] [step] [startup] [loadreg] [bench] [--cross] [--jobs N] [--out build/model]
+                         [-P NAME=VALUE]...
 
 Records (each writes build/model/<record>.csv and prints `name = value` figures, marked model):
+  loadreg  benches/loadreg.sp's profile (50u, 250u, 1m, 500u, 100u, 50u) at three clock phases
+  bench    the transistor startup and step benches as run (for the model-schematic comparison)
   limit    limit cycle at loads 50 uA..1 mA, three LSBs, comparator offsets 0 and +-3 sigma (15 mV)
   step     50 -> 500 uA step (10 ns edge) at ten phases within the clock period, then the release
-  startup  reset, enable at 1 us, 0.5 mA and 1 mA, each LSB (the review case is LSB 6.3 uA)
-No record named: all three. -P overrides a controller parameter (KICK, N_RUN, G_MAX, W_HOLD,
-S0_LOG2, SKIP_STALE) for exploration; the figures of record use the RTL defaults.
+  startup  reset, enable at 1 us, 0.5 mA and 1 mA, each LSB (the review case is LSB 7.92 uA)
+No record named: all five. -P overrides a controller parameter (any of rtl/elbow_rail_ctrl.sv's,
+e.g. N_DN, W_HOLD, LAND_SAR) for exploration; the figures of record use the RTL defaults.
+--cross adds the ff / -40 C / 1.3 V crossing to every record.
 Exit status non-zero when a compile, a run or a measurement fails.
 """
 import argparse
@@ -24,18 +28,30 @@ import measure as ms  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "model", "elbow_rail_loop.sv"), os.path.join(ROOT, "rtl", "elbow_rail_ctrl.sv")]
 
-# Hand-entered corner parameters for now (later taken from the block benches):
-# LSB at VDS 0.2 V (uA), the corner's VIN (V), off-leakage per unit (nA).
+# Corner parameters from the block benches (schematic), keyed by the LSB at VOUT 0.9 V (uA):
+# - array bench (benches/array.sp, array_iv.csv, code 128, VOUT 0.6..1.1 V): least-squares fit of
+#   I_unit = K (Vov v - v^2/2), v = VIN - VOUT; residual <= 0.09 uA per unit. LSB at VOUT 0.9 V:
+#   7.92 / 10.70 / 13.17 uA; leakage 0.06 uA for all 255 units at fast_hot (0.25 nA a unit);
+# - sa_comp bench: decision t_dec after CLK, CLKD (t_cap) and CLKU (t_upd) after CLK; t_drv is
+#   d_cosim's 0.3 ns, the 2.5 kohm output into the driver's input, and the drivers' <= 0.65 ns.
 CORNERS = {
-    6.3: dict(name="slow_cold", vin=1.1, leak_na=1.0),
-    10.0: dict(name="tt", vin=1.2, leak_na=2.0),
-    15.0: dict(name="fast_hot", vin=1.3, leak_na=20.0),
+    7.92: dict(name="slow_cold", vin=1.1, k_ua_v2=88.1, vov=0.552, leak_na=0.01, t_dec=2.3, t_cap=5.2,
+               t_upd=13.5, t_drv=1.5),
+    10.7: dict(name="tt", vin=1.2, k_ua_v2=61.5, vov=0.732, leak_na=0.05, t_dec=1.8, t_cap=3.9,
+               t_upd=10.3, t_drv=1.5),
+    13.17: dict(name="fast_hot", vin=1.3, k_ua_v2=45.8, vov=0.922, leak_na=0.25, t_dec=1.3, t_cap=3.0,
+                t_upd=7.9, t_drv=1.5),
 }
+# The ff / -40 C / 1.3 V crossing (LSB 18.5 uA at VOUT 0.9 V; K 70.6, Vov 0.854), fast_hot timing:
+# run with --cross (step and loadreg only).
+CROSS = {18.5: dict(name="ff_cold", vin=1.3, k_ua_v2=70.6, vov=0.854, leak_na=0.05, t_dec=1.3, t_cap=3.0,
+                    t_upd=7.9, t_drv=1.5)}
 LOADS_UA = [50, 100, 250, 500, 750, 1000]  # total load; 18 kohm gives 50 uA at 0.9 V
 SIGMA_MV = 5.0
 OFFSETS = [(0.0, 0.0), (-3 * SIGMA_MV, 3 * SIGMA_MV), (3 * SIGMA_MV, -3 * SIGMA_MV),
            (-3 * SIGMA_MV, -3 * SIGMA_MV), (3 * SIGMA_MV, 3 * SIGMA_MV)]
 V_DROOP = 0.87
+LSBS = list(CORNERS)  # main() adds the crossing with --cross
 R_LOAD_UA = 50.0  # the 18 kohm part of every load at 0.9 V
 
 
@@ -58,13 +74,13 @@ def run_case(vvp, trace, **args):
 
 
 def corner_args(lsb):
-    c = CORNERS[lsb]
-    return dict(lsb_ua=lsb, vin=c["vin"], leak_na=c["leak_na"])
+    c = {**CORNERS, **CROSS}[lsb]
+    return {k: v for k, v in c.items() if k != "name"}
 
 
 # ---------------- records ----------------
 def limit_cases():
-    for lsb in CORNERS:
+    for lsb in LSBS:
         for load in LOADS_UA:
             for off_reg, off_droop in OFFSETS:
                 name = f"limit_lsb{lsb:g}_load{load}_off{off_reg:+g}{off_droop:+g}"
@@ -88,7 +104,7 @@ T_REL = 6000.0  # release this long after the step
 
 
 def step_cases():
-    for lsb in CORNERS:
+    for lsb in LSBS:
         for k in range(10):
             t1 = T_STEP + 10.0 * k  # the clock's rising edges are at multiples of 100 ns
             yield f"step_lsb{lsb:g}_ph{k}", dict(lsb=lsb, phase_ns=10.0 * k, t_step=t1), dict(
@@ -113,7 +129,7 @@ T_EN = 1000.0
 
 
 def startup_cases():
-    for lsb in CORNERS:
+    for lsb in LSBS:
         for load in (500, 1000):
             yield f"startup_lsb{lsb:g}_load{load}", dict(lsb=lsb, load=load), dict(
                 corner_args(lsb), i0_ua=load - R_LOAD_UA, t_rst_ns=200, t_en_ns=T_EN, t_end_ns=12000)
@@ -127,14 +143,74 @@ def startup_measure(meta, tr):
                 searches=ms.search_entries(t, mode, gain, T_EN, t[-1]))
 
 
+# loadreg as benches/loadreg.sp: reset 0.2 us, enable 0.5 us, sink (beyond the 18 kohm's 50 uA)
+# 0 until 5.5 us, then 200, 950, 450, 50, 0 uA, 2.5 us each, 10 ns edges; each level's mean over
+# its last half. Clock phases: the bench's first edge at 10 ns, and 40 and 70 ns.
+LOADREG_STEPS = [(5500.0, 200.0), (8000.0, 950.0), (10500.0, 450.0), (13000.0, 50.0), (15500.0, 0.0)]
+LOADREG_LEVELS = [(3000.0, 5500.0, 50), (5500.0, 8000.0, 250), (8000.0, 10500.0, 1000),
+                  (10500.0, 13000.0, 500), (13000.0, 15500.0, 100), (15500.0, 18000.0, 50)]
+
+
+def loadreg_cases():
+    for lsb in LSBS:
+        for ph in (10.0, 40.0, 70.0):
+            args = dict(corner_args(lsb), phase_ns=ph, i0_ua=0.0, t_rst_ns=200, t_en_ns=500, t_end_ns=18000)
+            for k, (ts, i) in enumerate(LOADREG_STEPS, start=1):
+                args[f"t{k}_ns"], args[f"i{k}_ua"] = ts, i
+            yield f"loadreg_lsb{lsb:g}_ph{ph:g}", dict(lsb=lsb, phase_ns=ph), args
+
+
+def loadreg_measure(meta, tr):
+    t, v, code, mode, gain = tr
+    out = dict(meta)
+    worst = 0.0
+    for k, (a, b, load) in enumerate(LOADREG_LEVELS, start=1):
+        m = ms.mean(t, v, 0.5 * (a + b), b)
+        out[f"level{k}_err_mv"] = 1e3 * (m - 0.9)
+        out[f"level{k}_ripple_mv"] = 1e3 * ms.ripple_pp(t, v, 0.5 * (a + b), b)
+        out[f"level{k}_vmax_mv"] = 1e3 * ms.vmax(t, v, a, b)
+        worst = max(worst, abs(m - 0.9))
+    out["vout_err_mv"] = 1e3 * worst
+    return out
+
+
+# The two transistor benches that were run at tt (benches/startup.sp, benches/step.sp), for the
+# model-against-schematic comparison: first CLK edge at 10 ns, reset released at 0.2 us.
+def bench_cases():
+    for lsb in LSBS:
+        yield f"bench_startup_lsb{lsb:g}", dict(lsb=lsb, bench="startup"), dict(
+            corner_args(lsb), phase_ns=10.0, i0_ua=450.0, t_rst_ns=200, t_en_ns=1000, t_end_ns=12000)
+        yield f"bench_step_lsb{lsb:g}", dict(lsb=lsb, bench="step"), dict(
+            corner_args(lsb), phase_ns=10.0, i0_ua=0.0, t_rst_ns=200, t_en_ns=500, t1_ns=4968.0, i1_ua=450.0,
+            t2_ns=8500.0, i2_ua=0.0, t_end_ns=12000)
+
+
+def bench_measure(meta, tr):
+    t, v, code, mode, gain = tr
+    if meta["bench"] == "startup":
+        su = ms.settle_time(t, v, 1000.0, 0.9, 0.020, t[-1])
+        return dict(meta, startup_us=su / 1e3, overshoot_mv=1e3 * (ms.vmax(t, v, 1000.0, t[-1]) - 0.9),
+                    ripple_mv=1e3 * ms.ripple_pp(t, v, t[-1] - 4000, t[-1]),
+                    err_mv=1e3 * (ms.mean(t, v, t[-1] - 4000, t[-1]) - 0.9))
+    t1, t2 = 4968.0, 8500.0
+    fin1 = ms.mean(t, v, t2 - 1000, t2)
+    fin2 = ms.mean(t, v, t[-1] - 1000, t[-1])
+    return dict(meta, mean_before_mv=1e3 * ms.mean(t, v, t1 - 1000, t1),
+                undershoot_mv=1e3 * (ms.mean(t, v, t1 - 1000, t1) - ms.vmin(t, v, t1, t2)),
+                recovery_us=ms.settle_time(t, v, t1, fin1, 0.020, t2) / 1e3,
+                rel_overshoot_mv=1e3 * (ms.vmax(t, v, t2, t[-1]) - fin1),
+                rel_recovery_us=ms.settle_time(t, v, t2, fin2, 0.020, t[-1]) / 1e3)
+
+
 RECORDS = {"limit": (limit_cases, limit_measure), "step": (step_cases, step_measure),
-           "startup": (startup_cases, startup_measure)}
+           "startup": (startup_cases, startup_measure), "loadreg": (loadreg_cases, loadreg_measure),
+           "bench": (bench_cases, bench_measure)}
 
 
 def summarize(rec, rows, p):
     """Print the record's figures as name = value (all from the model)."""
     if rec == "limit":
-        for lsb in CORNERS:
+        for lsb in LSBS:
             rl = [r for r in rows if r["lsb"] == lsb]
             nom = [r for r in rl if r["off_reg"] == 0 and r["off_droop"] == 0]
             r500 = [r for r in nom if r["load"] == 500]
@@ -151,13 +227,26 @@ def summarize(rec, rows, p):
             w = ms.worst([(abs(r["mean_mv"] - 900.0 - r["off_reg"]), r["load"]) for r in nom])
             p(f"limit_lsb{lsb:g}_mean_err_mv_worst", w[0], f"|mean - (VREF + offset)|, at {w[1]} uA")
     elif rec == "step":
-        for lsb in CORNERS:
+        for lsb in LSBS:
             rl = [r for r in rows if r["lsb"] == lsb]
             for key, pick in (("undershoot_mv", max), ("recovery_us", max), ("rel_overshoot_mv", max),
                               ("rel_recovery_us", max)):
                 w = ms.worst([(r[key], r["phase_ns"]) for r in rl], pick)
                 p(f"step_lsb{lsb:g}_{key}_worst", w[0], f"phase {w[1]:g} ns")
             p(f"step_lsb{lsb:g}_undershoot_mv_best", min(r["undershoot_mv"] for r in rl))
+    elif rec == "loadreg":
+        for lsb in LSBS:
+            rl = [r for r in rows if r["lsb"] == lsb]
+            w = ms.worst([(r["vout_err_mv"], r["phase_ns"]) for r in rl])
+            p(f"loadreg_lsb{lsb:g}_vout_err_mv_worst", w[0], f"worst level, phase {w[1]:g} ns")
+            for k in range(1, len(LOADREG_LEVELS) + 1):
+                w = ms.worst([(abs(r[f"level{k}_err_mv"]), r[f"level{k}_err_mv"]) for r in rl])
+                p(f"loadreg_lsb{lsb:g}_level{k}_err_mv", w[1], f"{LOADREG_LEVELS[k - 1][2]} uA, worst phase")
+    elif rec == "bench":
+        for r in rows:
+            base = f"bench_{r['bench']}_lsb{r['lsb']:g}"
+            for key in [k for k in r if k not in ("lsb", "bench", "name")]:
+                p(f"{base}_{key}", r[key])
     elif rec == "startup":
         for r in rows:
             base = f"startup_lsb{r['lsb']:g}_load{r['load']}"
@@ -171,6 +260,7 @@ def main(argv=None):
     ap.add_argument("records", nargs="*", default=[], help="limit, step, startup (default: all)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "model"))
+    ap.add_argument("--cross", action="store_true", help="also the ff / -40 C / 1.3 V crossing")
     ap.add_argument("-P", dest="params", action="append", default=[], metavar="NAME=VALUE")
     a = ap.parse_args(argv)
     records = a.records or list(RECORDS)
@@ -178,6 +268,8 @@ def main(argv=None):
     if bad:
         ap.error(f"unknown record(s): {bad}")
     params = dict(x.split("=", 1) for x in a.params)
+    if a.cross:
+        LSBS.extend(CROSS)
     os.makedirs(os.path.join(a.out, "traces"), exist_ok=True)
     vvp = compile_model(a.out, params)
 
@@ -193,7 +285,8 @@ def main(argv=None):
                     for n, meta, args in jobs]
             rows = [meas(dict(meta, name=n), f.result()) for (n, meta, args), f in zip(jobs, futs)]
         with open(os.path.join(a.out, f"{rec}.csv"), "w", newline="") as f:
-            w = csv.DictWriter(f, fieldnames=list(rows[0]))
+            fields = list(dict.fromkeys(k for r in rows for k in r))
+            w = csv.DictWriter(f, fieldnames=fields)
             w.writeheader()
             w.writerows(rows)
         summarize(rec, rows, p)

@@ -9,27 +9,33 @@
 //   cmp_en  = the synchronised enable, retimed on clk_cap's falling edge (CLK is low then), so
 //             an AND with CLK into the comparators' StrongARM clock never makes a runt pulse.
 //
-// Loop rules (chosen on the loop model, model/; figures in docs/controller.md):
-//   One PD law with an adaptive gain G = 2^g LSB, u = +1 when UP (VOUT below VREF) else -1:
-//     decisions agree: code += u*G;  reversal: g -= 1, then code += KICK*u*G.
-//     With G = 1 this is track: u_n + kp*(u_n - u_{n-1}), KICK = 1 + 2*kp. No hold on reversal.
-//   Run search (either direction; the downward path after a load release): N_RUN equal decisions
-//     in a row from track (2*N_RUN inside a search) raise g by one, up to G_MAX.
-//   Droop search (upward; start-up too, DROOP is set at enable): in track, DROOP set jumps the
-//     code by S0 and holds while DROOP stays set; after W_HOLD held periods it jumps by S0 again.
-//     DROOP clearing is the derivative (VOUT rising through the window): the code moves back by
-//     S0/2 and the PD takes over with G = S0/4, halving at each reversal down to track's 1 LSB.
-//   The decision after the jump is not skipped by default (SKIP_STALE): with the code at the
-//     array 14 ns after CLK, the next sample already shows the new current.
+// Loop rules (round 2, chosen on the loop model, model/; figures in docs/controller.md),
+// u = +1 when UP (VOUT below VREF) else -1:
+//   TRACK: code += u while the decisions agree; at a reversal code += u*max(KICK, r/2 + 1), r the
+//     length of the run that ended (it crossed the load's code near its middle). No hold.
+//   HOLD (droop search, start-up too; DROOP is set at enable): DROOP in TRACK jumps by S0 and
+//     holds while DROOP stays set; after W_HOLD (start-up) or W_DROOP held periods it raises the
+//     code by 2^R_LOG2. DROOP clearing (VOUT rising through the window) steps back by
+//     2^LAND_LOG2, then TRACK (or a SAR, LAND_SAR).
+//   DOWN (release search, the downward path): N_DN decisions above VREF in a row, and 2 more than
+//     the run below VREF before (at most N_DN + 2), cut the code by a quarter (FIRST_Q) or half;
+//     each further W_DN periods above VREF halve it; UP back gives back half the last cut, then a
+//     SAR (step halving every period with UP's sign) ends in TRACK; DROOP gives the cut back.
 // The code saturates at 0 and 255 and never wraps. d[i] turns on 2^i array units.
 
 module elbow_rail_ctrl #(
-    parameter int KICK       = 3,    // move at a reversal, 1 + 2*kp gain steps (3: kp = 1)
-    parameter int N_RUN      = 5,    // equal UP decisions in a row that double the gain
-    parameter int G_MAX      = 3,    // largest PD gain exponent reached by runs (8 LSB)
-    parameter int W_HOLD     = 8,    // held periods with DROOP set before raising again
-    parameter int S0_LOG2    = 6,    // droop jump S0 = 2^S0_LOG2
-    parameter bit SKIP_STALE = 1'b0  // skip the decision that follows the jump
+    parameter int KICK      = 3,   // move at a reversal, 1 + 2*kp gain steps (3: kp = 1)
+    parameter int N_RUN     = 5,   // UP decisions in a row that double the upward gain
+    parameter int G_MAX     = 0,   // largest upward PD gain exponent reached by runs (0: off)
+    parameter int W_HOLD    = 16,  // start-up: held periods with DROOP set before raising again
+    parameter int W_DROOP   = 4,   // the same after a droop in regulation
+    parameter int S0_LOG2   = 6,   // droop jump S0 = 2^S0_LOG2
+    parameter int R_LOG2    = 5,   // re-raise after W_HOLD: 2^R_LOG2
+    parameter int LAND_LOG2 = 5,   // step back when DROOP clears: 2^LAND_LOG2
+    parameter int N_DN      = 3,   // decisions above VREF in a row that start the release cut
+    parameter int W_DN      = 1,   // periods after a cut, still above VREF, before the next
+    parameter bit LAND_SAR  = 1'b0,// after the landing step: SAR (1) or track at once (0)
+    parameter bit FIRST_Q   = 1'b1 // the release's first cut: a quarter of the code (1) or half
 ) (
     input  logic       clk_cap,
     input  logic       clk_upd,
@@ -83,84 +89,156 @@ module elbow_rail_ctrl #(
   assign cmp_en = cmp_en_q;
 
   // ---------------- code and search state, clk_upd --------------------------------------------
-  localparam logic [1:0] TRACK = 2'd0, SKIP = 2'd1, HOLD = 2'd2;
+  // TRACK: PD, with the upward gain rise. HOLD: droop search, waiting for DROOP to clear.
+  // SAR: step s halves every period with UP's sign, down to 1, then TRACK. DOWN: release search.
+  localparam logic [1:0] TRACK = 2'd0, SAR = 2'd1, HOLD = 2'd2, DOWN = 2'd3;
 
   logic [7:0] code, n_code;
   logic [1:0] mode, n_mode;
-  logic [2:0] gexp, n_gexp;  // PD gain = 2^gexp LSB (0: plain track; > 0: the search's steps)
-  logic [4:0] wcnt, n_wcnt;  // held periods
-  logic [3:0] run, n_run;  // equal UP decisions in a row
+  logic [2:0] gexp, n_gexp;  // TRACK: PD gain 2^gexp LSB; SAR: step 2^gexp
+  logic [4:0] wcnt, n_wcnt;  // periods held (HOLD) or since the last cut (DOWN)
+  logic [4:0] run, n_run;  // equal UP decisions in a row (saturates at 31)
+  logic [4:0] back;  // reversal move: max(KICK, run/2 + 1) LSB
+  logic [4:0] prun, n_prun;  // length of the previous run (the other direction)
+  logic [4:0] ndn;  // release threshold: max(N_DN, prun + 2)
   logic u_prev, n_u_prev;  // last UP decision
+  logic [7:0] cut, n_cut;  // DOWN: the last cut
+  logic boot, n_boot;  // start-up: from enable until DROOP first clears (the long bounded wait)
 
   logic signed [9:0] delta;  // code move this period
   logic signed [10:0] sum;
   logic signed [9:0] u;  // +1 / -1 from UP
   logic [2:0] g;  // gain exponent used for this period's move
+  logic [7:0] half;  // code - code/2 (the cut of a halving)
 
+  // log2 of the largest power of two <= x/2 (the SAR's first step back after a cut of x), >= 0
+  function automatic logic [2:0] half_log2(input logic [7:0] x);
+    half_log2 = 3'd0;
+    for (int k = 1; k < 8; k++) if (x[k]) half_log2 = 3'(k - 1);
+  endfunction
+
+  // Some comparisons are constant for some parameter values (G_MAX = 0, W_DN = 1).
+  /* verilator lint_off UNSIGNED */
   always_comb begin
     n_code   = code;
     n_mode   = mode;
     n_gexp   = gexp;
     n_wcnt   = wcnt;
     n_run    = run;
-    n_u_prev = u_prev;
+    n_u_prev = up_q;
+    n_cut    = cut;
+    n_boot   = boot;
     delta    = 10'sd0;
     u        = up_q ? 10'sd1 : -10'sd1;
     g        = gexp;
+    half     = code >> 1;
+    back     = ((run >> 1) + 5'd1 > 5'(KICK)) ? (run >> 1) + 5'd1 : 5'(KICK);
+    n_prun   = prun;
+    ndn      = (prun > 5'(N_DN)) ? 5'(N_DN + 2) : (prun > 5'(N_DN - 2)) ? prun + 5'd2 : 5'(N_DN);
 
     case (mode)
       TRACK: begin
-        if (droop_q && (gexp == 3'd0)) begin
-          // DROOP in track (VOUT below the window): jump up by S0 and hold. At enable the code
-          // is 0 and DROOP is set: start-up is the same search.
-          n_mode = SKIP_STALE ? SKIP : HOLD;
+        if (droop_q) begin
+          // DROOP (VOUT below the window): jump up by S0 and hold. At enable the code is 0 and
+          // DROOP is set: start-up is the same search.
+          n_mode = HOLD;
           n_wcnt = 5'd0;
-          n_run  = 4'd0;
+          n_run  = 5'd0;
+          n_gexp = 3'd0;
           delta  = 10'sd1 <<< S0_LOG2;
         end else if (up_q != u_prev) begin
-          // Reversal: the gain halves, then the proportional kick.
-          g        = (gexp == 3'd0) ? 3'd0 : gexp - 3'd1;
-          n_gexp   = g;
-          delta    = 10'(KICK) * (u <<< g);
-          n_run    = 4'd1;
-          n_u_prev = up_q;
-        end else if (run >= ((gexp == 3'd0) ? 4'(N_RUN - 1) : 4'(2 * N_RUN - 1))) begin
-          // N equal decisions in a row from track (2N within a search, so a search cannot
-          // settle into a cycle of N up, N down): the gain doubles. This is the search's entry
-          // in either direction (the downward path after a load release).
-          g        = (gexp >= 3'(G_MAX)) ? gexp : gexp + 3'd1;
-          n_gexp   = g;
-          delta    = u <<< g;
-          n_run    = 4'd1;
+          // Reversal: the gain halves, then the proportional kick, at least half the run: a
+          // run of r one-LSB moves crossed the load's code near its middle (VOUT's extremum),
+          // so moving back by r/2 lands on it and the slow track cycle dies in one swing.
+          g      = (gexp == 3'd0) ? 3'd0 : gexp - 3'd1;
+          n_gexp = g;
+          delta  = 10'(back) * (u <<< g);
+          n_run  = 5'd1;
+          n_prun = run;
+        end else if (!up_q && run >= ndn - 5'd1 && code != 8'd0) begin
+          // N_DN decisions of VOUT above VREF in a row, and 2 more than the run below VREF
+          // before (a track swing is about as long as the one before it): the current exceeds
+          // the load (a release). Cut the code by half at once and wait in DOWN.
+          n_mode = DOWN;
+          n_cut  = FIRST_Q ? (code >> 2) + {7'd0, code[1]} : code - half;
+          delta  = FIRST_Q ? -10'(signed'({2'b00, (code >> 2) + {7'd0, code[1]}}))
+                           : -10'(signed'({2'b00, code - half}));
+          n_wcnt = 5'd0;
+          n_run  = 5'd0;
+          n_gexp = 3'd0;
+        end else if (up_q && (gexp < 3'(G_MAX)) && run >= 5'(N_RUN - 1 + 2 * N_RUN * gexp)) begin
+          // N_RUN UP decisions in a row (VOUT between the window and VREF): the gain doubles,
+          // then again after 2 N_RUN more (so it cannot settle into a cycle of N up, N down).
+          g      = gexp + 3'd1;
+          n_gexp = g;
+          delta  = u <<< g;
+          n_run  = run + 5'd1;
         end else begin
           delta = u <<< g;
-          n_run = run + 4'd1;
+          n_run = (run == 5'h1f) ? run : run + 5'd1;
         end
       end
-      SKIP: begin
-        // The decision after a jump was sampled before VOUT answered: ignore it.
-        n_mode = HOLD;
-        n_wcnt = 5'd0;
-      end
       HOLD: begin
+        n_u_prev = 1'b1;
         if (droop_q) begin
-          if (wcnt >= 5'(W_HOLD - 1)) begin
-            // Bounded wait: DROOP still set after W periods, raise the code again by S0.
-            delta  = 10'sd1 <<< S0_LOG2;
-            n_mode = SKIP_STALE ? SKIP : HOLD;
+          if (wcnt >= (boot ? 5'(W_HOLD - 1) : 5'(W_DROOP - 1))) begin
+            // Bounded wait: DROOP still set after W_HOLD periods, raise the code again.
+            delta  = 10'sd1 <<< R_LOG2;
             n_wcnt = 5'd0;
           end else begin
             n_wcnt = wcnt + 5'd1;
           end
         end else begin
-          // DROOP cleared: VOUT rises through the window (the derivative), so the jump exceeds
-          // the load: move back by S0/2 and hand over to the PD with gain S0/4, halving at
-          // each reversal.
-          delta    = -(10'sd1 <<< (S0_LOG2 - 1));
-          n_gexp   = 3'(S0_LOG2 - 2);
-          n_mode   = TRACK;
+          // DROOP cleared: VOUT rises through the window (the derivative), so the current
+          // exceeds the load. Step back by 2^LAND_LOG2, then track (or SAR from half that).
+          n_boot = 1'b0;
+          delta  = -(10'sd1 <<< LAND_LOG2);
+          n_mode = LAND_SAR ? SAR : TRACK;
+          n_gexp = LAND_SAR ? 3'(LAND_LOG2 - 1) : 3'd0;
           n_u_prev = 1'b0;
-          n_run    = 4'd1;
+          n_run    = 5'd1;
+        end
+      end
+      SAR: begin
+        if (droop_q) begin
+          // Fell through the window again: the search restarts (jump by S0).
+          n_mode = HOLD;
+          n_wcnt = 5'd0;
+          n_gexp = 3'd0;
+          delta  = 10'sd1 <<< S0_LOG2;
+        end else begin
+          delta = u <<< gexp;
+          if (gexp == 3'd0) begin
+            n_mode = TRACK;
+            n_run  = 5'd1;
+          end else begin
+            n_gexp = gexp - 3'd1;
+          end
+        end
+      end
+      DOWN: begin
+        if (droop_q) begin
+          // The last cut took VOUT through the window: give it back and track.
+          delta  = 10'(signed'({2'b00, cut}));
+          n_mode = TRACK;
+          n_run  = 5'd1;
+          n_prun = 5'd0;
+        end else if (up_q) begin
+          // VOUT fell below VREF: the last cut went below the load. Give back half of it and
+          // finish with the SAR.
+          n_gexp = half_log2(cut);
+          delta  = 10'(signed'({2'b00, cut >> 1}));
+          n_mode = (half_log2(cut) == 3'd0) ? TRACK : SAR;
+          n_gexp = (half_log2(cut) == 3'd0) ? 3'd0 : half_log2(cut) - 3'd1;
+          n_run  = 5'd1;
+          n_prun = 5'd0;
+        end else if (wcnt >= 5'(W_DN - 1)) begin
+          // Still above VREF W_DN periods after the cut: halve again.
+          n_cut  = (code == 8'd0) ? cut : code - half;
+          delta  = -10'(signed'({2'b00, code - half}));
+          n_wcnt = 5'd0;
+        end else begin
+          n_wcnt = wcnt + 5'd1;
         end
       end
       default: n_mode = TRACK;
@@ -178,10 +256,14 @@ module elbow_rail_ctrl #(
       n_mode   = TRACK;
       n_gexp   = 3'd0;
       n_wcnt   = 5'd0;
-      n_run    = 4'd0;
+      n_run    = 5'd0;
       n_u_prev = 1'b1;
+      n_cut    = 8'd0;
+      n_prun   = 5'd0;
+      n_boot   = 1'b1;
     end
   end
+  /* verilator lint_on UNSIGNED */
 
   always_ff @(posedge clk_upd or negedge rst_i_n) begin
     if (!rst_i_n) begin
@@ -189,8 +271,11 @@ module elbow_rail_ctrl #(
       mode   <= TRACK;
       gexp   <= 3'd0;
       wcnt   <= 5'd0;
-      run    <= 4'd0;
+      run    <= 5'd0;
       u_prev <= 1'b1;
+      cut    <= 8'd0;
+      prun   <= 5'd0;
+      boot   <= 1'b1;
     end else begin
       code   <= n_code;
       mode   <= n_mode;
@@ -198,6 +283,9 @@ module elbow_rail_ctrl #(
       wcnt   <= n_wcnt;
       run    <= n_run;
       u_prev <= n_u_prev;
+      cut    <= n_cut;
+      prun   <= n_prun;
+      boot   <= n_boot;
     end
   end
 

@@ -1,7 +1,8 @@
 """ctrl_cosim in ngspice (d_cosim + Verilator): reset gives code 0, UP and DROOP held high search
 the code up, EN low returns the code to 0 while CLKD keeps running, EN high searches again.
 Runs tests/cases/ctrl_cosim.cir on spice/ctrl_cosim.spice with $ROOT put in; builds
-build/cosim/elbow_rail_cosim.so with vlnggen when it is missing or older than the RTL."""
+build/cosim/elbow_rail_cosim.so with vlnggen when it is missing or older than the RTL.
+ELBOW_RAIL_COSIM_SO=/path/to/elbow_rail_cosim.so runs it on a library built elsewhere instead (no build)."""
 import os
 import shutil
 import subprocess
@@ -10,13 +11,17 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SO = os.path.join(ROOT, "build", "cosim", "elbow_rail_cosim.so")
+SO_DEFAULT = os.path.join(ROOT, "build", "cosim", "elbow_rail_cosim.so")
+SO = os.environ.get("ELBOW_RAIL_COSIM_SO", SO_DEFAULT)
 RTL = [os.path.join(ROOT, "rtl", "elbow_rail_cosim.v"), os.path.join(ROOT, "rtl", "elbow_rail_ctrl.sv")]
 VDD = 1.2
 
 
 def build_so():
     """The build command of the library (the same as the Makefile rule should run)."""
+    if SO != SO_DEFAULT:
+        assert os.path.exists(SO), f"no library {SO}"
+        return
     if os.path.exists(SO) and os.path.getmtime(SO) > max(os.path.getmtime(f) for f in RTL):
         return
     d = os.path.dirname(SO)
@@ -55,7 +60,7 @@ def sim(tmp_path_factory):
     build_so()
     d = tmp_path_factory.mktemp("ctrl_cosim")
     with open(os.path.join(ROOT, "spice", "ctrl_cosim.spice")) as f:
-        sub = f.read().replace("$ROOT", ROOT)
+        sub = f.read().replace("$ROOT/build/cosim/elbow_rail_cosim.so", SO).replace("$ROOT", ROOT)
     (d / "ctrl_cosim.spice").write_text(sub)
     shutil.copy(os.path.join(ROOT, "tests", "cases", "ctrl_cosim.cir"), d)
     r = subprocess.run(["ngspice", "-b", "ctrl_cosim.cir"], cwd=d, capture_output=True, text=True)
@@ -81,8 +86,9 @@ def test_up_searches_code_up(sim):
     t, clkd, code, cmp_en = sim
     m = (t > 0.3e-6) & (t < 4.0e-6)
     assert np.all(np.diff(code[m]) >= 0)  # UP and DROOP high: the code only climbs
-    assert at(t, code, 1.5e-6) >= 64  # the droop jump S0
-    assert at(t, code, 3.9e-6) == 255  # raised again after W held periods, saturated, no wrap
+    assert at(t, code, 1.5e-6) == 64  # the droop jump S0, held while DROOP stays set
+    # start-up's bounded wait: raised by 2^R_LOG2 = 32 after W_HOLD = 16 held periods (not 8)
+    assert at(t, code, 3.9e-6) == 96
     assert at(t, cmp_en, 3.9e-6) > 0.9 * VDD
 
 

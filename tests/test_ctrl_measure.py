@@ -47,12 +47,18 @@ def test_settle_time_known_exponential():
 
 
 def test_search_entries():
-    mode = np.array([0, 0, 2, 2, 0, 0, 1, 2, 0, 0, 0, 0])
-    gain = np.array([0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 0])
+    # TRACK 0, SAR 1, HOLD 2, DOWN 3: a droop jump, its SAR, a release cut, then a gain rise
+    mode = np.array([0, 0, 2, 2, 1, 0, 3, 3, 0, 0, 0, 0])
+    gain = np.array([0, 0, 0, 0, 2, 0, 0, 0, 0, 1, 1, 0])
     t = np.arange(len(mode)) * 50.0
-    assert ms.search_entries(t, mode, gain, 0, t[-1]) == 3  # two jumps, one gain rise
+    assert ms.search_entries(t, mode, gain, 0, t[-1]) == 3  # a jump, a cut, a gain rise (not the SAR's)
     assert ms.search_entries(t, mode, gain, 250, t[-1]) == 2
-    assert ms.search_entries(t, mode, gain, 300, t[-1]) == 1
+    assert ms.search_entries(t, mode, gain, 350, t[-1]) == 1
+    # the other order: a gain rise, a cut, then a jump
+    mode2 = np.array([0, 0, 0, 0, 3, 3, 0, 0, 2, 2, 1, 0])
+    gain2 = np.array([0, 1, 1, 0, 0, 0, 0, 0, 0, 0, 2, 0])
+    assert ms.search_entries(t, mode2, gain2, 0, t[-1]) == 3
+    assert ms.search_entries(t, mode2, gain2, 150, t[-1]) == 2
 
 
 def test_worst_picks_both_orders():

@@ -3,7 +3,7 @@
 * after CLKD), RST_N and EN through 1 kohm with 1 ns edges, UP and DROOP held high (VOUT far below
 * VREF, as at start-up) through 1 kohm, each as a comparator's latch would drive them.
 *   0.0-0.3 us  RST_N low            -> code 0, CMP_EN low
-*   0.3 us      RST_N released       -> start-up search: the code climbs (to 255: DROOP never clears)
+*   0.3 us      RST_N released       -> start-up search: 64, then +32 every 16 held periods (DROOP never clears)
 *   4.0 us      EN low, CLKD running -> code 0 within a few periods, CMP_EN low
 *   5.5 us      EN high again        -> the search starts again from code 0
 * The test reads the wrdata file and decodes the code from D7..D0.
