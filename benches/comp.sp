@@ -13,8 +13,9 @@
 * CLK rises (50 %) at 50 ns + k*100 ns; EN is low for edge 0 (no decision may happen) and rises at
 * 100 ns; INP changes at mid-period, so it is settled at each edge.
 
-* rshunt (1 Tohm on every node, 1 pA at 1 V): without it single runs stopped on "timestep too small"
-.option rshunt=1e12
+* rshunt (1 Tohm on every node, 1 pA at 1 V): without it single runs stopped on "timestep too small".
+* reltol 1e-4 here, tighter than the whole-IP runs' 1e-3: the offset is read to 0.15 mV.
+.option rshunt=1e12 reltol=1e-4
 .param rs=10k vos=0 dv=0 amp=24m nup=16 ndn=0 tr=100n
 .param tper=100n
 
