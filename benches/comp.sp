@@ -9,7 +9,7 @@
 *             (a kick shift over ~2 mV leaves this window: no figure, the run fails)
 *   4 timing: 10 kohm, INP = offset -1, +1, -1, +1 mV on edges 1..4: tdec, CLKD, CLKU, energy
 * benches/comp_meas.py reads the two wrdata files and comp_timing.txt and prints offset_mv,
-* kick_shift_mv, tdec_ns (the slower sign) and clkd_margin_ns.
+* kick_shift_mv, tdec_ns (the slower sign), clkd_margin_ns and update_window_ns (CLKU - CLKD).
 * CLK rises (50 %) at 50 ns + k*100 ns; EN is low for edge 0 (no decision may happen) and rises at
 * 100 ns; INP changes at mid-period, so it is settled at each edge.
 
@@ -126,7 +126,7 @@ let tdec_dn = (tqb4 - tc3)*1e9
 let clkd_ns = (tkd - tc2)*1e9
 let clku_ns = (tku - tc2)*1e9
 let iq_ua = -isup*1e6
-print tdec_up tdec_dn clkd_ns > comp_timing.txt
+print tdec_up tdec_dn clkd_ns clku_ns > comp_timing.txt
 let energy_fj = -isup*vsup4*100n*1e15
 echo "tdec_up_ns = $&tdec_up"
 echo "tdec_dn_ns = $&tdec_dn"

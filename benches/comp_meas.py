@@ -6,7 +6,7 @@ Reads from $SIGNOFF_DIR what the deck wrote:
                               over a slow ramp of INP up and back down, 10 kohm and 0 ohm source;
   comp_timing.txt             'name = value' lines: tdec_up, tdec_dn (ns), clkd_ns.
 Prints name = value lines: offset_mv, offset_0ohm_mv, kick_shift_mv, hysteresis_mv, ramp_step_mv,
-tdec_ns, clkd_margin_ns. Any missing or garbled input raises, and the script exits non-zero.
+tdec_ns, clkd_margin_ns, update_window_ns. Any missing or garbled input raises, and the script exits non-zero.
 """
 import os
 import sys
@@ -119,13 +119,15 @@ def main(run_dir):
     out["hysteresis_mv"] = (up10 - dn10) * 1e3
     out["ramp_step_mv"] = max(step10, step0) * 1e3
     tv = read_values(os.path.join(run_dir, "comp_timing.txt"))
-    for name in ("tdec_up", "tdec_dn", "clkd_ns"):
+    for name in ("tdec_up", "tdec_dn", "clkd_ns", "clku_ns"):
         if name not in tv:
             raise MeasError("comp_timing.txt: no %s" % name)
     if min(tv["tdec_up"], tv["tdec_dn"]) <= 0:
         raise MeasError("decision time not positive: %g, %g" % (tv["tdec_up"], tv["tdec_dn"]))
     out["tdec_ns"] = slower(tv["tdec_up"], tv["tdec_dn"])
     out["clkd_margin_ns"] = tv["clkd_ns"] - out["tdec_ns"]
+    # the controller's logic settles between its capture edge (CLKD) and its update edge (CLKU)
+    out["update_window_ns"] = tv["clku_ns"] - tv["clkd_ns"]
     return out
 
 

@@ -36,6 +36,7 @@ def test_known_offsets_and_kick():
     assert f["kick_shift_mv"] == pytest.approx(1.0, abs=0.01)
     assert f["ramp_step_mv"] == pytest.approx(0.5, abs=0.01)
     assert f["clkd_margin_ns"] == pytest.approx(2.8, abs=0.01)
+    assert f["update_window_ns"] == pytest.approx(6.5, abs=0.01)  # CLKU - CLKD, not the reverse
 
 
 def test_flips_each_way_on_the_rising_edge():

@@ -7,7 +7,7 @@ Q takes (INP - 0.9 V > offset) 1 ns after the edge and holds it. INP steps at mi
   comp_ok/        offset +1.3 mV with the 10 kohm source, +0.4 mV with 0 ohm; tdec_up 1.2 > tdec_dn 0.9
   comp_ok_swapped/ the same, tdec_up 0.9 < tdec_dn 1.2 (the worst must not depend on the order)
 Expected: offset_mv = 1.25 (flips at 1.0/1.5 mV each way), offset_0ohm_mv = 0.25, kick_shift_mv = 1.0,
-tdec_ns = 1.2, clkd_margin_ns = 4.0 - 1.2 = 2.8.
+tdec_ns = 1.2, clkd_margin_ns = 4.0 - 1.2 = 2.8, update_window_ns = 10.5 - 4.0 = 6.5.
 """
 import os
 
@@ -38,7 +38,7 @@ def wave(offset, path):
 
 def timing(up, dn, path):
     with open(path, "w") as f:
-        f.write("tdec_up = %.6e\ntdec_dn = %.6e\nclkd_ns = %.6e\n" % (up, dn, 4.0))
+        f.write("tdec_up = %.6e\ntdec_dn = %.6e\nclkd_ns = %.6e\nclku_ns = %.6e\n" % (up, dn, 4.0, 10.5))
 
 
 for name, up, dn in (("comp_ok", 1.2, 0.9), ("comp_ok_swapped", 0.9, 1.2)):
