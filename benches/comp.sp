@@ -15,7 +15,7 @@
 
 * rshunt (1 Tohm on every node, 1 pA at 1 V): without it single runs stopped on "timestep too small".
 * reltol 1e-4 here, tighter than the whole-IP runs' 1e-3: the offset is read to 0.15 mV.
-.option rshunt=1e12 reltol=1e-4
+.option rshunt=1e12 reltol=1e-4 method=gear
 .param rs=10k vos=0 dv=0 amp=24m nup=16 ndn=0 tr=100n
 .param tper=100n
 
