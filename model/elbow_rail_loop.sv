@@ -27,14 +27,17 @@ module elbow_rail_loop #(
     parameter int N_RUN     = 5,
     parameter int G_MAX     = 0,
     parameter int W_HOLD    = 16,
-    parameter int W_DROOP   = 4,
+    parameter int W_DROOP   = 2,
     parameter int S0_LOG2   = 6,
+    parameter int SB_LOG2   = 6,
     parameter int R_LOG2    = 5,
     parameter int LAND_LOG2 = 5,
     parameter int N_DN      = 3,
     parameter int W_DN      = 1,
     parameter bit LAND_SAR  = 1'b0,
-    parameter bit FIRST_Q   = 1'b1
+    parameter bit FIRST_Q   = 1'b1,
+    parameter int GB_SH     = 3,
+    parameter bit DN_JUMP   = 1'b1
 );
   // ---- fixed constants of the loop ----
   localparam real DT = 0.5;  // ns, integration step
@@ -71,12 +74,15 @@ module elbow_rail_loop #(
       .W_HOLD(W_HOLD),
       .W_DROOP(W_DROOP),
       .S0_LOG2(S0_LOG2),
+      .SB_LOG2(SB_LOG2),
       .R_LOG2(R_LOG2),
       .LAND_LOG2(LAND_LOG2),
       .N_DN(N_DN),
       .W_DN(W_DN),
       .LAND_SAR(LAND_SAR),
-      .FIRST_Q(FIRST_Q)
+      .FIRST_Q(FIRST_Q),
+      .GB_SH(GB_SH),
+      .DN_JUMP(DN_JUMP)
   ) dut (
       .clk_cap(clk_cap),
       .clk_upd(clk_upd),

@@ -16,20 +16,20 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as ms  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUT = os.path.join(ROOT, "build", "model")
-LSBS = ["7.92", "10.7", "13.17"]  # slow_cold, tt, fast_hot (model/run.py CORNERS)
+OUT = os.environ.get("ELBOW_RAIL_MODEL_OUT", os.path.join(ROOT, "build", "model"))
+CASES = ["slow_cold_1.1", "tt_1.2", "fast_hot_1.3"]  # each corner at its own VIN (model/run.py CASES)
 
 
 def main():
     rows = list(csv.DictReader(open(os.path.join(OUT, "step.csv"))))
     fig, ax = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    for lsb in LSBS:
-        rl = [r for r in rows if float(r["lsb"]) == float(lsb)]
+    for case in CASES:
+        rl = [r for r in rows if r["case"] == case]
         w = max(rl, key=lambda r: float(r["undershoot_mv"]))
         t, v, code, _, _ = ms.read_trace(os.path.join(OUT, "traces", w["name"] + ".txt"))
         t1 = float(w["t_step"])
         m = ms.window(t, t1 - 500, t1 + 3000)
-        ax[0].plot((t[m] - t1) / 1e3, v[m] * 1e3, label=f"LSB {lsb} uA, phase {float(w['phase_ns']):g} ns")
+        ax[0].plot((t[m] - t1) / 1e3, v[m] * 1e3, label=f"{case} V, LSB {w['lsb']} uA, phase {float(w['phase_ns']):g} ns")
         ax[1].step((t[m] - t1) / 1e3, code[m], where="post")
     ax[0].axhline(900, color="k", lw=0.5)
     ax[0].axhline(870, color="r", lw=0.5, ls="--")
@@ -42,10 +42,10 @@ def main():
     fig.savefig(os.path.join(ROOT, "docs", "plots", "ctrl_step.png"), dpi=90)
 
     fig, ax = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-    for lsb in LSBS:
-        t, v, code, _, _ = ms.read_trace(os.path.join(OUT, "traces", f"limit_lsb{lsb}_load500_off+0+0.txt"))
+    for case in CASES:
+        t, v, code, _, _ = ms.read_trace(os.path.join(OUT, "traces", f"limit_{case}_load500_off+0+0.txt"))
         m = ms.window(t, 15000, 16500)
-        ax[0].plot((t[m] - 15000) / 1e3, v[m] * 1e3, label=f"LSB {lsb} uA")
+        ax[0].plot((t[m] - 15000) / 1e3, v[m] * 1e3, label=f"{case} V")
         ax[1].step((t[m] - 15000) / 1e3, code[m], where="post")
     ax[0].axhline(900, color="k", lw=0.5)
     ax[0].set_ylabel("VOUT (mV)")

@@ -28,30 +28,52 @@ import measure as ms  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "model", "elbow_rail_loop.sv"), os.path.join(ROOT, "rtl", "elbow_rail_ctrl.sv")]
 
-# Corner parameters from the block benches (schematic), keyed by the LSB at VOUT 0.9 V (uA):
-# - array bench (benches/array.sp, array_iv.csv, code 128, VOUT 0.6..1.1 V): least-squares fit of
-#   I_unit = K (Vov v - v^2/2), v = VIN - VOUT; residual <= 0.09 uA per unit. LSB at VOUT 0.9 V:
-#   7.92 / 10.70 / 13.17 uA; leakage 0.06 uA for all 255 units at fast_hot (0.25 nA a unit);
-# - sa_comp bench: decision t_dec after CLK, CLKD (t_cap) and CLKU (t_upd) after CLK; t_drv is
-#   d_cosim's 0.3 ns, the 2.5 kohm output into the driver's input, and the drivers' <= 0.65 ns.
-CORNERS = {
-    7.92: dict(name="slow_cold", vin=1.1, k_ua_v2=88.1, vov=0.552, leak_na=0.01, t_dec=2.3, t_cap=5.2,
-               t_upd=13.5, t_drv=1.5),
-    10.7: dict(name="tt", vin=1.2, k_ua_v2=61.5, vov=0.732, leak_na=0.05, t_dec=1.8, t_cap=3.9,
-               t_upd=10.3, t_drv=1.5),
-    13.17: dict(name="fast_hot", vin=1.3, k_ua_v2=45.8, vov=0.922, leak_na=0.25, t_dec=1.3, t_cap=3.0,
-                t_upd=7.9, t_drv=1.5),
+# Corner parameters from the block benches (schematic):
+# - array bench (benches/array.sp, code 128, VOUT 0.6..1.1 V): least-squares fit of
+#   I_unit = K (Vov v - v^2/2), v = VIN - VOUT, made at each (corner, VIN): the round-2 fits at the
+#   corner's own VIN (array_iv.csv), and round 3's runs of the same deck with `.param vdd=1.1` or 1.3
+#   at its end (residual <= 0.09 uA a unit in every fit). Moving only Vov one for one with VIN
+#   (the unit's VSG is VIN) is 5 to 12 % off the bench at the other VIN, so each VIN has its fit.
+#   Leakage 0.06 uA for all 255 units at fast_hot (0.25 nA a unit), 0 at slow_cold;
+# - sa_comp bench: decision t_dec after CLK, CLKD (t_cap) and CLKU (t_upd) after CLK, at the
+#   corner's own VIN (used at both VIN); t_drv is d_cosim's 0.3 ns, the 2.5 kohm output into the
+#   driver's input, and the drivers' <= 0.65 ns.
+TIMING = {
+    "slow_cold": dict(leak_na=0.01, t_dec=2.3, t_cap=5.2, t_upd=13.5, t_drv=1.5),
+    "tt": dict(leak_na=0.05, t_dec=1.8, t_cap=3.9, t_upd=10.3, t_drv=1.5),
+    "fast_hot": dict(leak_na=0.25, t_dec=1.3, t_cap=3.0, t_upd=7.9, t_drv=1.5),
+    "ff_cold": dict(leak_na=0.05, t_dec=1.3, t_cap=3.0, t_upd=7.9, t_drv=1.5),  # the crossing, --cross
 }
-# The ff / -40 C / 1.3 V crossing (LSB 18.5 uA at VOUT 0.9 V; K 70.6, Vov 0.854), fast_hot timing:
-# run with --cross (step and loadreg only).
-CROSS = {18.5: dict(name="ff_cold", vin=1.3, k_ua_v2=70.6, vov=0.854, leak_na=0.05, t_dec=1.3, t_cap=3.0,
-                    t_upd=7.9, t_drv=1.5)}
+# (corner, VIN): (K uA/V^2, Vov V)
+FITS = {
+    ("slow_cold", 1.1): (88.1, 0.552), ("slow_cold", 1.3): (83.5, 0.720),
+    ("tt", 1.1): (64.7, 0.637), ("tt", 1.2): (61.5, 0.732), ("tt", 1.3): (60.0, 0.818),
+    ("fast_hot", 1.1): (49.8, 0.734), ("fast_hot", 1.3): (45.8, 0.922),
+    ("ff_cold", 1.1): (78.0, 0.668), ("ff_cold", 1.3): (70.6, 0.854),
+}
+
+
+def make_case(corner, vin):
+    k, vov = FITS[(corner, vin)]
+    c = dict(corner=corner, vin=vin, k_ua_v2=k, vov=vov, **TIMING[corner])
+    v = vin - 0.9  # VDS at VOUT 0.9 V
+    c["lsb_ua"] = k * ((vov - v / 2) * v if v < vov else vov * vov / 2)
+    return c
+
+
+# The sign-off cases: each corner at VIN 1.1 and 1.3 V (the regulation rows), and tt at 1.2 V.
+CASES = {f"{c}_{v:g}": make_case(c, v) for c, v in
+         [("slow_cold", 1.1), ("slow_cold", 1.3), ("tt", 1.1), ("tt", 1.2), ("tt", 1.3),
+          ("fast_hot", 1.1), ("fast_hot", 1.3)]}
+CROSS = {f"ff_cold_{v:g}": make_case("ff_cold", v) for v in (1.1, 1.3)}
+# the corner's own supply (the startup, step and ripple rows' `at`)
+NATIVE = ["slow_cold_1.1", "tt_1.2", "fast_hot_1.3"]
 LOADS_UA = [50, 100, 250, 500, 750, 1000]  # total load; 18 kohm gives 50 uA at 0.9 V
 SIGMA_MV = 5.0
 OFFSETS = [(0.0, 0.0), (-3 * SIGMA_MV, 3 * SIGMA_MV), (3 * SIGMA_MV, -3 * SIGMA_MV),
            (-3 * SIGMA_MV, -3 * SIGMA_MV), (3 * SIGMA_MV, 3 * SIGMA_MV)]
 V_DROOP = 0.87
-LSBS = list(CORNERS)  # main() adds the crossing with --cross
+TAGS = list(CASES)  # main() adds the crossing with --cross
 R_LOAD_UA = 50.0  # the 18 kohm part of every load at 0.9 V
 
 
@@ -73,19 +95,23 @@ def run_case(vvp, trace, **args):
     return ms.read_trace(trace)
 
 
-def corner_args(lsb):
-    c = {**CORNERS, **CROSS}[lsb]
-    return {k: v for k, v in c.items() if k != "name"}
+def lsb_of(tag):
+    return round({**CASES, **CROSS}[tag]["lsb_ua"], 2)
+
+
+def corner_args(tag):
+    c = {**CASES, **CROSS}[tag]
+    return {k: v for k, v in c.items() if k not in ("corner", "lsb_ua")}
 
 
 # ---------------- records ----------------
 def limit_cases():
-    for lsb in LSBS:
+    for tag in TAGS:
         for load in LOADS_UA:
             for off_reg, off_droop in OFFSETS:
-                name = f"limit_lsb{lsb:g}_load{load}_off{off_reg:+g}{off_droop:+g}"
-                yield name, dict(lsb=lsb, load=load, off_reg=off_reg, off_droop=off_droop), dict(
-                    corner_args(lsb), i0_ua=load - R_LOAD_UA, off_reg_mv=off_reg, off_droop_mv=off_droop,
+                name = f"limit_{tag}_load{load}_off{off_reg:+g}{off_droop:+g}"
+                yield name, dict(case=tag, lsb=lsb_of(tag), load=load, off_reg=off_reg, off_droop=off_droop), dict(
+                    corner_args(tag), i0_ua=load - R_LOAD_UA, off_reg_mv=off_reg, off_droop_mv=off_droop,
                     t_end_ns=20000)
 
 
@@ -104,11 +130,11 @@ T_REL = 6000.0  # release this long after the step
 
 
 def step_cases():
-    for lsb in LSBS:
+    for tag in TAGS:
         for k in range(10):
             t1 = T_STEP + 10.0 * k  # the clock's rising edges are at multiples of 100 ns
-            yield f"step_lsb{lsb:g}_ph{k}", dict(lsb=lsb, phase_ns=10.0 * k, t_step=t1), dict(
-                corner_args(lsb), i0_ua=0.0, t1_ns=t1, i1_ua=450.0, t2_ns=t1 + T_REL, i2_ua=0.0,
+            yield f"step_{tag}_ph{k}", dict(case=tag, lsb=lsb_of(tag), phase_ns=10.0 * k, t_step=t1), dict(
+                corner_args(tag), i0_ua=0.0, t1_ns=t1, i1_ua=450.0, t2_ns=t1 + T_REL, i2_ua=0.0,
                 t_end_ns=t1 + 2 * T_REL)
 
 
@@ -129,10 +155,10 @@ T_EN = 1000.0
 
 
 def startup_cases():
-    for lsb in LSBS:
+    for tag in TAGS:
         for load in (500, 1000):
-            yield f"startup_lsb{lsb:g}_load{load}", dict(lsb=lsb, load=load), dict(
-                corner_args(lsb), i0_ua=load - R_LOAD_UA, t_rst_ns=200, t_en_ns=T_EN, t_end_ns=12000)
+            yield f"startup_{tag}_load{load}", dict(case=tag, lsb=lsb_of(tag), load=load), dict(
+                corner_args(tag), i0_ua=load - R_LOAD_UA, t_rst_ns=200, t_en_ns=T_EN, t_end_ns=12000)
 
 
 def startup_measure(meta, tr):
@@ -151,13 +177,16 @@ LOADREG_LEVELS = [(3000.0, 5500.0, 50), (5500.0, 8000.0, 250), (8000.0, 10500.0,
                   (10500.0, 13000.0, 500), (13000.0, 15500.0, 100), (15500.0, 18000.0, 50)]
 
 
+LOADREG_PHASES = [10.0, 40.0, 70.0]  # --phases N: N phases 0, 100/N, ... ns
+
+
 def loadreg_cases():
-    for lsb in LSBS:
-        for ph in (10.0, 40.0, 70.0):
-            args = dict(corner_args(lsb), phase_ns=ph, i0_ua=0.0, t_rst_ns=200, t_en_ns=500, t_end_ns=18000)
+    for tag in TAGS:
+        for ph in LOADREG_PHASES:
+            args = dict(corner_args(tag), phase_ns=ph, i0_ua=0.0, t_rst_ns=200, t_en_ns=500, t_end_ns=18000)
             for k, (ts, i) in enumerate(LOADREG_STEPS, start=1):
                 args[f"t{k}_ns"], args[f"i{k}_ua"] = ts, i
-            yield f"loadreg_lsb{lsb:g}_ph{ph:g}", dict(lsb=lsb, phase_ns=ph), args
+            yield f"loadreg_{tag}_ph{ph:g}", dict(case=tag, lsb=lsb_of(tag), phase_ns=ph), args
 
 
 def loadreg_measure(meta, tr):
@@ -177,11 +206,11 @@ def loadreg_measure(meta, tr):
 # The two transistor benches that were run at tt (benches/startup.sp, benches/step.sp), for the
 # model-against-schematic comparison: first CLK edge at 10 ns, reset released at 0.2 us.
 def bench_cases():
-    for lsb in LSBS:
-        yield f"bench_startup_lsb{lsb:g}", dict(lsb=lsb, bench="startup"), dict(
-            corner_args(lsb), phase_ns=10.0, i0_ua=450.0, t_rst_ns=200, t_en_ns=1000, t_end_ns=12000)
-        yield f"bench_step_lsb{lsb:g}", dict(lsb=lsb, bench="step"), dict(
-            corner_args(lsb), phase_ns=10.0, i0_ua=0.0, t_rst_ns=200, t_en_ns=500, t1_ns=4968.0, i1_ua=450.0,
+    for tag in TAGS:
+        yield f"bench_startup_{tag}", dict(case=tag, lsb=lsb_of(tag), bench="startup"), dict(
+            corner_args(tag), phase_ns=10.0, i0_ua=450.0, t_rst_ns=200, t_en_ns=1000, t_end_ns=12000)
+        yield f"bench_step_{tag}", dict(case=tag, lsb=lsb_of(tag), bench="step"), dict(
+            corner_args(tag), phase_ns=10.0, i0_ua=0.0, t_rst_ns=200, t_en_ns=500, t1_ns=4968.0, i1_ua=450.0,
             t2_ns=8500.0, i2_ua=0.0, t_end_ns=12000)
 
 
@@ -210,46 +239,46 @@ RECORDS = {"limit": (limit_cases, limit_measure), "step": (step_cases, step_meas
 def summarize(rec, rows, p):
     """Print the record's figures as name = value (all from the model)."""
     if rec == "limit":
-        for lsb in LSBS:
-            rl = [r for r in rows if r["lsb"] == lsb]
+        for tag in TAGS:
+            rl = [r for r in rows if r["case"] == tag]
             nom = [r for r in rl if r["off_reg"] == 0 and r["off_droop"] == 0]
             r500 = [r for r in nom if r["load"] == 500]
-            p(f"limit_lsb{lsb:g}_ripple_mv_500ua", r500[0]["ripple_mv"])
+            p(f"limit_{tag}_ripple_mv_500ua", r500[0]["ripple_mv"])
             w = ms.worst([(r["ripple_mv"], r["load"]) for r in nom])
-            p(f"limit_lsb{lsb:g}_ripple_mv_worst", w[0], f"at {w[1]} uA")
+            p(f"limit_{tag}_ripple_mv_worst", w[0], f"at {w[1]} uA")
             w = ms.worst([(r["droop_margin_mv"], r["load"]) for r in nom], min)
-            p(f"limit_lsb{lsb:g}_droop_margin_mv_nominal", w[0], f"VOUT min - VDROOP, at {w[1]} uA")
+            p(f"limit_{tag}_droop_margin_mv_nominal", w[0], f"VOUT min - VDROOP, at {w[1]} uA")
             w = ms.worst([(r["droop_margin_mv"], f"{r['load']} uA off {r['off_reg']:+g}/{r['off_droop']:+g} mV")
                           for r in rl], min)
-            p(f"limit_lsb{lsb:g}_droop_margin_mv_3sigma", w[0], w[1])
-            p(f"limit_lsb{lsb:g}_searches_nominal", sum(r["searches"] for r in nom))
-            p(f"limit_lsb{lsb:g}_searches_3sigma", sum(r["searches"] for r in rl if r not in nom))
+            p(f"limit_{tag}_droop_margin_mv_3sigma", w[0], w[1])
+            p(f"limit_{tag}_searches_nominal", sum(r["searches"] for r in nom))
+            p(f"limit_{tag}_searches_3sigma", sum(r["searches"] for r in rl if r not in nom))
             w = ms.worst([(abs(r["mean_mv"] - 900.0 - r["off_reg"]), r["load"]) for r in nom])
-            p(f"limit_lsb{lsb:g}_mean_err_mv_worst", w[0], f"|mean - (VREF + offset)|, at {w[1]} uA")
+            p(f"limit_{tag}_mean_err_mv_worst", w[0], f"|mean - (VREF + offset)|, at {w[1]} uA")
     elif rec == "step":
-        for lsb in LSBS:
-            rl = [r for r in rows if r["lsb"] == lsb]
+        for tag in TAGS:
+            rl = [r for r in rows if r["case"] == tag]
             for key, pick in (("undershoot_mv", max), ("recovery_us", max), ("rel_overshoot_mv", max),
                               ("rel_recovery_us", max)):
                 w = ms.worst([(r[key], r["phase_ns"]) for r in rl], pick)
-                p(f"step_lsb{lsb:g}_{key}_worst", w[0], f"phase {w[1]:g} ns")
-            p(f"step_lsb{lsb:g}_undershoot_mv_best", min(r["undershoot_mv"] for r in rl))
+                p(f"step_{tag}_{key}_worst", w[0], f"phase {w[1]:g} ns")
+            p(f"step_{tag}_undershoot_mv_best", min(r["undershoot_mv"] for r in rl))
     elif rec == "loadreg":
-        for lsb in LSBS:
-            rl = [r for r in rows if r["lsb"] == lsb]
+        for tag in TAGS:
+            rl = [r for r in rows if r["case"] == tag]
             w = ms.worst([(r["vout_err_mv"], r["phase_ns"]) for r in rl])
-            p(f"loadreg_lsb{lsb:g}_vout_err_mv_worst", w[0], f"worst level, phase {w[1]:g} ns")
+            p(f"loadreg_{tag}_vout_err_mv_worst", w[0], f"worst level, phase {w[1]:g} ns")
             for k in range(1, len(LOADREG_LEVELS) + 1):
                 w = ms.worst([(abs(r[f"level{k}_err_mv"]), r[f"level{k}_err_mv"]) for r in rl])
-                p(f"loadreg_lsb{lsb:g}_level{k}_err_mv", w[1], f"{LOADREG_LEVELS[k - 1][2]} uA, worst phase")
+                p(f"loadreg_{tag}_level{k}_err_mv", w[1], f"{LOADREG_LEVELS[k - 1][2]} uA, worst phase")
     elif rec == "bench":
         for r in rows:
-            base = f"bench_{r['bench']}_lsb{r['lsb']:g}"
-            for key in [k for k in r if k not in ("lsb", "bench", "name")]:
+            base = f"bench_{r['bench']}_{r['case']}"
+            for key in [k for k in r if k not in ("case", "lsb", "bench", "name")]:
                 p(f"{base}_{key}", r[key])
     elif rec == "startup":
         for r in rows:
-            base = f"startup_lsb{r['lsb']:g}_load{r['load']}"
+            base = f"startup_{r['case']}_load{r['load']}"
             p(f"{base}_us", r["startup_us"])
             p(f"{base}_overshoot_mv", r["overshoot_mv"])
             p(f"{base}_final_mv", r["final_mv"])
@@ -261,6 +290,7 @@ def main(argv=None):
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "model"))
     ap.add_argument("--cross", action="store_true", help="also the ff / -40 C / 1.3 V crossing")
+    ap.add_argument("--phases", type=int, default=0, help="loadreg: N clock phases instead of 10, 40, 70 ns")
     ap.add_argument("-P", dest="params", action="append", default=[], metavar="NAME=VALUE")
     a = ap.parse_args(argv)
     records = a.records or list(RECORDS)
@@ -268,8 +298,10 @@ def main(argv=None):
     if bad:
         ap.error(f"unknown record(s): {bad}")
     params = dict(x.split("=", 1) for x in a.params)
+    if a.phases:
+        LOADREG_PHASES[:] = [100.0 * k / a.phases for k in range(a.phases)]
     if a.cross:
-        LSBS.extend(CROSS)
+        TAGS.extend(CROSS)
     os.makedirs(os.path.join(a.out, "traces"), exist_ok=True)
     vvp = compile_model(a.out, params)
 

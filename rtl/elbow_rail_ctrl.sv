@@ -9,18 +9,20 @@
 //   cmp_en  = the synchronised enable, retimed on clk_cap's falling edge (CLK is low then), so
 //             an AND with CLK into the comparators' StrongARM clock never makes a runt pulse.
 //
-// Loop rules (round 2, chosen on the loop model, model/; figures in docs/controller.md),
+// Loop rules (round 3, chosen on the loop model, model/; figures in docs/controller.md),
 // u = +1 when UP (VOUT below VREF) else -1:
 //   TRACK: code += u while the decisions agree; at a reversal code += u*max(KICK, r/2 + 1), r the
 //     length of the run that ended (it crossed the load's code near its middle). No hold.
-//   HOLD (droop search, start-up too; DROOP is set at enable): DROOP in TRACK jumps by S0 and
-//     holds while DROOP stays set; after W_HOLD (start-up) or W_DROOP held periods it raises the
-//     code by 2^R_LOG2. DROOP clearing (VOUT rising through the window) steps back by
-//     2^LAND_LOG2, then TRACK (or a SAR, LAND_SAR).
+//   HOLD (droop search, start-up too; DROOP is set at enable): DROOP in TRACK, SAR or DOWN jumps
+//     at once by S0 (2^SB_LOG2 at start-up) and holds while DROOP stays set; every W_HOLD
+//     (start-up) or W_DROOP held periods it raises the code by 2^R_LOG2. DROOP clearing (VOUT
+//     rising through the window) steps back by half the jump (2^LAND_LOG2 at start-up, S0/2),
+//     then TRACK (or a SAR, LAND_SAR).
 //   DOWN (release search, the downward path): N_DN decisions above VREF in a row, and 2 more than
 //     the run below VREF before (at most N_DN + 2), cut the code by a quarter (FIRST_Q) or half;
-//     each further W_DN periods above VREF halve it; UP back gives back half the last cut, then a
-//     SAR (step halving every period with UP's sign) ends in TRACK; DROOP gives the cut back.
+//     each further W_DN periods above VREF halve it. UP back: the cuts went below the load, give
+//     back 2^(msb(entry code) - GB_SH), then a SAR (step halving every period with UP's sign)
+//     ends in TRACK.
 // The code saturates at 0 and 255 and never wraps. d[i] turns on 2^i array units.
 
 module elbow_rail_ctrl #(
@@ -28,14 +30,19 @@ module elbow_rail_ctrl #(
     parameter int N_RUN     = 5,   // UP decisions in a row that double the upward gain
     parameter int G_MAX     = 0,   // largest upward PD gain exponent reached by runs (0: off)
     parameter int W_HOLD    = 16,  // start-up: held periods with DROOP set before raising again
-    parameter int W_DROOP   = 4,   // the same after a droop in regulation
-    parameter int S0_LOG2   = 6,   // droop jump S0 = 2^S0_LOG2
+    parameter int W_DROOP   = 2,   // the same after a droop in regulation
+    parameter int S0_LOG2   = 6,   // droop jump S0 = 2^S0_LOG2 (in regulation)
+    parameter int SB_LOG2   = 6,   // the start-up jump (the first DROOP after enable)
     parameter int R_LOG2    = 5,   // re-raise after W_HOLD: 2^R_LOG2
-    parameter int LAND_LOG2 = 5,   // step back when DROOP clears: 2^LAND_LOG2
+    parameter int LAND_LOG2 = 5,   // step back when DROOP first clears at start-up: 2^LAND_LOG2
     parameter int N_DN      = 3,   // decisions above VREF in a row that start the release cut
     parameter int W_DN      = 1,   // periods after a cut, still above VREF, before the next
     parameter bit LAND_SAR  = 1'b0,// after the landing step: SAR (1) or track at once (0)
-    parameter bit FIRST_Q   = 1'b1 // the release's first cut: a quarter of the code (1) or half
+    parameter bit FIRST_Q   = 1'b1,// the release's first cut: a quarter of the code (1) or half
+    parameter int GB_SH     = 3,   // UP back in DOWN: give back 2^(msb(entry code) - GB_SH), then
+                                   // a SAR from half of it (0: half the last cut, round 2)
+    parameter bit DN_JUMP   = 1'b1 // DROOP in DOWN: jump by S0 and hold at once (0: give the last
+                                   // cut back and track, round 2)
 ) (
     input  logic       clk_cap,
     input  logic       clk_upd,
@@ -103,6 +110,8 @@ module elbow_rail_ctrl #(
   logic [4:0] ndn;  // release threshold: max(N_DN, prun + 2)
   logic u_prev, n_u_prev;  // last UP decision
   logic [7:0] cut, n_cut;  // DOWN: the last cut
+  logic [7:0] cen, n_cen;  // DOWN: the code when the release search began (above the load)
+  logic [2:0] gb;  // log2 of the give-back when UP returns in DOWN
   logic boot, n_boot;  // start-up: from enable until DROOP first clears (the long bounded wait)
 
   logic signed [9:0] delta;  // code move this period
@@ -117,6 +126,12 @@ module elbow_rail_ctrl #(
     for (int k = 1; k < 8; k++) if (x[k]) half_log2 = 3'(k - 1);
   endfunction
 
+  // log2 of the largest power of two <= x / 2^GB_SH, >= 0 (the give-back after a release)
+  function automatic logic [2:0] gb_log2(input logic [7:0] x);
+    gb_log2 = 3'd0;
+    for (int k = GB_SH + 1; k < 8; k++) if (x[k]) gb_log2 = 3'(k - GB_SH);
+  endfunction
+
   // Some comparisons are constant for some parameter values (G_MAX = 0, W_DN = 1).
   /* verilator lint_off UNSIGNED */
   always_comb begin
@@ -128,6 +143,8 @@ module elbow_rail_ctrl #(
     n_u_prev = up_q;
     n_cut    = cut;
     n_boot   = boot;
+    n_cen    = cen;
+    gb       = gb_log2(cen);
     delta    = 10'sd0;
     u        = up_q ? 10'sd1 : -10'sd1;
     g        = gexp;
@@ -145,7 +162,7 @@ module elbow_rail_ctrl #(
           n_wcnt = 5'd0;
           n_run  = 5'd0;
           n_gexp = 3'd0;
-          delta  = 10'sd1 <<< S0_LOG2;
+          delta  = boot ? 10'sd1 <<< SB_LOG2 : 10'sd1 <<< S0_LOG2;
         end else if (up_q != u_prev) begin
           // Reversal: the gain halves, then the proportional kick, at least half the run: a
           // run of r one-LSB moves crossed the load's code near its middle (VOUT's extremum),
@@ -160,6 +177,7 @@ module elbow_rail_ctrl #(
           // before (a track swing is about as long as the one before it): the current exceeds
           // the load (a release). Cut the code by half at once and wait in DOWN.
           n_mode = DOWN;
+          n_cen  = code;
           n_cut  = FIRST_Q ? (code >> 2) + {7'd0, code[1]} : code - half;
           delta  = FIRST_Q ? -10'(signed'({2'b00, (code >> 2) + {7'd0, code[1]}}))
                            : -10'(signed'({2'b00, code - half}));
@@ -191,8 +209,10 @@ module elbow_rail_ctrl #(
         end else begin
           // DROOP cleared: VOUT rises through the window (the derivative), so the current
           // exceeds the load. Step back by 2^LAND_LOG2, then track (or SAR from half that).
+          // The step back is half the jump: 2^LAND_LOG2 at start-up, S0 / 2 in regulation (a
+          // step back as large as the jump would return to the code that let VOUT droop).
           n_boot = 1'b0;
-          delta  = -(10'sd1 <<< LAND_LOG2);
+          delta  = boot ? -(10'sd1 <<< LAND_LOG2) : -(10'sd1 <<< (S0_LOG2 - 1));
           n_mode = LAND_SAR ? SAR : TRACK;
           n_gexp = LAND_SAR ? 3'(LAND_LOG2 - 1) : 3'd0;
           n_u_prev = 1'b0;
@@ -217,10 +237,30 @@ module elbow_rail_ctrl #(
         end
       end
       DOWN: begin
-        if (droop_q) begin
+        if (droop_q && DN_JUMP) begin
+          // VOUT fell through the window while the code was being cut: the cuts went below the
+          // load (or the load rose meanwhile). Jump by S0 and hold, as from TRACK, with no
+          // period lost in TRACK first.
+          n_mode = HOLD;
+          n_wcnt = 5'd0;
+          n_gexp = 3'd0;
+          n_run  = 5'd0;
+          n_prun = 5'd0;
+          delta  = 10'sd1 <<< S0_LOG2;
+        end else if (droop_q) begin
           // The last cut took VOUT through the window: give it back and track.
           delta  = 10'(signed'({2'b00, cut}));
           n_mode = TRACK;
+          n_run  = 5'd1;
+          n_prun = 5'd0;
+        end else if (up_q && GB_SH > 0) begin
+          // VOUT fell back below VREF. The cuts were made while the release's charge still held
+          // VOUT above VREF, so they went below the load, often to 0; the load's code lies
+          // between here and the entry code. Give back 2^(msb(entry) - GB_SH), then a SAR from
+          // half of that.
+          delta  = 10'sd1 <<< gb;
+          n_mode = (gb == 3'd0) ? TRACK : SAR;
+          n_gexp = (gb == 3'd0) ? 3'd0 : gb - 3'd1;
           n_run  = 5'd1;
           n_prun = 5'd0;
         end else if (up_q) begin
@@ -261,6 +301,7 @@ module elbow_rail_ctrl #(
       n_cut    = 8'd0;
       n_prun   = 5'd0;
       n_boot   = 1'b1;
+      n_cen    = 8'd0;
     end
   end
   /* verilator lint_on UNSIGNED */
@@ -276,6 +317,7 @@ module elbow_rail_ctrl #(
       cut    <= 8'd0;
       prun   <= 5'd0;
       boot   <= 1'b1;
+      cen    <= 8'd0;
     end else begin
       code   <= n_code;
       mode   <= n_mode;
@@ -286,6 +328,7 @@ module elbow_rail_ctrl #(
       cut    <= n_cut;
       prun   <= n_prun;
       boot   <= n_boot;
+      cen    <= n_cen;
     end
   end
 

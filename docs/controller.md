@@ -2,13 +2,15 @@
 
 The one piece of logic of elbow-rail: `rtl/elbow_rail_ctrl.sv` (sg13g2_stdcell, supplied from VIN),
 its real-number SystemVerilog loop model (`model/`), and its ngspice form through d_cosim
-(`rtl/elbow_rail_cosim.v`, `spice/ctrl_cosim.spice`). Status: second round. The loop model now
-takes the array's and the comparators' figures from their schematic benches, and matches the
-first-round transistor runs at tt within 4 % on the step and start-up figures. The new rules
-(start-up wait, landing, release search, reversal move) were chosen on it and run on transistors
-at tt: the step bench meets its rows there (below). Steady-state searches at 100 to 250 uA, the
-loadreg bench's release levels at fast_hot, and the other corners are open ("Open items"). Every
-figure says model or schematic and names the command or deck that made it.
+(`rtl/elbow_rail_cosim.v`, `spice/ctrl_cosim.spice`). Status: third round. The loop model now
+takes the array's fit per (corner, VIN), so the six regulation cases of the sign-off (each corner at
+VIN 1.1 and 1.3 V) are run in the model, with tt at 1.2 V and the ff / -40 C crossing beside them.
+Round 3 changed two release rules and the droop handling (below). In the model every loadreg level
+is within 20 mV at VIN 1.1 V at all three corners (and the crossing), but not at VIN 1.3 V (worst
+level 37 to 57 mV) nor at tt 1.2 V (34.5 mV); on transistors at tt (schematic) VIN 1.1 V meets it
+(13.8 mV) and VIN 1.3 V does not (32.9 mV). The light-load cycle of release cuts and droop jumps
+is still the cause ("Open items"). Every figure says model or schematic and names the command or
+deck that made it.
 
 ## Ports and timing
 
@@ -26,40 +28,62 @@ figure says model or schematic and names the command or deck that made it.
 Yosys (`read_slang; synth`) maps it to 235 generic cells, 29 of them flops (not yet the
 kit's flow). Verilator `--lint-only -Wall` is clean. Icarus (`-g2012`) runs it unchanged.
 
-## Loop rules and constants (round 2, chosen on the model)
+## Loop rules and constants (round 3, chosen on the model)
 
-Four modes, per clk_upd period; u = +1 when UP (VOUT below VREF), else -1.
+Four modes, per clk_upd period; u = +1 when UP (VOUT below VREF), else -1. Round 3 changed the
+release search's ending, DROOP in DOWN, the wait and landing after a droop, and gave start-up
+its own jump; the rest is round 2's.
 
 - **TRACK (PD).** The code moves by u while the decisions agree. At a reversal it moves by
   u·max(KICK, r/2 + 1), where r is the length of the run that just ended (KICK = 3, i.e. kp = 1, for
   the short runs of the steady limit cycle). A run of r one-LSB moves crosses the load's code near
-  its middle, where VOUT has its extremum, so moving back by r/2 lands near it. The slow swing that a
-  search leaves then dies in about one cycle (first round: G = 16 rang for 4 cycles of 1.5 us on
-  transistors). No hold on reversal. The upward gain rise of the first round is kept as a parameter
-  but off (G_MAX = 0).
-- **Droop search (HOLD; start-up too).** In TRACK, DROOP set makes code += S0 = 64, then HOLD. While
-  DROOP stays set the code holds. The wait before a re-raise by 2^R_LOG2 = 32 is W_HOLD = 16
-  periods at start-up (the normal charge of 1 nF to 0.87 V with 64 units takes 9 to 15 periods;
-  8 raised the code too early, docs/failures/ctrl_startup_wait.md) and W_DROOP = 4 after a droop in
-  regulation (a droop that one jump does not stop keeps falling; at LSB 7.9 uA, 250 -> 1000 uA needs
-  two raises). When DROOP clears, the code steps back by 2^LAND_LOG2 = 32 and TRACK takes over at
-  once. LAND_SAR = 1 (SAR after the step back) is kept as an option; it dives below the load
-  (docs/failures/ctrl_sar_landing.md).
+  its middle, where VOUT has its extremum, so moving back by r/2 lands near it. No hold on
+  reversal. The upward gain rise of the first round is kept as a parameter but off (G_MAX = 0).
+- **Droop search (HOLD; start-up too).** DROOP in TRACK, SAR or DOWN makes code += S0 = 64 at once,
+  then HOLD (round 3: DOWN too, DN_JUMP = 1; round 2 gave DOWN's last cut back and jumped a period
+  later, docs/failures/ctrl_down_no_jump.md). While DROOP stays set the code holds; every
+  W_DROOP = 2 periods (round 2: 4) it is raised by 2^R_LOG2 = 32, at start-up every W_HOLD = 16
+  (the normal charge of 1 nF to 0.87 V with 64 units takes 9 to 15 periods,
+  docs/failures/ctrl_startup_wait.md). At VIN 1.1 V the LSB is 6.3 to 8.0 uA, so a 250 -> 1000 uA
+  step needs 64 plus two or three raises; four periods between raises let VOUT fall 30 to 60 mV
+  more each. When DROOP clears the code steps back by half the jump before it: 2^LAND_LOG2 = 32
+  after the start-up jump, S0 / 2 = 32 in regulation, then TRACK. The start-up jump has its own
+  parameter SB_LOG2 = 6 so that S0 can be tried smaller without slowing start-up; a step back equal
+  to the jump locks the search (docs/failures/ctrl_land_equals_jump.md). LAND_SAR = 1 is kept as
+  an option; it dives below the load (docs/failures/ctrl_sar_landing.md).
 - **Release search (DOWN, the downward path).** In TRACK, N_DN = 3 decisions above VREF in a row cut
-  the code by a quarter at once (FIRST_Q = 1). The run must also be 2 longer than the run below VREF
-  before it, at most N_DN + 2 = 5: a track swing is about as long as the one before it, a release
-  is not. Each further period above VREF (W_DN = 1) halves the code. When UP returns, half of the
-  last cut is given back and a SAR (step halving each period with UP's sign) finishes. A DROOP
-  during DOWN gives the last cut back. At 450 uA of excess, each period adds 45 mV, so the first cut
-  comes in the third period and the code is below a quarter of its value by the fifth.
+  the code by a quarter at once (FIRST_Q = 1), when that run is also 2 longer than the run below
+  VREF before it, at most N_DN + 2 = 5. Each further period above VREF (W_DN = 1) halves the code.
+  The cuts go on while the charge of the release still holds VOUT above VREF, so they end below
+  the load, often at 0. **Round 3:** when UP returns, the code is raised by 2^(msb(c_e) - GB_SH),
+  GB_SH = 3, where c_e is the code when the search began (about an eighth of it, a power of two),
+  and a SAR from half of that finishes. Round 2 gave back half of the last cut (0 to 2 codes after a
+  dive to 0), and VOUT then fell through the window at the load's full current, which started the
+  droop jump of the light-load cycle. GB_SH = 0 restores round 2's rule.
 - **SAR.** The step 2^g halves every period with UP's sign, down to 1, then TRACK. DROOP during
   SAR starts a droop search.
-- **S0 = 64** (unchanged). At the droop VDS is 0.25 to 0.35 V; 64 units give 0.5 to 0.75 mA over the
-  three corners, which covers the 450 uA step.
+- **S0 = 64** (unchanged). At the droop VDS is 0.25 to 0.45 V; 64 units give 0.49 to 1.3 mA over the
+  corners and supplies, which covers the 450 uA step at the smallest LSB (fast_hot, VIN 1.1 V).
+  S0 = 32 (with the landing at 16) was tried: loadreg improved at VIN 1.3 V, but the step's
+  recovery exceeded 2 us at four of seven cases and tt 1.2 V's went from 1.96 to "not settled".
 
-The RTL parameters are KICK, N_RUN, G_MAX, W_HOLD, W_DROOP, S0_LOG2, R_LOG2, LAND_LOG2, N_DN, W_DN,
-LAND_SAR and FIRST_Q. `python3 model/run.py -P NAME=VALUE` reruns any record with another value.
-Yosys and the stock flow were not rerun on this RTL (more state: cut, previous run, start-up flag).
+The RTL parameters are KICK, N_RUN, G_MAX, W_HOLD, W_DROOP, S0_LOG2, SB_LOG2, R_LOG2, LAND_LOG2,
+N_DN, W_DN, LAND_SAR, FIRST_Q, GB_SH and DN_JUMP. `python3 model/run.py -P NAME=VALUE` reruns any
+record with another value. Yosys and the stock flow were not rerun on this RTL (one more 8-bit
+register, cen, and a priority encoder).
+
+### Tried in round 3 and not kept
+
+- Window interpolation (docs/failures/ctrl_window_interp.md): the load's code from the samples
+  that VOUT took to fall and to rise through the 30 mV window, L = ca + (cb - ca) n2 / (n1 + n2),
+  with a kick to take back the last period's overshoot, a span halving after each interpolation
+  and a doubling re-raise. With whole-period counts and 32 to 64 code jumps the estimate was
+  off by 5 to 15 codes, and the worst loadreg level swung between 20 and 300 mV with one-step
+  parameter changes.
+- Parameter sweeps of the kept rules (model, loadreg, 3 then 10 phases): S0 32 or 64, landing
+  16 or 32, W_DROOP 1, 2 or 4, GB_SH 2, 3 or 4, N_DN 3 or 4, W_DN 1 or 2, R_LOG2 4 or 5. The
+  worst level is chaotic in these settings (a cycle that starts or not, by a few ns of phase);
+  the kept setting was the best whose step and start-up records did not get worse.
 
 ## The loop model
 
@@ -76,21 +100,39 @@ forward Euler with a fixed 0.5 ns step.
   captures at CLKD = CLK + t_cap and updates at CLKU = CLK + t_upd; the code reaches the gates
   t_drv = 1.5 ns later (d_cosim's 0.3 ns, the 2.5 kohm output, the drivers' <= 0.65 ns).
 
-| corner | VIN | LSB at VOUT 0.9 V (uA) | K (uA/V^2) | Vov (V) | leak a unit (nA) | t_dec / t_cap / t_upd (ns) |
-|---|---|---|---|---|---|---|
-| slow_cold | 1.1 | 7.92 | 88.1 | 0.552 | 0.01 | 2.3 / 5.2 / 13.5 |
-| tt | 1.2 | 10.70 | 61.5 | 0.732 | 0.05 | 1.8 / 3.9 / 10.3 |
-| fast_hot | 1.3 | 13.17 | 45.8 | 0.922 | 0.25 | 1.3 / 3.0 / 7.9 |
-| ff, -40 C, 1.3 V (crossing, `--cross`) | 1.3 | 18.5 | 70.6 | 0.854 | 0.05 | 1.3 / 3.0 / 7.9 |
+The array's current depends on VIN through VDS = VIN - VOUT and through the gate drive: the
+inverters are supplied from VIN, so a unit's VSG is VIN. Round 3 ran the array bench
+(benches/array.sp, the kit's models at the corner, `.param vdd=1.1` or `1.3` at the end of the
+deck, in a scratch folder with ngspice directly) at each (corner, VIN) and fitted K and Vov there
+(model/run.py FITS). Moving only Vov one for one with VIN from the fit at the corner's own supply
+(the simple way to evaluate the fit at another VIN) is 5 to 12 % off the bench's LSB at the other
+VIN (tt 1.1 V: 6.52 against 6.91 uA; slow_cold 1.3 V: 19.4 against 17.4 uA), so each case has its
+own fit. Comparator timing is the corner's, at its own VIN, for both supplies.
 
+| case (corner, VIN) | LSB at VOUT 0.9 V (uA) | K (uA/V^2) | Vov (V) | leak a unit (nA) | t_dec / t_cap / t_upd (ns) |
+|---|---|---|---|---|---|
+| slow_cold, 1.1 V | 7.96 | 88.1 | 0.552 | 0.01 | 2.3 / 5.2 / 13.5 |
+| slow_cold, 1.3 V | 17.37 | 83.5 | 0.720 | 0.01 | 2.3 / 5.2 / 13.5 |
+| tt, 1.1 V | 6.95 | 64.7 | 0.637 | 0.05 | 1.8 / 3.9 / 10.3 |
+| tt, 1.2 V | 10.74 | 61.5 | 0.732 | 0.05 | 1.8 / 3.9 / 10.3 |
+| tt, 1.3 V | 14.83 | 60.0 | 0.818 | 0.05 | 1.8 / 3.9 / 10.3 |
+| fast_hot, 1.1 V | 6.31 | 49.8 | 0.734 | 0.25 | 1.3 / 3.0 / 7.9 |
+| fast_hot, 1.3 V | 13.23 | 45.8 | 0.922 | 0.25 | 1.3 / 3.0 / 7.9 |
+| ff, -40 C, 1.1 V (crossing, `--cross`) | 8.86 | 78.0 | 0.668 | 0.05 | 1.3 / 3.0 / 7.9 |
+| ff, -40 C, 1.3 V (crossing, `--cross`) | 18.47 | 70.6 | 0.854 | 0.05 | 1.3 / 3.0 / 7.9 |
+
+Every fit's residual is at most 0.09 uA a unit over VOUT 0.6 to 1.1 V. The LSB spans 6.3 to
+18.5 uA, a factor of 2.9, against 1.7 between the three corners at their own supply.
 Leakage: 0.06 uA for all 255 units at fast_hot (array bench); the other values are upper guesses
 with no effect. Offset sigma 4.74 mV (sa_comp bench, 20 seeds, tt); the limit record uses 5 mV.
 
-Command: `python3 model/run.py [limit] [step] [startup] [loadreg] [bench] [--cross]` (all five by
-default). It compiles with `iverilog -g2012`, runs the cases in parallel with `vvp`, writes
+Command: `python3 model/run.py [limit] [step] [startup] [loadreg] [bench] [--cross] [--phases N]`
+(all five by default; `--phases N` runs loadreg at N clock phases 0, 100/N, ... ns instead of 10,
+40 and 70 ns). It compiles with `iverilog -g2012`, runs the cases in parallel with `vvp`, writes
 `build/model/<record>.csv` and traces under `build/model/traces/`, and prints `name = value`
-figures marked model; it exits non-zero when a compile, a run or a measurement fails. All records
-with `--cross`: 36 s wall on 5 jobs. `python3 model/plot.py` makes docs/plots/ctrl_limit.png and
+figures marked model; it exits non-zero when a compile, a run or a measurement fails. Each figure
+is named by its case, e.g. `loadreg_tt_1.1_vout_err_mv_worst`. All records with `--cross
+--phases 10` (nine cases): about 3 minutes wall on 5 jobs beside two ngspice runs. `python3 model/plot.py` makes docs/plots/ctrl_limit.png and
 ctrl_step.png.
 
 ### The model against the transistors (tt, first-round RTL)
@@ -110,9 +152,55 @@ at tt with the same RTL:
 | step: recovery (us) | 2.29 | 2.29 |
 | step: release overshoot (mV) | 208.9 | 206.9 |
 
-## Records (model, `python3 model/run.py --cross`, round-2 RTL defaults)
+## Records
 
-### Transistor check of round 2 (schematic, tt)
+### Transistor checks of round 3 (schematic, tt)
+
+Deck: the lead's /tmp/lead/step_tt_run1/run.sp (the kit's models at tt, 27 C) copied to a scratch
+folder with the kit's .spiceinit, `.option seed=1 method=gear reltol=1e-3 rshunt=1e12`, the
+d_cosim `.model` pointing to a library built from this RTL by vlnggen in the scratch folder, the
+stimulus of benches/loadreg.sp (Viprof, `.param tclk0=10n trst=0.2u ten=0.5u`, `tran 5n 18u`) and
+`.param vdd=1.1` (or 1.3) as the deck's last line before `.end`; `PDK=ihp-sg13g2 ngspice -b
+run.sp`, then `SIGNOFF_VDD=1.1 python3 benches/ipmeas.py loadreg ip.txt`. About 6 minutes wall
+each, two at once beside the lead's runs.
+
+| level | 50u | 250u | 1m | 500u | 100u | 50u | worst |
+|---|---|---|---|---|---|---|---|
+| tt, VIN 1.1 V, schematic: mean error (mV) | -4.5 | +1.7 | -9.4 | -13.8 | -4.7 | -13.3 | 13.8 (met) |
+| tt, VIN 1.1 V, schematic: ripple over the half level (mV p-p) | 16.4 | 57.5 | 23.8 | 29.9 | 42.3 | 22.4 | |
+| tt, VIN 1.1 V, model, same phase (10 ns) (mV) | -4.1 | +2.1 | -8.1 | -10.8 | +5.9 | -10.7 | 10.8 |
+| tt, VIN 1.3 V, schematic: mean error (mV) | +29.7 | +32.9 | -5.4 | -5.9 | +21.5 | +1.2 | 32.9 (unmet) |
+| tt, VIN 1.3 V, schematic: ripple over the half level (mV p-p) | 97.5 | 137.0 | 32.1 | 22.1 | 105.9 | 6.8 | |
+| tt, VIN 1.3 V, model, same phase (10 ns) (mV) | +1.1 | +26.0 | -2.7 | +7.5 | -11.7 | +0.1 | 26.0 |
+
+VOUT's peak over the run: 0.995 V at 1.1 V and 1.043 V at 1.3 V (schematic); its minimum after
+enable is never below 0 (DR-4 guard). At VIN 1.1 V the model follows the transistors within 3 mV
+on five of six levels. At 1.3 V the first level differs most: on transistors the start-up landing
+left VOUT at 1.04 V with the code at 0, and 50 uA drains 1 nF at only 5 mV a period, so the
+level's second half still averaged +30 mV; in the model the same start-up ended in a release
+search that overshot less. Where the light-load cycle runs, which period a search starts in
+decides the level, and model and transistors part (DR-6's point, here for whole levels).
+docs/plots/ctrl_loadreg_tt_1v1_schematic.png and ctrl_loadreg_tt_1v3_schematic.png are these runs.
+
+Step bench (same deck with benches/step.sp's stimulus as the lead ran it, i.e. run.sp unchanged
+but for the library and reltol 1e-3; tt, VIN 1.2 V; `SIGNOFF_VDD=1.2 python3 benches/ipmeas.py
+step ip.txt`; about 4.5 minutes wall):
+
+| figure | limit | round 2 (schematic) | round 3 (schematic) | round 3 (model, bench record) |
+|---|---|---|---|---|
+| VOUT before the step (mV) | | 892.1 | 898.0 | 897.9 |
+| VDROOP crossing after the CLK edge (ns) | 20 to 40 | 6.5 | 32.4 | |
+| undershoot (mV) | 200 (stretch 120) | 64.4 | 60.7 | 63.0 |
+| recovery (us) | 2 | 0.30 | 0.28 | 0.89 |
+| release overshoot (mV) | | 80.0 | 79.9 | 109.5 |
+| release recovery (us) | | 1.81 | 1.68 | 2.27 |
+| VOUT peak over the run (V) | | 1.003 | 1.003 | |
+
+The step row holds on transistors at tt with the round-3 RTL; the model's undershoot is 3.7 %
+over the schematic's (row: within 15 %). docs/plots/ctrl_step_tt_schematic.png is now this run.
+Not run on transistors in round 3: the startup bench, slow_cold and fast_hot, mismatch seeds.
+
+### Transistor check of round 2 (schematic, tt; round-2 RTL, for reference)
 
 Deck: the step bench as the lead ran it (/tmp/lead/step_tt_run1/run.sp, benches/step.sp with the
 kit's models at tt, VIN 1.2 V, 27 C), with `.model ctrl_lib d_cosim(simulation=...)` pointing to a
@@ -130,7 +218,7 @@ then `SIGNOFF_VDD=1.2 python3 benches/ipmeas.py step ip.txt`. About 6.5 minutes 
 
 The model's undershoot is 10 % under the schematic's (row: within 15 %). The crossing of VDROOP
 is now 6.5 ns after the rising CLK edge (the deck places it at 20 to 40 ns, DR-6, for VOUT starting
-at 0.9 V; here it starts at 0.892 V). docs/plots/ctrl_step_tt_schematic.png is this run.
+at 0.9 V; here it starts at 0.892 V).
 
 Loadreg (schematic, tt): the deck is the same run.sp with the stimulus of benches/loadreg.sp
 (Viprof and `tran 5n 18u`), `SIGNOFF_VDD=1.2 python3 benches/ipmeas.py loadreg ip.txt`; about
@@ -145,100 +233,88 @@ Loadreg (schematic, tt): the deck is the same run.sp with the stimulus of benche
 vout_err_mv = 27.2 mV (schematic, limit 20): unmet, at the 100 uA level after 500 uA. The 1 mA and
 500 uA levels hold within 1.4 mV with 2 to 5 mV ripple; at 50, 250 and 100 uA the light-load
 cycle of release cuts and droop jumps (Open items 1) runs on transistors too, 76 to 115 mV p-p.
-VOUT's peak over the run is 1.003 V (first round, step bench: 1.112 V). The first round's loadreg
-was not run on transistors, so there is no round-1 figure to compare.
+VOUT's peak over the run is 1.003 V (first round, step bench: 1.112 V).
 docs/plots/ctrl_loadreg_tt_schematic.png is this run.
 
-### Limit cycle, 50 uA to 1 mA, nominal offsets (DR-1, DR-10)
+### Model records of round 3 (`python3 model/run.py --cross --phases 10`, RTL defaults)
 
-Start-up from reset with the load on, then 10 to 20 us. Searches count droop jumps, release cuts
-and gain rises.
+#### Loadreg profile (benches/loadreg.sp's stimulus), mean error of each level, worst of ten phases (mV)
 
-| LSB (uA) | load (uA) | ripple p-p (mV) | mean (mV) | VOUT min - VDROOP (mV) | codes | searches in 10 us |
+| case | LSB (uA) | 50u | 250u | 1m | 500u | 100u | 50u | worst, round 3 | worst, round-2 rules |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold 1.1 V | 7.96 | -1 | +10 | -9 | -17 | +14 | -11 | 17.1 | 20.7 |
+| slow_cold 1.3 V | 17.37 | +3 | +57 | +3 | +28 | +38 | -2 | 57.2 | 120.9 |
+| tt 1.1 V | 6.95 | -5 | -3 | -9 | -14 | -8 | -13 | 14.5 | 18.1 |
+| tt 1.2 V | 10.74 | -2 | +21 | -18 | -16 | +34 | -6 | 34.5 | 49.9 |
+| tt 1.3 V | 14.83 | +3 | +37 | -14 | +11 | +19 | -3 | 36.8 | 101.7 |
+| fast_hot 1.1 V | 6.31 | -3 | -9 | -18 | -9 | +15 | -16 | 17.9 | 19.7 |
+| fast_hot 1.3 V | 13.23 | +0 | +34 | -7 | +13 | +53 | -3 | 53.5 | 78.4 |
+| ff -40 C 1.1 V | 8.86 | -2 | +9 | -8 | -6 | -18 | -9 | 18.1 | |
+| ff -40 C 1.3 V | 18.47 | +1 | +67 | +18 | +31 | +52 | +1 | 67.5 | |
+
+"Round-2 rules": the same model and cases with `-P GB_SH=0 -P DN_JUMP=0 -P W_DROOP=4` (round 2's
+landing and start-up are then the same as round 3's at S0 = 64). Met (20 mV) at VIN 1.1 V at
+every corner and the crossing; unmet at VIN 1.3 V (37 to 67 mV) and at tt 1.2 V (34.5 mV). The
+misses are the 250 uA and 100 uA levels, where the light-load cycle runs (ripple 94 to 191 mV p-p
+over the half level at VIN 1.3 V, 48 to 98 mV at 1.1 V).
+
+#### Limit cycle, 50 uA to 1 mA, nominal offsets: ripple p-p (mV) / searches in 10 us
+
+| case | 50u | 100u | 250u | 500u | 750u | 1m |
 |---|---|---|---|---|---|---|
-| 7.92 | 50 | 4.2 | 900.1 | 28.2 | 4-9 | 0 |
-| 7.92 | 100 | 83.0 | 909.5 | -8.0 | 0-67 | 14 |
-| 7.92 | 250 | 96.0 | 899.9 | -16.3 | 2-91 | 18 |
-| 7.92 | 500 | 2.6 | 900.2 | 29.0 | 61-65 | 0 |
-| 7.92 | 750 | 2.7 | 899.8 | 28.4 | 92-96 | 0 |
-| 7.92 | 1000 | 1.2 | 899.9 | 29.3 | 124-127 | 0 |
-| 10.7 | 50 | 5.5 | 899.9 | 27.1 | 2-7 | 0 |
-| 10.7 | 100 | 120.0 | 931.5 | -7.6 | 0-67 | 12 |
-| 10.7 | 250 | 72.9 | 907.7 | -10.2 | 3-68 | 26 |
-| 10.7 | 500 | 1.6 | 899.5 | 28.7 | 45-48 | 0 |
-| 10.7 | 750 | 3.9 | 900.2 | 28.4 | 68-72 | 0 |
-| 10.7 | 1000 | 3.8 | 899.8 | 27.9 | 91-95 | 0 |
-| 13.17 | 50 | 7.1 | 900.2 | 26.0 | 1-6 | 0 |
-| 13.17 | 100 | 149.4 | 952.9 | -3.9 | 0-66 | 9 |
-| 13.17 | 250 | 116.5 | 923.4 | -22.8 | 1-67 | 22 |
-| 13.17 | 500 | 4.4 | 900.5 | 28.4 | 36-40 | 0 |
-| 13.17 | 750 | 4.9 | 900.2 | 28.1 | 55-59 | 0 |
-| 13.17 | 1000 | 107.6 | 897.0 | -33.6 | 31-126 | 25 |
-| 18.5 | 50 | 9.8 | 899.8 | 24.6 | 0-5 | 0 |
-| 18.5 | 100 | 215.6 | 973.5 | -4.4 | 0-68 | 6 |
-| 18.5 | 250 | 147.6 | 951.8 | -8.6 | 0-64 | 18 |
-| 18.5 | 500 | 153.5 | 912.5 | -50.7 | 3-74 | 18 |
-| 18.5 | 750 | 9.2 | 899.9 | 25.2 | 38-43 | 0 |
-| 18.5 | 1000 | 6.5 | 899.5 | 26.1 | 52-56 | 0 |
+| slow_cold 1.1 V | 4 / 0 | 4 / 0 | 60 / 13 | 3 / 0 | 3 / 0 | 1 / 0 |
+| slow_cold 1.3 V | 7 / 0 | 10 / 0 | 174 / 9 | 6 / 0 | 6 / 0 | 9 / 0 |
+| tt 1.1 V | 3 / 0 | 80 / 12 | 60 / 17 | 2 / 0 | 2 / 0 | 2 / 0 |
+| tt 1.2 V | 6 / 0 | 6 / 0 | 94 / 11 | 2 / 0 | 4 / 0 | 4 / 0 |
+| tt 1.3 V | 8 / 0 | 8 / 0 | 144 / 9 | 131 / 15 | 172 / 19 | 2 / 0 |
+| fast_hot 1.1 V | 2 / 0 | 69 / 14 | 60 / 16 | 2 / 0 | 2 / 0 | 1 / 0 |
+| fast_hot 1.3 V | 7 / 0 | 7 / 0 | 117 / 10 | 4 / 0 | 144 / 13 | 2 / 0 |
+| ff -40 C 1.1 V | 5 / 0 | 5 / 0 | 69 / 13 | 1 / 0 | 1 / 0 | 3 / 0 |
+| ff -40 C 1.3 V | 10 / 0 | 10 / 0 | 175 / 8 | 125 / 14 | 9 / 0 | 7 / 0 |
 
-At 50, 500 and 750 uA (and 1 mA except at LSB 13.2 uA) there is no search and the ripple is 1.2
-to 7.1 mV; at 0.5 mA 2.6, 1.6 and 4.4 mV at the three corners. At 100 and 250 uA (and 1 mA at LSB
-13.2, and 500 uA in the ff/-40 C crossing) a cycle of release cuts and droop jumps runs, 73 to
-216 mV p-p: this is a regression against round 1's model at those loads and is open
-(docs/failures/ctrl_release_cut_cycle.md). The offset cases (3 sigma) are in build/model/limit.csv;
-they have searches at every corner.
+Ripple at 0.5 mA at each corner's own supply (the ripple row's case): 2.6 (slow_cold 1.1 V),
+1.6 (tt 1.2 V) and 4.4 mV (fast_hot 1.3 V), no search. At 0.5 mA the cycle runs at tt 1.3 V and in
+the crossing at 1.3 V (131 and 125 mV), cases the ripple row does not judge but DR-10 does. The
+250 uA load cycles at every case; 100 uA at VIN 1.1 V (tt, fast_hot). build/model/limit.csv has
+the 3-sigma offset cases.
 
-### Loadreg profile (benches/loadreg.sp's stimulus), mean error of each level (mV)
+#### Step 50 -> 500 uA at ten phases, then the release (DR-6)
 
-| LSB (uA) | clock phase (ns) | 50u | 250u | 1m | 500u | 100u | 50u | worst |
-|---|---|---|---|---|---|---|---|---|
-| 7.92 | 10 | -7 | +1 | -7 | -6 | +10 | -10 | 10 |
-| 7.92 | 40 | -8 | -2 | -1 | -6 | +7 | -9 | 9 |
-| 7.92 | 70 | -8 | +0 | -20 | -7 | +14 | -6 | 20 |
-| 10.7 | 10 | -7 | +5 | -11 | -10 | +21 | +29 | 29 |
-| 10.7 | 40 | -7 | +6 | -0 | -8 | +27 | +40 | 40 |
-| 10.7 | 70 | -7 | +10 | -8 | -9 | +49 | -1 | 49 |
-| 13.17 | 10 | -3 | +14 | -23 | -8 | +42 | +8 | 42 |
-| 13.17 | 40 | -4 | +18 | -3 | -9 | +30 | +21 | 30 |
-| 13.17 | 70 | -4 | +14 | -3 | +14 | +77 | -4 | 77 |
-| 18.5 | 10 | -3 | +41 | +19 | +41 | +30 | -0 | 41 |
-| 18.5 | 40 | -3 | +45 | +21 | +35 | +20 | +110 | 110 |
-| 18.5 | 70 | -3 | +43 | +21 | +14 | +35 | +0 | 43 |
-
-Worst level 20, 49, 77 and 110 mV at LSB 7.9, 10.7, 13.2 and 18.5 uA: met only at slow_cold. The
-misses are the 100 uA level after 500 uA and the last 50 uA level: a release cut that goes to
-code 0 while VOUT is still above VREF, or the light-load cycle above.
-
-### Step 50 -> 500 uA at ten phases, then the release (DR-6)
-
-| LSB (uA) | undershoot worst / best (mV) | recovery worst (us) | phases with recovery > 2 us | release overshoot worst (mV) | release recovery worst (us) |
+| case | LSB (uA) | undershoot worst / best (mV) | recovery worst (us) | phases with recovery > 2 us | release overshoot worst (mV) |
 |---|---|---|---|---|---|
-| 7.92 | 79 / 43 | 3.08 | 5 of 10 | 150 | 3.36 |
-| 10.7 | 76 / 39 | 1.03 | 0 of 10 | 135 | 2.86 |
-| 13.17 | 77 / 40 | inf | 2 of 10 | 142 | 2.95 |
-| 18.5 | 77 / 72 | 5.99 | 10 of 10 | 11 | 0.64 |
+| slow_cold 1.1 V | 7.96 | 78 / 45 | 4.40 | 4 of 10 | 130 |
+| slow_cold 1.3 V | 17.37 | 80 / 53 | not settled | 10 of 10 | 86 |
+| tt 1.1 V | 6.95 | 76 / 43 | 0.49 | 0 of 10 | 129 |
+| tt 1.2 V | 10.74 | 75 / 38 | 1.96 | 0 of 10 | 135 |
+| tt 1.3 V | 14.83 | 73 / 46 | not settled | 6 of 10 | 137 |
+| fast_hot 1.1 V | 6.31 | 73 / 36 | 0.66 | 0 of 10 | 128 |
+| fast_hot 1.3 V | 13.23 | 74 / 37 | not settled | 1 of 10 | 163 |
+| ff -40 C 1.1 V | 8.86 | 75 / 40 | not settled | 6 of 10 | 130 |
+| ff -40 C 1.3 V | 18.47 | 72 / 66 | not settled | 10 of 10 | 141 |
 
-Undershoot: 79, 76, 77 mV worst phase (limit 200, stretch 120: met in the model at every corner).
-Recovery: met at all ten phases at tt only; at LSB 7.9 uA five phases take up to 3.1 us, at 13.2
-uA two phases do not settle (the light-load cycle), and in the ff/-40 C crossing no phase does.
+Undershoot 72 to 80 mV worst phase everywhere (limit 200, stretch 120: met in the model).
+Recovery within 2 us at all ten phases at tt 1.1 and 1.2 V and fast_hot 1.1 V; at fast_hot 1.3 V
+(a row case) one phase of ten ends in the light-load cycle; slow_cold 1.1 V (a row case) takes up
+to 4.4 us at four phases (round 2: 3.1 us at five).
 
-### Start-up from reset (EN at 1 us)
+#### Start-up from reset (EN at 1 us)
 
-| LSB (uA) | load (uA) | start-up (us) | overshoot (mV) | final mean (mV) |
-|---|---|---|---|---|
-| 7.92 | 500 | 2.21 | 5 | 900.2 |
-| 7.92 | 1000 | 4.92 | 4 | 899.9 |
-| 10.7 | 500 | 2.60 | 40 | 899.5 |
-| 10.7 | 1000 | 4.29 | 3 | 899.8 |
-| 13.17 | 500 | 1.47 | 3 | 900.6 |
-| 13.17 | 1000 | 10.97 | 63 | 892.5 |
-| 18.5 | 500 | inf | 112 | 907.9 |
-| 18.5 | 1000 | 7.21 | 83 | 899.5 |
+| case | 500 uA: start-up (us) / overshoot (mV) | 1000 uA: start-up (us) / overshoot (mV) |
+|---|---|---|
+| slow_cold 1.1 V | 4.10 / 5 | 5.69 / 17 |
+| slow_cold 1.3 V | 1.19 / 6 | 2.93 / 15 |
+| tt 1.1 V | 2.37 / 1 | 5.58 / 2 |
+| tt 1.2 V | 4.42 / 40 | 5.53 / 47 |
+| tt 1.3 V | not settled / 96 | 4.14 / 53 |
+| fast_hot 1.1 V | 3.62 / 2 | 6.34 / 2 |
+| fast_hot 1.3 V | 1.47 / 3 | 3.17 / 63 |
+| ff -40 C 1.1 V | 2.48 / 8 | 5.33 / 27 |
+| ff -40 C 1.3 V | not settled / 91 | 3.54 / 45 |
 
-
-The review case (LSB 7.9 uA): 2.2 us at 0.5 mA and 4.9 us at 1 mA, within 10 us. Fast_hot at 1 mA
-takes 11.0 us (over the 10 us limit) and the ff/-40 C crossing at 0.5 mA does not settle: both
-end in the cycle of release cuts and droop jumps.
+The rows' cases (0.5 mA at each corner's own supply, 1 mA at slow_cold): 4.10, 4.42 and 1.47 us,
+and 5.69 us at slow_cold 1 mA, within 10 us. Fast_hot at 1 mA, 11.0 us in round 2, is now 3.17 us.
+At 0.5 mA the final mean is within 1 mV of VREF in those cases; at tt 1.3 V and the 1.3 V
+crossing the start-up ends in the cycle (not a row case).
 
 ![limit cycle](plots/ctrl_limit.png)
 
@@ -275,7 +351,10 @@ end in the cycle of release cuts and droop jumps.
   the deck can carry `.model ctrl_lib d_cosim(simulation="$ROOT/build/cosim/elbow_rail_cosim.so"
   delay=300p)` itself, and the line in the subcircuit would have to be removed. One `signoff sim`
   of any whole-IP bench answers this.
-- Test: `python3 -m pytest tests/test_ctrl_cosim.py` (10 s with the build, under 1 s without);
+- Test: `python3 -m pytest tests/test_ctrl_cosim.py` (10 s with the build, under 1 s without).
+  In a shared work tree, set ELBOW_RAIL_COSIM_SO to a library of your own: after an RTL edit the
+  test otherwise rebuilds build/cosim, which whole-IP runs may be using (round 3 did this once by
+  mistake and put the committed RTL's library back);
   `ELBOW_RAIL_COSIM_SO=/path/elbow_rail_cosim.so` runs it on a library built elsewhere, without
   building build/cosim.
   It builds the .so if missing or stale, and runs `tests/cases/ctrl_cosim.cir` (clocks through
@@ -285,23 +364,41 @@ end in the cycle of release cuts and droop jumps.
   CMP_EN low while CLKD still toggles; EN high searches again. Saturation at 255 is no longer
   reached in this deck's 4 us.
 
-## Open items (round 2)
+## Open items (round 3)
 
-1. Light-load cycle: at 100 and 250 uA (model, every corner) release cuts and droop jumps
-   alternate, 73 to 216 mV p-p, and steady-state searches are entered (DR-10 target unmet).
-   Cause and what was tried: docs/failures/ctrl_release_cut_cycle.md. Next: a droop jump and
-   landing sized by the code at light load.
-2. loadreg: 27.2 mV worst level on transistors at tt (100 uA after 500 uA; limit 20 mV); in the
-   model 49 mV at tt and 77 mV at fast_hot, 20 mV at slow_cold.
-3. Step recovery over 2 us at some phases at LSB 7.9 and 13.2 uA (model); the ff/-40 C crossing
-   fails the recovery at every phase.
-4. Start-up at fast_hot and 1 mA: 11.0 us (model, limit 10 us).
-5. Not run on this RTL: transistors at slow_cold and fast_hot, mismatch seeds, the startup bench on
-   transistors, Yosys and the stock OpenROAD flow, the self-checking logic bench (still not
-   written).
+1. Light-load cycle (docs/failures/ctrl_release_cut_cycle.md): at 250 uA at every case, and at
+   100 uA (VIN 1.1 V) or 500 to 750 uA (VIN 1.3 V) at some, release cuts and droop jumps alternate
+   (model, 60 to 175 mV p-p, 8 to 19 searches in 10 us). It sets every loadreg miss and the step's
+   unsettled phases. The searches' sizes (S0 = 64 units, cuts of a quarter then halves) are fixed
+   in codes while the LSB spans 6.3 to 18.5 uA over the corners and supplies: at VIN 1.3 V a jump
+   is 1.1 to 1.3 mA for a 200 uA step. What was tried and why it was not kept: docs/failures/
+   ctrl_window_interp.md. Next: a search sized by what the loop has measured of the LSB (for
+   example the code that held the last load against the jump that was needed), or a finer time
+   measure of the window crossings than whole periods.
+2. loadreg (row: every corner at VIN 1.1 and 1.3 V, 20 mV): model worst level 17.1 / 14.5 / 17.9 mV
+   at VIN 1.1 V (met at slow_cold, tt, fast_hot), 57.2 / 36.8 / 53.5 mV at 1.3 V (unmet), 34.5 mV at
+   tt 1.2 V; schematic at tt: 13.8 mV at 1.1 V (met), 32.9 mV at 1.3 V (unmet).
+3. Step recovery over 2 us (model): slow_cold 1.1 V up to 4.4 us at four phases of ten; fast_hot
+   1.3 V one phase unsettled; at VIN 1.3 V at the other corners (not row cases) most phases.
+4. Start-up at 0.5 mA does not settle at tt 1.3 V and the 1.3 V crossing (model; not row cases).
+5. Not run on this RTL: transistors at slow_cold and fast_hot, the mismatch seeds
+   (regulation_mismatch), the startup bench on transistors, Yosys and the stock OpenROAD flow.
 6. The step deck's placement of the VDROOP crossing (20 to 40 ns after an edge) assumed VOUT at
-   0.9 V before the step; with round 2 it is at 0.892 V and the crossing came 6.5 ns after the
-   edge (benches/step.sp is not this block's file).
+   0.9 V before the step (benches/step.sp is not this block's file).
+
+## Logic benches (Icarus)
+
+### DROOP in every mode (round 3)
+
+`bash tests/logic/ctrl_droop.sh [RTL]` compiles `tests/logic/ctrl_droop_tb.sv` with the RTL (its
+default parameters, read from the instance). Over 3000 periods of fixed-seed random comparator
+segments (above VREF, in the window, below it; 1 to 12 periods each) it checks at every CLKU edge
+after start-up: DROOP captured in TRACK, SAR or DOWN raises the code by 2^S0_LOG2 at once
+(saturating at 255); in HOLD, after W_DROOP held periods, by 2^R_LOG2. It prints
+`checked_track/sar/hold/down = N` (60 / 6 / 449 / 36 on this RTL) and `droop_misses = N`, and
+exits non-zero on a miss. On round 2's RTL it counts 34 misses, all in DOWN.
+`tests/test_ctrl_droop.py` runs it, requires each mode checked at least 3 times, and runs it on a
+copy with DN_JUMP = 0 (a deliberate test bug: round 2's rule), which must fail.
 
 ## Reset test (Icarus)
 

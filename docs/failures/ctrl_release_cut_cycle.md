@@ -21,3 +21,10 @@ cycle gone at LSB 7.9 uA, but the step bench's droop then came within that time:
 **Fix:** not yet. The next step is a droop jump sized by the code (for example max(16, code) rather
 than 64 when the code is small) with the landing sized the same way, checked on the limit, step and
 loadreg records together.
+
+**Round 3** (model, seven corner/VIN cases, `python3 model/run.py --cross --phases 10`): the give-back
+when UP returns in DOWN is now 2^(msb(entry code) - 3) with a SAR from half of it (rather than half
+of a last cut of 0 to 2 codes), and DROOP in DOWN jumps at once. Worst loadreg level 57 / 37 / 53 mV
+at VIN 1.3 V (round-2 rules in the same model: 121 / 102 / 78 mV) and 17 / 15 / 18 mV at 1.1 V
+(21 / 18 / 20). The cycle still runs at 250 uA at every case (60 to 175 mV p-p). Interpolating the
+load's code from the window crossings was tried and not kept (ctrl_window_interp.md). Still open.
