@@ -8,9 +8,9 @@ export VERILOG_FILES      = $(FLOW_DIR)/../rtl/elbow_rail_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
-# About a hundred cells; the power ring wants a core of 100 um or more, 20 um inside the die.
-export DIE_AREA  = 0 0 150 150
-export CORE_AREA = 20 20 130 130
+# About 500 cells (6,600 um2 after synthesis); the power ring wants a core of 100 um or more, 20 um inside the die.
+export DIE_AREA  = 0 0 200 200
+export CORE_AREA = 20 20 180 180
 export PLACE_DENSITY = 0.5
 
 # Repair and time both corners of the kit's stdcell Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C).

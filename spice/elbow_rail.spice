@@ -40,6 +40,8 @@ xctrl CLKD CLKU RST_N EN UP DROOP D7 D6 D5 D4 D3 D2 D1 D0 CMP_EN VIN VSS ctrl_co
 * The array with its drivers: the block that is drawn.
 xarr D7 D6 D5 D4 D3 D2 D1 D0 VOUT VIN VSS array_core
 
+* The CLK line from the pin to both comparators' clock buffers (about 100 um of Metal2).
+Cclk    CLK    VSS 20f
 * Pin and wire loads of the slow inputs (the pad ring is not part of the IP).
 Cvref   VREF   VSS 20f
 Cvdroop VDROOP VSS 20f

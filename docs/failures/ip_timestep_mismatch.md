@@ -17,9 +17,22 @@ startup (4.96049 us), step (6.36049 us), iq (5.56049 us), 6 of 10 loadreg mismat
 is 0.3 to 0.5 ns into a falling CLK edge, while CLK crosses the comparators' first inverters; UP and
 DROOP are steady there (no event on the controller's inputs), and no device is named.
 
-**Fix.** The startup run at tt cut to 5.1 us and run by hand stopped with gear (and gear at maxord 1
-did not pass that point either) and ran through with method=trap. The whole-IP runs now use
-trap at reltol 1e-3 (`[spice] options` in signoff/elbow_rail.toml); the comparator bench, which reads
-offsets to 0.15 mV and ran clean, keeps gear at reltol 1e-4 in its own deck; the array bench keeps its
-own gear options. Whether every sample and corner now runs is shown by the sign-off run itself: a run
-that stops gives no figure and its row fails.
+**What did not fix it** (failing decks cut short and run by hand): method=trap (one of four long
+runs still stopped, at a rising edge), gear with maxord 1, itl4 = 100, a longer d_cosim delay (1 ns
+instead of 0.3 ns: the stop stayed at the same time, so the controller's events are not its cause),
+slower adc_bridge edges (100 ps: the stop moved to an earlier CLK edge). A smaller maximum step only
+moved the stop (the collapsed step scaled with it: 6.25e-22 s at a 0.5 ns maximum step).
+
+**Cause.** The IP's CLK node had no wire load: 50 ohm of source resistance into the gates of the two
+comparators' first clock inverters (a few fF), a time constant under a picosecond, at the very
+breakpoint where the PULSE edge starts. The step sequence right after that breakpoint failed at
+random edges, depending on the run's own history.
+
+**Fix.** The CLK line inside the IP now carries its estimated wire capacitance (20 fF for about
+100 um of Metal2 to both comparators, spice/elbow_rail.spice), as every other line already did. The
+three decks that had stopped (at 0.91, 3.06 and 4.26 us) ran through with it. The whole-IP runs use
+trapezoidal integration at reltol 1e-3 (`[spice] options` in signoff/elbow_rail.toml), which stopped
+less often than gear in the runs above; the comparator bench keeps gear at reltol 1e-4 in its own deck
+(it reads offsets to 0.15 mV and ran clean), and the array bench its own gear options. Whether every
+sample and corner runs is shown by the sign-off run itself: a run that stops gives no figure and its
+row fails.
