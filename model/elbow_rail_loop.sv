@@ -37,7 +37,15 @@ module elbow_rail_loop #(
     parameter bit LAND_SAR  = 1'b0,
     parameter bit FIRST_Q   = 1'b1,
     parameter int GB_SH     = 3,
-    parameter bit DN_JUMP   = 1'b1
+    parameter bit DN_JUMP   = 1'b1,
+    parameter int BS_SAR    = 0,
+    parameter bit DN_BACK   = 1'b0,
+    parameter int DN_BMAX   = 3,
+    parameter int ND_CAP    = 2,
+    parameter bit BOOT_Q    = 1'b0,
+    parameter int N_LO      = 0,
+    parameter int LO_LOG2   = 6,
+    parameter bit BISECT    = 1'b0
 );
   // ---- fixed constants of the loop ----
   localparam real DT = 0.5;  // ns, integration step
@@ -82,7 +90,15 @@ module elbow_rail_loop #(
       .LAND_SAR(LAND_SAR),
       .FIRST_Q(FIRST_Q),
       .GB_SH(GB_SH),
-      .DN_JUMP(DN_JUMP)
+      .DN_JUMP(DN_JUMP),
+      .BS_SAR(BS_SAR),
+      .DN_BACK(DN_BACK),
+      .DN_BMAX(DN_BMAX),
+      .ND_CAP(ND_CAP),
+      .BOOT_Q(BOOT_Q),
+      .N_LO(N_LO),
+      .LO_LOG2(LO_LOG2),
+      .BISECT(BISECT)
   ) dut (
       .clk_cap(clk_cap),
       .clk_upd(clk_upd),

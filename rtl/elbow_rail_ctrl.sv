@@ -23,6 +23,10 @@
 //     each further W_DN periods above VREF halve it. UP back: the cuts went below the load, give
 //     back 2^(msb(entry code) - GB_SH), then a SAR (step halving every period with UP's sign)
 //     ends in TRACK.
+// Round 4 options, all off by default (round 3's behaviour; docs/controller.md, "Round 4"):
+//   BISECT (the load bracketed between the cut code and the entry code cen after a release),
+//   N_LO/LO_LOG2 (a shorter release threshold at small codes), BOOT_Q (start-up lands at a quarter
+//   of the code), DN_BACK (the wait between cuts doubles), ND_CAP (cap of the release threshold).
 // The code saturates at 0 and 255 and never wraps. d[i] turns on 2^i array units.
 
 module elbow_rail_ctrl #(
@@ -41,8 +45,18 @@ module elbow_rail_ctrl #(
     parameter bit FIRST_Q   = 1'b1,// the release's first cut: a quarter of the code (1) or half
     parameter int GB_SH     = 3,   // UP back in DOWN: give back 2^(msb(entry code) - GB_SH), then
                                    // a SAR from half of it (0: half the last cut, round 2)
-    parameter bit DN_JUMP   = 1'b1 // DROOP in DOWN: jump by S0 and hold at once (0: give the last
+    parameter bit DN_JUMP   = 1'b1,// DROOP in DOWN: jump by S0 and hold at once (0: give the last
                                    // cut back and track, round 2)
+    parameter int BS_SAR    = 0,   // after the middle: SAR from span / 2^BS_SAR (0: track at once)
+    parameter bit DN_BACK   = 1'b0,// DOWN: the wait between cuts doubles after each cut (0: W_DN)
+    parameter int DN_BMAX   = 3,   // ... up to 2^DN_BMAX periods
+    parameter int ND_CAP    = 2,   // the release threshold is at most N_DN + ND_CAP
+    parameter bit BOOT_Q    = 1'b0,// start-up: DROOP clearing lands at a quarter of the code
+    parameter int N_LO      = 0,   // release threshold below code 2^LO_LOG2 (0: as above it)
+    parameter int LO_LOG2   = 6,
+    parameter bit BISECT    = 1'b0 // round 4: after a release cut the load lies between the code and
+                                   // the entry code cen: UP back goes to their middle, DROOP in DOWN
+                                   // or in the SAR after it goes back to cen (0: round 3's rules)
 ) (
     input  logic       clk_cap,
     input  logic       clk_upd,
@@ -113,6 +127,10 @@ module elbow_rail_ctrl #(
   logic [7:0] cen, n_cen;  // DOWN: the code when the release search began (above the load)
   logic [2:0] gb;  // log2 of the give-back when UP returns in DOWN
   logic boot, n_boot;  // start-up: from enable until DROOP first clears (the long bounded wait)
+  logic brk, n_brk;  // a release search went to the middle of its bracket, VOUT not yet back above VREF
+  logic [2:0] lnd, n_lnd;  // HOLD: log2 of the step back when DROOP clears (half the jump made)
+  logic [7:0] span;  // cen - code when cen is above the code, else 0 (the bracket of the load)
+  logic [2:0] smsb;  // log2 of the largest power of two <= span
 
   logic signed [9:0] delta;  // code move this period
   logic signed [10:0] sum;
@@ -132,6 +150,12 @@ module elbow_rail_ctrl #(
     for (int k = GB_SH + 1; k < 8; k++) if (x[k]) gb_log2 = 3'(k - GB_SH);
   endfunction
 
+  // position of the top set bit of x (0 for x = 0 or 1)
+  function automatic logic [2:0] msb8(input logic [7:0] x);
+    msb8 = 3'd0;
+    for (int k = 1; k < 8; k++) if (x[k]) msb8 = 3'(k);
+  endfunction
+
   // Some comparisons are constant for some parameter values (G_MAX = 0, W_DN = 1).
   /* verilator lint_off UNSIGNED */
   always_comb begin
@@ -144,14 +168,22 @@ module elbow_rail_ctrl #(
     n_cut    = cut;
     n_boot   = boot;
     n_cen    = cen;
+    n_lnd    = lnd;
+    n_brk    = brk;
     gb       = gb_log2(cen);
+    span     = (cen > code) ? cen - code : 8'd0;
+    smsb     = msb8(span);
     delta    = 10'sd0;
     u        = up_q ? 10'sd1 : -10'sd1;
     g        = gexp;
     half     = code >> 1;
     back     = ((run >> 1) + 5'd1 > 5'(KICK)) ? (run >> 1) + 5'd1 : 5'(KICK);
     n_prun   = prun;
-    ndn      = (prun > 5'(N_DN)) ? 5'(N_DN + 2) : (prun > 5'(N_DN - 2)) ? prun + 5'd2 : 5'(N_DN);
+    // A light load (code below 2^LO_LOG2) drains a release's charge slowly: cut after N_LO
+    // periods above VREF. A heavy one drains it fast, and its track swings are longer.
+    if (code < 8'(1 << LO_LOG2) && N_LO > 0) ndn = 5'(N_LO);
+    else ndn = (prun + 5'd2 > 5'(N_DN + ND_CAP)) ? 5'(N_DN + ND_CAP)
+             : (prun + 5'd2 > 5'(N_DN)) ? prun + 5'd2 : 5'(N_DN);
 
     case (mode)
       TRACK: begin
@@ -163,6 +195,14 @@ module elbow_rail_ctrl #(
           n_run  = 5'd0;
           n_gexp = 3'd0;
           delta  = boot ? 10'sd1 <<< SB_LOG2 : 10'sd1 <<< S0_LOG2;
+          n_lnd  = boot ? 3'(LAND_LOG2) : 3'(S0_LOG2 - 1);
+          n_brk  = 1'b0;
+          if (BISECT && brk && span >= 8'd2) begin
+            // Since the middle of a release's bracket VOUT has not been back above VREF: the
+            // middle was below the load. Go back to the entry code, not up by S0.
+            delta = 10'(signed'({2'b00, span}));
+            n_lnd = smsb - 3'd1;
+          end
         end else if (up_q != u_prev) begin
           // Reversal: the gain halves, then the proportional kick, at least half the run: a
           // run of r one-LSB moves crossed the load's code near its middle (VOUT's extremum),
@@ -171,6 +211,7 @@ module elbow_rail_ctrl #(
           n_gexp = g;
           delta  = 10'(back) * (u <<< g);
           n_run  = 5'd1;
+          if (!up_q) n_brk = 1'b0;  // VOUT back above VREF: the bracket is spent
           n_prun = run;
         end else if (!up_q && run >= ndn - 5'd1 && code != 8'd0) begin
           // N_DN decisions of VOUT above VREF in a row, and 2 more than the run below VREF
@@ -212,7 +253,7 @@ module elbow_rail_ctrl #(
           // The step back is half the jump: 2^LAND_LOG2 at start-up, S0 / 2 in regulation (a
           // step back as large as the jump would return to the code that let VOUT droop).
           n_boot = 1'b0;
-          delta  = boot ? -(10'sd1 <<< LAND_LOG2) : -(10'sd1 <<< (S0_LOG2 - 1));
+          delta  = (boot && BOOT_Q) ? -10'(signed'({2'b00, code - (code >> 2)})) : -(10'sd1 <<< lnd);
           n_mode = LAND_SAR ? SAR : TRACK;
           n_gexp = LAND_SAR ? 3'(LAND_LOG2 - 1) : 3'd0;
           n_u_prev = 1'b0;
@@ -220,12 +261,21 @@ module elbow_rail_ctrl #(
         end
       end
       SAR: begin
-        if (droop_q) begin
+        if (droop_q && BISECT && span >= 8'd2) begin
+          // The SAR after a release: the middle of the bracket was below the load. Go back to
+          // the entry code (above it) and hold; DROOP clearing steps back half the distance.
+          n_mode = HOLD;
+          n_wcnt = 5'd0;
+          n_gexp = 3'd0;
+          delta  = 10'(signed'({2'b00, span}));
+          n_lnd  = smsb - 3'd1;
+        end else if (droop_q) begin
           // Fell through the window again: the search restarts (jump by S0).
           n_mode = HOLD;
           n_wcnt = 5'd0;
           n_gexp = 3'd0;
           delta  = 10'sd1 <<< S0_LOG2;
+          n_lnd  = 3'(S0_LOG2 - 1);
         end else begin
           delta = u <<< gexp;
           if (gexp == 3'd0) begin
@@ -237,7 +287,18 @@ module elbow_rail_ctrl #(
         end
       end
       DOWN: begin
-        if (droop_q && DN_JUMP) begin
+        if (droop_q && BISECT && span >= 8'd2) begin
+          // VOUT fell through the window while the code was being cut: the load lies between the
+          // code and the entry code. Go back to the entry code and hold; DROOP clearing steps
+          // back by half the distance (a light load needs tens of uA here, not S0's 1 mA).
+          n_mode = HOLD;
+          n_wcnt = 5'd0;
+          n_gexp = 3'd0;
+          n_run  = 5'd0;
+          n_prun = 5'd0;
+          delta  = 10'(signed'({2'b00, span}));
+          n_lnd  = smsb - 3'd1;
+        end else if (droop_q && DN_JUMP) begin
           // VOUT fell through the window while the code was being cut: the cuts went below the
           // load (or the load rose meanwhile). Jump by S0 and hold, as from TRACK, with no
           // period lost in TRACK first.
@@ -247,10 +308,20 @@ module elbow_rail_ctrl #(
           n_run  = 5'd0;
           n_prun = 5'd0;
           delta  = 10'sd1 <<< S0_LOG2;
+          n_lnd  = 3'(S0_LOG2 - 1);
         end else if (droop_q) begin
           // The last cut took VOUT through the window: give it back and track.
           delta  = 10'(signed'({2'b00, cut}));
           n_mode = TRACK;
+          n_run  = 5'd1;
+          n_prun = 5'd0;
+        end else if (up_q && BISECT && span >= 8'd4) begin
+          // VOUT fell back below VREF: the cuts went below the load, which lies between the code
+          // and the entry code. Go to the middle, then a SAR from a quarter of the distance.
+          delta  = 10'(signed'({3'b000, span[7:1]}));
+          n_brk  = 1'b1;
+          n_mode = (BS_SAR > 0 && smsb > 3'(BS_SAR)) ? SAR : TRACK;
+          n_gexp = (BS_SAR > 0 && smsb > 3'(BS_SAR)) ? smsb - 3'(BS_SAR) : 3'd0;
           n_run  = 5'd1;
           n_prun = 5'd0;
         end else if (up_q && GB_SH > 0) begin
@@ -272,11 +343,14 @@ module elbow_rail_ctrl #(
           n_gexp = (half_log2(cut) == 3'd0) ? 3'd0 : half_log2(cut) - 3'd1;
           n_run  = 5'd1;
           n_prun = 5'd0;
-        end else if (wcnt >= 5'(W_DN - 1)) begin
-          // Still above VREF W_DN periods after the cut: halve again.
+        end else if (DN_BACK ? (wcnt >= ((5'd1 << gexp) - 5'd1)) : (wcnt >= 5'(W_DN - 1))) begin
+          // Still above VREF W_DN periods after the cut: halve again. DN_BACK: the wait doubles
+          // after each cut (1, 2, 4, 8 periods): VOUT, still above VREF after a cut, is draining
+          // the release's charge, and halving every period ran below the load.
           n_cut  = (code == 8'd0) ? cut : code - half;
           delta  = -10'(signed'({2'b00, code - half}));
           n_wcnt = 5'd0;
+          n_gexp = (gexp == 3'(DN_BMAX)) ? gexp : gexp + 3'd1;
         end else begin
           n_wcnt = wcnt + 5'd1;
         end
@@ -302,6 +376,8 @@ module elbow_rail_ctrl #(
       n_prun   = 5'd0;
       n_boot   = 1'b1;
       n_cen    = 8'd0;
+      n_lnd    = 3'(LAND_LOG2);
+      n_brk    = 1'b0;
     end
   end
   /* verilator lint_on UNSIGNED */
@@ -318,6 +394,8 @@ module elbow_rail_ctrl #(
       prun   <= 5'd0;
       boot   <= 1'b1;
       cen    <= 8'd0;
+      lnd    <= 3'(LAND_LOG2);
+      brk    <= 1'b0;
     end else begin
       code   <= n_code;
       mode   <= n_mode;
@@ -329,6 +407,8 @@ module elbow_rail_ctrl #(
       prun   <= n_prun;
       boot   <= n_boot;
       cen    <= n_cen;
+      lnd    <= n_lnd;
+      brk    <= n_brk;
     end
   end
 

@@ -12,6 +12,12 @@ level 37 to 57 mV) nor at tt 1.2 V (34.5 mV); on transistors at tt (schematic) V
 is still the cause ("Open items"). Every figure says model or schematic and names the command or
 deck that made it.
 
+**Round 4** added the light-load options below (bracketing the load after a release search, a
+shorter release threshold at small codes, a lower start-up landing, a growing wait between cuts).
+None met the loadreg row at all seven cases without losing the step or start-up rows, so every
+option is off by default and the RTL's behaviour, and every record of round 3, is unchanged (model
+rerun on this RTL: identical figures). Section "Round 4: options tried (model)".
+
 ## Ports and timing
 
 `elbow_rail_ctrl(input clk_cap, clk_upd, rst_n, en, up, droop, output [7:0] d, output cmp_en)`
@@ -68,9 +74,49 @@ its own jump; the rest is round 2's.
   recovery exceeded 2 us at four of seven cases and tt 1.2 V's went from 1.96 to "not settled".
 
 The RTL parameters are KICK, N_RUN, G_MAX, W_HOLD, W_DROOP, S0_LOG2, SB_LOG2, R_LOG2, LAND_LOG2,
-N_DN, W_DN, LAND_SAR, FIRST_Q, GB_SH and DN_JUMP. `python3 model/run.py -P NAME=VALUE` reruns any
+N_DN, W_DN, LAND_SAR, FIRST_Q, GB_SH and DN_JUMP. Round 4 added BS_SAR, DN_BACK, DN_BMAX, ND_CAP, BOOT_Q, N_LO,
+LO_LOG2 and BISECT (all off: section "Round 4"). `python3 model/run.py -P NAME=VALUE` reruns any
 record with another value. Yosys and the stock flow were not rerun on this RTL (one more 8-bit
 register, cen, and a priority encoder).
+
+### Round 4: options tried (model)
+
+Parameters added to rtl/elbow_rail_ctrl.sv (and passed through model/elbow_rail_loop.sv), all off
+by default (tests/test_ctrl_options.py checks the defaults and that the RTL stays Verilator-clean
+with them on):
+
+- BISECT: after a release search's cuts the load lies between the code and the entry code cen.
+  UP back goes to the middle, (code + cen) / 2, then TRACK (BS_SAR = 0) or a SAR from span / 2^BS_SAR.
+  DROOP in DOWN, in that SAR, or in TRACK before VOUT has been back above VREF (flag brk) goes back
+  to cen and holds; DROOP clearing then steps back by half the span (register lnd: the landing is
+  half the jump that was made, S0 / 2 or 2^LAND_LOG2 as before otherwise).
+- N_LO, LO_LOG2: below code 2^LO_LOG2 the release starts after N_LO periods above VREF (the charge of
+  a release drains at only I_load / 1 nF there); above, round 3's threshold. ND_CAP caps that
+  threshold at N_DN + ND_CAP (2: round 3).
+- BOOT_Q: at start-up DROOP clearing lands at a quarter of the code (not code - 32).
+- DN_BACK, DN_BMAX: the wait between cuts doubles after each cut, up to 2^DN_BMAX periods.
+
+Sweep (`python3 model/run.py loadreg --phases 10 -P ...`, then `step startup`; model). Loadreg:
+worst level (mV) at slow_cold 1.1, slow_cold 1.3, tt 1.1, tt 1.2, tt 1.3, fast_hot 1.1, fast_hot 1.3.
+Step recovery worst of ten phases (us) and start-up (us) at the row cases (slow_cold 1.1 V, tt 1.2 V,
+fast_hot 1.3 V; start-up 0.5 mA at those and 1 mA at slow_cold 1.1 V). "n.s." = not settled.
+
+| options (-P) | loadreg worst level (mV) | step recovery (us) | step undershoot worst (mV) | start-up (us): sc 0.5 / sc 1 / tt 0.5 / fh 0.5 |
+|---|---|---|---|---|
+| none (round 3, the defaults) | 17 / 57 / 14 / 34 / 37 / 18 / 53 | 4.40 / 1.96 / n.s. | 80 | 4.10 / 5.69 / 4.42 / 1.47 |
+| BISECT=1 | 26 / 57 / 25 / 39 / 73 / 22 / 51 | 2.98 / 1.80 / 2.75 | 79 | 2.21 / 5.56 / 5.19 / 1.47 |
+| BISECT=1 N_LO=2 LO_LOG2=4 | 24 / 69 / 26 / 39 / 73 / 21 / 52 | 1.25 / 2.02 / 2.75 | 78 | 2.21 / 5.56 / 5.19 / 1.47 |
+| BISECT=1 N_LO=2 LO_LOG2=4 BOOT_Q=1 | 24 / 55 / 24 / 37 / 33 / 21 / 44 | 2.91 / 1.79 / 4.96 | 77 | 2.61 / 5.96 / 3.26 / 2.47 |
+| BISECT=1 N_LO=2 LO_LOG2=4 BS_SAR=2 | 30 / 60 / 24 / 41 / 59 / 21 / 20 | 3.18 / 2.48 / 1.98 | 176 | 2.21 / 4.92 / 3.48 / 1.47 |
+| BOOT_Q=1 | 17 / 55 / 20 / 34 / 39 / 19 / 28 | 4.08 / 1.96 / 5.94 | 78 | 2.61 / 6.09 / 3.57 / 10.94 |
+| BISECT=1 N_DN=2 ND_CAP=0 G_MAX=1 N_RUN=3 KICK=2 BOOT_Q=1 | 15 / 21 / 17 / 17 / 18 / 14 / 19 | 1.26 / 3.35 / n.s. | 162 | 2.72 / n.s. / 5.82 / n.s. |
+| BISECT=1 N_DN=2 ND_CAP=0 G_MAX=1 N_RUN=3 | 19 / 30 / 17 / 17 / 21 / 12 / 17 | 0.93 / 2.01 / 5.96 | 174 | 2.21 / n.s. / 5.66 / 10.79 |
+| BISECT=1 N_LO=2 LO_LOG2=6 G_MAX=1 N_RUN=3 | 23 / 30 / 28 / 18 / 21 / 24 / 16 | 2.44 / n.s. / n.s. | 174 | 2.21 / 5.28 / 4.63 / 10.79 |
+
+The loadreg row comes within 21 mV at every case only with a two-period release threshold at every
+code, and then the heavy-load track swing starts quarter cuts: the loop cycles at 0.5 to 1 mA
+(start-up at 1 mA and the step's 500 uA never settle). Kept off; the failure note is
+docs/failures/ctrl_bisect_release.md. DN_BACK = 1 was worse everywhere (up to 143 mV).
 
 ### Tried in round 3 and not kept
 
@@ -364,7 +410,7 @@ crossing the start-up ends in the cycle (not a row case).
   CMP_EN low while CLKD still toggles; EN high searches again. Saturation at 255 is no longer
   reached in this deck's 4 us.
 
-## Open items (round 3)
+## Open items (round 4: unchanged from round 3; the round-4 options are off)
 
 1. Light-load cycle (docs/failures/ctrl_release_cut_cycle.md): at 250 uA at every case, and at
    100 uA (VIN 1.1 V) or 500 to 750 uA (VIN 1.3 V) at some, release cuts and droop jumps alternate
