@@ -253,7 +253,9 @@ module elbow_rail_ctrl #(
           // The step back is half the jump: 2^LAND_LOG2 at start-up, S0 / 2 in regulation (a
           // step back as large as the jump would return to the code that let VOUT droop).
           n_boot = 1'b0;
-          delta  = (boot && BOOT_Q) ? -10'(signed'({2'b00, code - (code >> 2)})) : -(10'sd1 <<< lnd);
+          if (boot && BOOT_Q) delta = -10'(signed'({2'b00, code - (code >> 2)}));
+          else if (BISECT) delta = -(10'sd1 <<< lnd);
+          else delta = boot ? -(10'sd1 <<< LAND_LOG2) : -(10'sd1 <<< (S0_LOG2 - 1));  // round 3
           n_mode = LAND_SAR ? SAR : TRACK;
           n_gexp = LAND_SAR ? 3'(LAND_LOG2 - 1) : 3'd0;
           n_u_prev = 1'b0;

@@ -32,7 +32,12 @@ rerun on this RTL: identical figures). Section "Round 4: options tried (model)".
 | d[7:0] | The code. Bit i turns on 2^i units. It saturates at 0 and 255 and never wraps. |
 
 Yosys (`read_slang; synth`) maps it to 235 generic cells, 29 of them flops (not yet the
-kit's flow). Verilator `--lint-only -Wall` is clean. Icarus (`-g2012`) runs it unchanged.
+kit's flow). Round 4, the stock OpenROAD flow on this RTL (defaults, all round-4 options off;
+`FLOW_WORK=/tmp/f4/flow2 bash flow/run.sh`): route_violations 0, slack_slow_ns +0.062,
+slack_fast_ns +0.124, logic_power_uw 52.6, 724 instances and 8,945 um2 at floorplan. A first run
+with the landing step read from a register cost -0.187 ns at the slow corner
+(docs/failures/ctrl_flow_landing_shift.md). The worst path is up_q through the code's adder and
+saturation to d[3]; 62 ps of margin, so any option turned on needs the flow again. Verilator `--lint-only -Wall` is clean. Icarus (`-g2012`) runs it unchanged.
 
 ## Loop rules and constants (round 3, chosen on the model)
 
@@ -428,7 +433,9 @@ crossing the start-up ends in the cycle (not a row case).
    1.3 V one phase unsettled; at VIN 1.3 V at the other corners (not row cases) most phases.
 4. Start-up at 0.5 mA does not settle at tt 1.3 V and the 1.3 V crossing (model; not row cases).
 5. Not run on this RTL: transistors at slow_cold and fast_hot, the mismatch seeds
-   (regulation_mismatch), the startup bench on transistors, Yosys and the stock OpenROAD flow.
+   (regulation_mismatch), the startup bench on transistors. Round 4 made no transistor run (its
+   RTL behaves as round 3's in the model, figure for figure). The stock flow was run (above):
+   slack +0.062 ns slow, met with little margin.
 6. The step deck's placement of the VDROOP crossing (20 to 40 ns after an edge) assumed VOUT at
    0.9 V before the step (benches/step.sp is not this block's file).
 
