@@ -35,8 +35,8 @@ Yosys (`read_slang; synth`) maps it to 235 generic cells, 29 of them flops (not 
 kit's flow). Round 4, the stock OpenROAD flow on this RTL (defaults, all round-4 options off;
 `FLOW_WORK=/tmp/f4/flow2 bash flow/run.sh`): route_violations 0, slack_slow_ns +0.062,
 slack_fast_ns +0.124, logic_power_uw 52.6, 724 instances and 8,945 um2 at floorplan. A first run
-with the landing step read from a register cost -0.187 ns at the slow corner
-(docs/failures/ctrl_flow_landing_shift.md). The worst path is up_q through the code's adder and
+with the landing step read from a register gave -0.187 ns at the slow corner (likely that change;
+the floorplan in flow/config.mk was changing at the same time, docs/failures/ctrl_flow_landing_shift.md). The worst path is up_q through the code's adder and
 saturation to d[3]; 62 ps of margin, so any option turned on needs the flow again. Verilator `--lint-only -Wall` is clean. Icarus (`-g2012`) runs it unchanged.
 
 ## Loop rules and constants (round 3, chosen on the model)
