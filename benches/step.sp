@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(en) v(iprof) v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.up) v(xdut.droop)
 * pass 1: settle, with the step still in the future
-tran 5n 4.6u
+tran 5n 4.6u 0 1n
 meas tran vmean avg v(vout) from=3.6u to=4.6u
 * the crossing comes 5 ns (half the edge) plus (vmean - 0.87 V) / 0.45 mV/ns after the step starts
 let tplace = 5.01u + 30n - (5n + (vmean - 0.87) / 4.5e5)
@@ -29,7 +29,7 @@ alterparam tstep = $&tplace
 reset
 let tplace_us = tplace * 1e6
 echo "step_start_us = $&tplace_us"
-tran 5n 12u
+tran 5n 12u 0 1n
 wrdata ip.txt v(vout) v(en) v(iprof) v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.up) v(xdut.droop)
 .endc
 .end

@@ -30,9 +30,15 @@ random edges, depending on the run's own history.
 
 **Fix.** The CLK line inside the IP now carries its estimated wire capacitance (20 fF for about
 100 um of Metal2 to both comparators, spice/elbow_rail.spice), as every other line already did. The
-three decks that had stopped (at 0.91, 3.06 and 4.26 us) ran through with it. The whole-IP runs use
-trapezoidal integration at reltol 1e-3 (`[spice] options` in signoff/elbow_rail.toml), which stopped
-less often than gear in the runs above; the comparator bench keeps gear at reltol 1e-4 in its own deck
+three decks that had stopped (at 0.91, 3.06 and 4.26 us) ran through with it, but the next whole
+sign-off run (trap, reltol 1e-3, 5 ns maximum step, commit 0ca9b10) still stopped in 8 of 28
+whole-IP runs (startup at tt and fast_hot, step at tt and fast_hot, four loadreg runs), each just
+after a CLK edge. The whole-IP runs use
+trapezoidal integration at reltol 1e-3 (`[spice] options` in signoff/elbow_rail.toml) with a
+maximum internal step of 1 ns (`tran 5n T 0 1n` in each whole-IP deck): the seven decks of that run
+that had stopped, run by hand with these settings, all ran to their end (3.8 to 6.1 min each, 8 to 11
+runs sharing 8 cores). Gear with looser tolerances (reltol 5e-3, vntol 50 uV, abstol 10 pA) passed two
+of them and stopped in three others, and is not used; the comparator bench keeps gear at reltol 1e-4 in its own deck
 (it reads offsets to 0.15 mV and ran clean), and the array bench its own gear options. Whether every
 sample and corner runs is shown by the sign-off run itself: a run that stops gives no figure and its
 row fails.
