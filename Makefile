@@ -37,6 +37,7 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 check: test signoff
