@@ -37,7 +37,38 @@ built stands in `signoff/pending`, which `make check` prints with the sign-off's
 
 ## Results
 
-RESULTS_TABLE
+Run **S3**: `signoff run signoff/elbow_rail.toml` at commit 6f11cd8 (17 min on 8 cores), every
+figure from the **schematic** (xschem leaves and SPICE levels with estimated wire loads; nothing is
+drawn or extracted yet). tt = typical, 1.2 V, 27 C; slow_cold = ss, 1.1 V, -40 C; fast_hot = ff,
+1.3 V, 105 C. "No figure" means the run stopped on ngspice's "timestep too small"
+([note](docs/failures/ip_timestep_mismatch.md)); such rows stand in `signoff/pending`.
+
+| row (specification) | limit | tt | slow_cold | fast_hot | status |
+|---|---|---|---|---|---|
+| function_tt: mean VOUT error at 0.5 mA after start-up | 20 mV | 0.65 mV | | | met |
+| function (every corner) | 20 mV | 0.65 mV | no figure | 0.91 mV | open |
+| startup, enable to within 20 mV, 0.5 mA | 10 us | 4.35 us | no figure | 1.48 us | open |
+| ripple at 0.5 mA, peak to peak | 10 mV | 5.37 mV | no figure | 5.04 mV | open |
+| regulation, worst level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | no figure / 33.0 mV | 15.6 mV / no figure | 13.6 / 27.0 mV | open |
+| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 10.8-21.0 / 28.9-40.1 mV (one run no figure) | | | open |
+| undershoot, 50 -> 500 uA, 10 ns edge | 200 mV (stretch 120) | 67.0 mV | no figure | 57.9 mV | open |
+| recovery to within 20 mV | 2 us | 0.31 us | no figure | 0.23 us | open |
+| full_scale, VIN 1.1 V, VOUT 0.9 V (extracted layout asked) | 1.3 mA | | 2.02 mA | | met on the schematic |
+| dnl, 20 seeds each corner, VIN 1.2 V (extracted layout asked) | 0.5 LSB | worst 0.21 LSB over all 60 runs | | | met on the schematic |
+| iq at 50 uA, tt | 12 uA (stretch 6) | no figure (S3); 2.99 uA in the previous whole run (commit 0ca9b10) | | | open |
+| model_agreement | 15 % | model bench not built | | | open |
+| logic_bench / logic_reset | 0 | not built / 0 unknown outputs | | | open / met |
+| route, slack slow / fast (OpenROAD, 5% derate) | 0, >= 0 ns | 0 violations, +0.062 / +0.124 ns | | | met |
+| logic_power (reported) | | 52.6 uW | | | |
+
+The project's own rows (design-review cases), S3: EN low gives code 0 at every corner with CLKD still
+running (20 edges in 2 us); start-up into 1 mA at slow_cold 9.36 us (limit 10); CLKD 1.70 to 2.88 ns
+after the slowest 1 mV decision; CLKU - CLKD 4.83 to 8.34 ns (at least 4); CLKU 7.9 to 13.5 ns after
+CLK (at most 16); kick shift 0.75 mV (at most 2). Every row, corner and sample of S3:
+[docs/datasheet_figures.md](docs/datasheet_figures.md); the review table: [docs/review.md](docs/review.md).
+
+Curves (S3, schematic): ![startup](docs/plots/ip_startup_tt.png)
+
 
 ## Commands
 
