@@ -1,8 +1,8 @@
 # elbow-rail
 
-A digital low-dropout regulator hard IP in IHP SG13G2. It holds a 0.9 V always-on logic rail from a
-1.1 to 1.3 V core supply, for loads of 50 uA to 1 mA, from -40 to 105 C, and draws a few microamps
-itself. Two StrongARM comparators sample VOUT against VREF and against a droop window 30 mV below it
+A digital low-dropout regulator hard IP in IHP SG13G2, made to hold a 0.9 V always-on logic rail from a
+1.1 to 1.3 V core supply, for loads of 50 uA to 1 mA, from -40 to 105 C, and is specified to draw only
+microamps itself. Two StrongARM comparators sample VOUT against VREF and against a droop window 30 mV below it
 at 10 MHz; a controller in SystemVerilog (sg13g2_stdcell, supplied from VIN) runs a proportional-
 derivative track and a successive-approximation recursive search on an 8-bit word; the word switches
 a binary-weighted array of 255 sg13_lv PMOS units through inverter gate drivers.
