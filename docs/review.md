@@ -27,7 +27,7 @@ Runs named below:
 | DR-6 undershoot depends on the step's phase | step deck places the step from a settling pass; droop_phase rows in S3; ten phases in M | crossing 17.6 ns after the edge at tt (row asks 20..40), 34.0 ns at fast_hot, slow_cold no figure; M: worst-phase undershoot <= 80 mV at every corner | open: the placement misses at tt; transistor ten-phase sweep not built |
 | DR-7 kickback becomes offset | comp bench: offset with 10 kohm against 0 ohm, same sample (row kickback), every corner; regulation_mismatch | kick shift 0.75 mV at all three corners (limit 2); offset sigma 4.74 mV (20 seeds, tt, comp bench); regulation_mismatch 10.8..21.0 mV at VIN 1.1 V | kick closed; regulation_mismatch open (VIN 1.3 V, light-load cycle) |
 | DR-8 DNL budget over its limit | array bench, 20 seeds at tt, slow_cold, fast_hot (row dnl), 127-to-128 step printed per seed | worst 0.21 LSB over 60 runs; unit sigma(I)/I 0.50 % (docs/blocks/array_core.md) | closed on the schematic; to be run again on the extracted layout |
-| DR-9 CI would overrun 30 minutes | S3 wall time; per-run times | S3 17.4 min wall on 8 cores (the flow's results were reused; a fresh flow adds about 6 min); hand runs of the same whole-IP decks took 3.8 to 6.1 min each with 8 to 11 runs sharing the 8 cores (loadreg, 18 us, the longest), over the plan's 4 min | CI time closed; per-run budget open |
+| DR-9 CI would overrun 30 minutes | S3 wall time; per-run times | S3 17.4 min wall on 8 cores (the flow's results were reused); `.ci/run` on a fresh clone of commit 48b026a with an empty HOME, whole (pytest, then the sign-off run with a fresh flow): 21.6 min, verdict SIGNOFF OPEN, the same figures as S3; hand runs of the same whole-IP decks took 3.8 to 6.1 min each with 8 to 11 runs sharing the 8 cores (loadreg, 18 us, the longest), over the plan's 4 min | CI time closed; per-run budget open |
 | DR-10 droop window margin thin | startup.ss_searches (row ss_no_search) in S3; M's record with 3-sigma offsets | 0 searches in the last 4 us at tt and fast_hot, slow_cold no figure; 23 at slow_cold, 1 mA (startup_1ma run); M: false searches with opposite 3-sigma offsets | open |
 
 ## Second review of the plan (cases from reading the plan)
