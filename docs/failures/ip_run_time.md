@@ -14,6 +14,8 @@ reltol 1e-3 instead of 1e-4 saved about 10 %; method=trap about 25 % (not taken:
 choice that keeps SG13G2 runs from stopping on "timestep too small").
 
 **Fix, so far.** The decks' output step went from 0.5 ns to 5 ns, so the maximum internal step is no
-longer the binding limit (about 20 % fewer points); `rshunt=1e12` on every run. The run time stays
+longer the binding limit (about 20 % fewer points); `rshunt=1e12` on every run. Later the maximum
+step was set back to 1 ns (`tran 5n T 0 1n`) to keep runs from stopping on "timestep too small"
+(docs/failures/ip_timestep_mismatch.md), which costs some of that gain back. The run time stays
 above the plan's 4 minutes for the 18 us loadreg bench; the measured times are in the review table
 (DR-9) and the item stays open there.
