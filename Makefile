@@ -12,8 +12,6 @@ XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM      := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON      ?= python3
 
-LEAVES      := sa_comp gate_drv pmos_array
-LEAF_NETS   := $(LEAVES:%=build/cells/%.spice)
 
 .PHONY: all build netlists cosim sim check test signoff model reset clean
 all: build
