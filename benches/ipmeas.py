@@ -227,15 +227,24 @@ def loadreg(d, vdd):
     if len(segs) < 2:
         raise MeasureError("no load levels found")
     out = common(d)
-    worst = 0.0
+    worst, worst_ripple, worst_searches = 0.0, 0.0, 0
     for k, (a, b, i_ma) in enumerate(segs, start=1):
-        m = mean(t, v, 0.5 * (a + b), b)
+        # each level is judged over its last half, when the search that its step started is over
+        h = 0.5 * (a + b)
+        m = mean(t, v, h, b)
+        ripple = peak_to_peak(t, v, h, b)
+        n_search = searches_in(d, vdd, h, b)
         load_ua = i_ma * 1e3 + VREF / 18e3 * 1e6
         out[f"level{k}_load_ua"] = load_ua
         out[f"level{k}_err_mv"] = (m - VREF) * 1e3
-        out[f"level{k}_ripple_mv"] = peak_to_peak(t, v, 0.5 * (a + b), b) * 1e3
+        out[f"level{k}_ripple_mv"] = ripple * 1e3
+        out[f"level{k}_searches"] = n_search
         worst = max(worst, abs(m - VREF))
+        worst_ripple = max(worst_ripple, ripple)
+        worst_searches = max(worst_searches, n_search)
     out["vout_err_mv"] = worst * 1e3
+    out["ripple_max_mv"] = worst_ripple * 1e3
+    out["searches_max"] = worst_searches
     return out
 
 

@@ -121,18 +121,30 @@ def test_startup_error_sign_below(tmp_path):
     assert f["vout_mean_mv"] == pytest.approx(888.0, abs=0.1)
 
 
-def loadreg_wave(tmp_path, errs):
+def loadreg_wave(tmp_path, errs, ripples=None, jumps=None):
+    """Levels from 0, 5.5, 8, ... us, each with its error; optionally a triangle ripple (p-p) and a
+    number of code jumps of 8 (searches) in the last half of each level."""
     t = tgrid(3e-6 + 2.5e-6 * len(errs))
     en = np.where(t >= 0.5e-6, VDD, 0.0)
     prof = np.zeros_like(t)
     v = np.full_like(t, 0.9)
+    word = np.full(len(t), 40)
     for k, e in enumerate(errs):
         a = 3e-6 + 2.5e-6 * k if k else 0.0
+        b = 3e-6 + 2.5e-6 * (k + 1)
         sel = t >= a
         prof[sel] = 0.1 * (k + 1) if k else 0.0
         v[sel] = 0.9 + e
+        if ripples:
+            tri = ripples[k] * (np.abs(((t / 200e-9) % 1.0) - 0.5) * 2 - 0.5)
+            v[sel] += tri[sel]
+        if jumps:
+            # jumps[k] code jumps of 8, 200 ns apart, starting 0.3 us into the level's last half
+            for j in range(jumps[k]):
+                tj = 0.5 * (a + b) + 0.3e-6 + 200e-9 * j
+                word = np.where(t >= tj, word + (8 if j % 2 == 0 else -8), word)
     return write(tmp_path / "ip.txt", {"time": t, "v(vout)": v, "v(en)": en, "v(iprof)": prof,
-                                       "v(clk)": clock(t), **bits(np.zeros(len(t), int), t)})
+                                       "v(clk)": clock(t), **bits(word, t)})
 
 
 @pytest.mark.parametrize("errs", [(0.002, -0.012, 0.005), (0.005, -0.012, 0.002), (-0.012, 0.005, 0.002)])
@@ -142,6 +154,25 @@ def test_loadreg_worst_level_in_any_order(tmp_path, errs):
     assert f["level1_err_mv"] == pytest.approx(errs[0] * 1e3, abs=0.05)
     # level 2 sinks 0.2 mA on top of the 18 kohm's 50 uA
     assert f["level2_load_ua"] == pytest.approx(250.0, abs=0.1)
+
+
+@pytest.mark.parametrize("ripples,jumps", [((0.004, 0.009, 0.002), (0, 3, 1)), ((0.002, 0.004, 0.009), (3, 1, 0))])
+def test_loadreg_worst_ripple_and_searches_in_any_order(tmp_path, ripples, jumps):
+    f = ipmeas.loadreg(ipmeas.load(loadreg_wave(tmp_path, (0.0, 0.0, 0.0), ripples, jumps)), VDD)
+    assert f["ripple_max_mv"] == pytest.approx(9.0, abs=0.2)
+    assert f["searches_max"] == 3
+    assert [f[f"level{k}_searches"] for k in (1, 2, 3)] == list(jumps)
+    assert f["level1_ripple_mv"] == pytest.approx(ripples[0] * 1e3, abs=0.2)
+
+
+def test_loadreg_track_moves_are_no_search(tmp_path):
+    # the track's one-LSB steps and its reversal kick (3) are not searches
+    path = loadreg_wave(tmp_path, (0.0, 0.0))
+    d = ipmeas.load(path)
+    t = d["time"]
+    word = np.full(len(t), 40) + np.where(((t // 100e-9) % 4) < 2, 0, 3)
+    d.update(bits(word, t))
+    assert ipmeas.loadreg(d, VDD)["searches_max"] == 0
 
 
 def step_wave(tmp_path, dip=0.1, tau=0.3e-6):
