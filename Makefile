@@ -73,3 +73,17 @@ reset:
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- layout (array_core, drawn)
+# The drawn array_core: layout/array_core.tcl places the kit's devices and wires them in Magic;
+# it writes build/layout/array_core.gds, which signoff/array_core.toml and elbow_rail.toml judge.
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/array_core.gds
+build: layout
+build/layout/array_core.gds: layout/array_core.tcl
+	@mkdir -p build/layout
+	OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/array_core.log 2>&1 \
+	  || { tail -20 build/layout/array_core.log; exit 1; }
+	@test -f $@ || { tail -20 build/layout/array_core.log; echo "magic wrote no $@"; exit 1; }
+# ---------------------------------------------------------------- end of layout

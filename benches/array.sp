@@ -6,7 +6,8 @@
 * Writes (in the run folder):
 *   array_code.txt  code, I(VOUT source), V(VDD pin), VIN: codes 0..255 at VOUT = 0.9 V
 *   array_iv_cN.txt VOUT, I, V(VDD pin), VIN: code N = 1, 16, 128, 255, VOUT 0.6..1.1 V (DR-5;
-*                   up to 1.1 V so that VIN - VOUT = 0.2 V lies in the sweep at every corner)
+*                   up to 1.1 V so that VIN - VOUT = 0.2 V lies in the sweep at every corner);
+*                   at nominal models only, not in a mismatch sample (R-12)
 * benches/array_meas.py reads them and prints ifs_ma, lsb_ua, dnl_lsb, inl_lsb, ileak_ua, gout_us,
 * dnl127_lsb, i_unit_ua and writes array_iv.csv (I(code, VIN - VOUT)) for the model.
 
@@ -44,11 +45,18 @@ save i(vout) v(vdd) v(vin_src)
 * every code, VOUT at 0.9 V
 dc vcode 0 255 1
 wrdata array_code.txt i(vout) v(vdd) v(vin_src)
-* output characteristic at a few codes (DR-5)
-foreach c 1 16 128 255
-  alter vcode dc = $c
-  dc vout 0.6 1.1 0.005
-  wrdata array_iv_c{$c}.txt i(vout) v(vdd) v(vin_src)
+* output characteristic at a few codes (DR-5), at nominal models only: the sweeps feed the model's
+* nominal fit, so a mismatch sample skips them (Design review, R-12). signoff passes a deck no
+* environment; what marks a sample is the header it writes into run.sp, which loads the kit's
+* *_mismatch model sections for a sample and the plain ones otherwise (.option seed is there in
+* both). No run.sp, no count, and the 'if' below stops the run with an error.
+set mismatch_libs = `grep -c -E '^[.]lib .*_mismatch' run.sp`
+if $mismatch_libs = 0
+  foreach c 1 16 128 255
+    alter vcode dc = $c
+    dc vout 0.6 1.1 0.005
+    wrdata array_iv_c{$c}.txt i(vout) v(vdd) v(vin_src)
+  end
 end
 .endc
 .end

@@ -21,6 +21,12 @@ Figures printed (name = value):
 Also writes array_iv.csv (code, vin_v, vout_v, vds_v, i_a) for the real-number model: every code at
 VOUT 0.9 V and the VOUT sweeps at IV_CODES.
 
+A mismatch sample (SIGNOFF_SEED set to its seed; empty or unset at nominal models) has no VOUT
+sweeps: the deck skips them, as they feed the model's nominal fit only (Design review, R-12). Its
+figures are those of the code sweep (ifs_ma, ileak_ua, lsb_ua, dnl_lsb, dnl_code, inl_lsb,
+dnl127_lsb), which every row on a sample uses; gout_us and i_unit_ua are nominal figures. At nominal
+models every sweep file is expected, and a missing one fails.
+
 Any missing or malformed input raises MeasError; main() then exits non-zero and prints no figure
 that it could not compute.
 """
@@ -119,19 +125,15 @@ def current_at(vout, i_out, v):
     return float(np.interp(v, vout, i_out))
 
 
-def measure(code_tab, iv_tabs):
-    """All figures from the tables; returns an ordered list of (name, value)."""
+def measure(code_tab, iv_tabs, sample=False):
+    """All figures from the tables; returns an ordered list of (name, value). A mismatch sample
+    (sample=True) has no VOUT sweeps and gives the code sweep's figures only."""
     i_code = code_currents(code_tab)
     vin = float(np.median(code_tab["v(vin_src)"]))
     lsb, dnl, inl = linearity(i_code)
     k_dnl, _ = worst(dnl)
     _, inl_worst = worst(inl)
-    if 255 not in iv_tabs:
-        raise MeasError("no VOUT sweep at code 255")
-    t255 = iv_tabs[255]
-    gout = output_conductance(t255["v-sweep"], t255["i(vout)"])
-    i_unit = current_at(t255["v-sweep"], t255["i(vout)"], vin - VDS_UNIT) / 255.0
-    return [
+    figures = [
         ("ifs_ma", i_code[255] * 1e3),
         ("ileak_ua", i_code[0] * 1e6),
         ("lsb_ua", lsb * 1e6),
@@ -139,6 +141,15 @@ def measure(code_tab, iv_tabs):
         ("dnl_code", k_dnl + 1),
         ("inl_lsb", abs(inl_worst)),
         ("dnl127_lsb", float(dnl[127])),
+    ]
+    if sample:
+        return figures
+    if 255 not in iv_tabs:
+        raise MeasError("no VOUT sweep at code 255")
+    t255 = iv_tabs[255]
+    gout = output_conductance(t255["v-sweep"], t255["i(vout)"])
+    i_unit = current_at(t255["v-sweep"], t255["i(vout)"], vin - VDS_UNIT) / 255.0
+    return figures + [
         ("gout_us", gout * 1e6),
         ("i_unit_ua", i_unit * 1e6),
     ]
@@ -157,21 +168,35 @@ def iv_rows(code_tab, iv_tabs):
     return rows
 
 
-def load(run_dir):
+def load(run_dir, sample=False):
+    """The code sweep, and at nominal models (sample=False) the VOUT sweeps, which must all be there."""
     code_tab = read_table(os.path.join(run_dir, "array_code.txt"), CODE_COLUMNS)
+    if sample:
+        return code_tab, {}
     iv_tabs = {c: read_table(os.path.join(run_dir, "array_iv_c%d.txt" % c), IV_COLUMNS) for c in IV_CODES}
     return code_tab, iv_tabs
 
 
-def main(argv=None):
+def is_sample(seed):
+    """True for a mismatch sample: SIGNOFF_SEED holds its seed (a whole number); empty at nominal models."""
+    seed = (seed or "").strip()
+    if not seed:
+        return False
+    if not seed.isdigit():
+        raise MeasError("SIGNOFF_SEED %r is not a seed" % seed)
+    return True
+
+
+def main(argv=None, seed=None):
     argv = sys.argv[1:] if argv is None else argv
     run_dir = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not run_dir:
         print("array_meas: no run folder (SIGNOFF_DIR unset, no argument)", file=sys.stderr)
         return 2
     try:
-        code_tab, iv_tabs = load(run_dir)
-        figures = measure(code_tab, iv_tabs)
+        sample = is_sample(os.environ.get("SIGNOFF_SEED") if seed is None else seed)
+        code_tab, iv_tabs = load(run_dir, sample)
+        figures = measure(code_tab, iv_tabs, sample)
         rows = iv_rows(code_tab, iv_tabs)
     except MeasError as e:
         print("array_meas: %s" % e, file=sys.stderr)

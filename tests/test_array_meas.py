@@ -150,7 +150,7 @@ def test_empty_file_fails(tmp_path):
 
 def test_script_as_signoff_runs_it(tmp_path):
     """Run as the post script: SIGNOFF_DIR names the folder; exit 0 and figures, or non-zero."""
-    env = dict(os.environ, SIGNOFF_DIR=run_dir(tmp_path))
+    env = dict(os.environ, SIGNOFF_DIR=run_dir(tmp_path), SIGNOFF_SEED="")   # nominal models
     ok = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
     assert ok.returncode == 0 and "dnl_lsb = " in ok.stdout
     os.remove(tmp_path / "array_iv_c1.txt")
@@ -159,3 +159,52 @@ def test_script_as_signoff_runs_it(tmp_path):
     env.pop("SIGNOFF_DIR")
     none = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True, cwd=str(tmp_path))
     assert none.returncode != 0
+
+
+# ---------------------------------------------------------------- mismatch samples (R-12)
+# A sample's run folder holds the code sweep only (tests/cases/array_sample); SIGNOFF_SEED says
+# which runs are samples.
+SAMPLE = os.path.join(ROOT, "tests", "cases", "array_sample")
+
+
+def sample_dir(tmp_path):
+    shutil.copy(os.path.join(SAMPLE, "array_code.txt"), tmp_path / "array_code.txt")
+    return str(tmp_path)
+
+
+def test_sample_figures_from_the_code_sweep(tmp_path, capsys):
+    assert am.main([sample_dir(tmp_path)], seed="7") == 0
+    f = figures(capsys.readouterr().out)
+    lsb = (2550e-6 - 2e-6) / 255
+    assert f["lsb_ua"] == pytest.approx(lsb * 1e6, rel=1e-6)
+    assert f["dnl127_lsb"] == pytest.approx(8e-6 / lsb - 1, rel=1e-6)       # -0.19937, sign kept
+    assert f["dnl_lsb"] == pytest.approx(1 - 8e-6 / lsb, rel=1e-6)
+    assert f["dnl_code"] == 128
+    assert f["ifs_ma"] == pytest.approx(2.548005, rel=1e-5)       # printed to 6 digits
+    assert f["ileak_ua"] == pytest.approx(0.005, rel=1e-4)
+    assert "gout_us" not in f and "i_unit_ua" not in f                      # nominal figures only
+
+
+def test_sample_still_needs_its_code_sweep(tmp_path, capsys):
+    assert am.main([str(tmp_path)], seed="7") != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_nominal_run_without_sweeps_fails(tmp_path, capsys):
+    # the same folder at nominal models (seed empty): the VOUT sweeps are expected there
+    assert am.main([sample_dir(tmp_path)], seed="") != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_garbled_seed_fails(tmp_path, capsys):
+    assert am.main([sample_dir(tmp_path)], seed="one") != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_script_reads_the_seed_from_signoff(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=sample_dir(tmp_path), SIGNOFF_SEED="3")
+    ok = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    assert ok.returncode == 0 and "dnl_lsb = " in ok.stdout and "gout_us" not in ok.stdout
+    env["SIGNOFF_SEED"] = ""
+    bad = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
+    assert bad.returncode != 0 and bad.stdout == ""
