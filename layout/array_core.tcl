@@ -80,6 +80,7 @@ proc trackx {c b} {
 set xr [expr {($N-1)*$PX}]
 set yt [expr {($N-1)*$PY}]
 array set lines {}                       ;# bit -> list of gate-line x
+array set ylow {}                        ;# bit,x -> y of the lowest unit on that line
 for {set i 0} {$i < $N} {incr i} {
     for {set j 0} {$j < $N} {incr j} {
         set x [expr {$i*$PX}]; set y [expr {$j*$PY}]
@@ -108,6 +109,7 @@ for {set i 0} {$i < $N} {incr i} {
         # gate onto its bit's line (Metal3)
         set tx [expr {$x + [trackx [expr {$i-1}] $b]}]
         v via2 $tx [expr {$y+0.625}]
+        if {![info exists ylow($b,$tx)]} { set ylow($b,$tx) $y }   ;# the line's lowest unit
         lappend lines($b) $tx
     }
     # nothing else per column
@@ -134,14 +136,15 @@ r metal5 [expr {$xr+4.5}] -6.0 [expr {$xr+6.0}] [expr {$yt+5.7}]
 r metal5 -6.0 -6.0 [expr {$xr+6.0}] -4.5
 r metal5 -6.0 [expr {$yt+4.2}] [expr {$xr+6.0}] [expr {$yt+5.7}]
 
-# gate lines (Metal3), one per bit and column, up to the gate bus (Metal2) above the grid
+# gate lines (Metal3), one per bit and column, from the line's lowest unit up to the gate bus
+# (Metal2) above the grid
 set ybus0 [expr {$yt+1.4}]
 proc ybus {b} { global ybus0; return [expr {$ybus0 + 0.6*$b}] }
 proc xch {b} { return [expr {-7.0 - 0.7*$b}] }   ;# the bit's line in the channel (Metal4)
 foreach b {0 1 2 3 4 5 6 7} {
     set yb [ybus $b]
     foreach tx [lsort -unique -real $lines($b)] {
-        r metal3 [expr {$tx-0.1}] [expr {$PY-1.0}] [expr {$tx+0.1}] [expr {$yb+0.15}]
+        r metal3 [expr {$tx-0.1}] [expr {$ylow($b,$tx)+0.475}] [expr {$tx+0.1}] [expr {$yb+0.15}]
         v via2 $tx $yb
     }
     set xmax [lindex [lsort -real $lines($b)] end]
