@@ -73,6 +73,42 @@ comparator core and latch. Against the plan: core 0.65 uA of 1.0 uA; clocks 0.70
 **over by 0.3 uA**; the sum 1.35 uA is within the 1.4 uA of both. fast_hot draws 1.86 uA
 (leakage at 105 C; the Iq row is judged at tt).
 
+## Noise (estimate)
+
+ngspice has no periodic noise analysis, so the input-referred noise is estimated with `.noise` at a
+bias that stands for the integration phase (`benches/comp_noise.sp`; run:
+`signoff sim benches/crossings.toml comp_noise --corner tt`, schematic, nominal models).
+
+- While the comparator integrates, the tail is on, the precharge devices are off, and the pair's drain
+  currents discharge the D and then the X nodes; the decision is the charge difference removed before
+  the X nodes fall by about |Vtp| (0.35 V taken) and the P cross pair starts regeneration. A current
+  integrated for T_int is a boxcar filter with a noise bandwidth of 1 / (2 T_int).
+- T_int from the cell itself (transient, INP = INN = 0.9 V): clkc at VDD/2 to xp at VDD - 0.35 V,
+  **0.47 ns** at tt, so f_enbw = **1.07 GHz**.
+- The bias: the cell's tail, pair and N cross pair at their sizes, tail gate at VDD, the X nodes held at
+  VDD - 0.175 V (halfway through their fall) by DC sources whose 0 V meters carry the drain currents;
+  each input through its rppd onto its cmim, INP's outer node on the VREF pin's 10 kohm and 1 pF.
+  Operating point at tt: 15.1 uA in each side, common source 0.43 V, D nodes 0.62 V; gm of one input
+  device 154 uS (gm/Id 10 /V).
+- The output is the differential drain current; its noise integrated to f_enbw, divided by the
+  low-frequency gm, is the input-referred noise (the input is quasi-static against T_int, so the noise is
+  referred by the gain at low frequency, not by the gain at each frequency: above the gates' 32 MHz RC
+  pole the gain falls while the pair's own noise does not).
+
+| figure (tt, schematic) | value |
+|---|---|
+| input-referred noise, 1 kHz .. 1.07 GHz (with flicker) | **0.42 mV rms** |
+| the same from 1 MHz (white part) | 0.42 mV rms |
+| offset sigma (20 seeds, above) | 4.74 mV |
+
+So noise is about a tenth of the offset sigma and does not move the offset budget; it matters only for
+inputs within about 1 mV of the threshold, where the loop's own ripple (about 5 mV peak to peak) already
+dithers the decisions. The gates' kT/C on 0.5 pF (91 uV rms each) is part of the figure; by hand, the pair's channel
+noise (4kT x 0.8 x gm for each device over 1.07 GHz, about 0.43 mV referred) is most of it. Flicker adds little because the
+integration bandwidth is so wide. Not run: slow_cold and fast_hot, mismatch; the estimate leaves
+out the regeneration phase (its noise is divided by the gain already built up) and the kickback
+transient.
+
 ## Not done or not met
 
 - Clock-chain power: 0.70 uA against 0.4 uA (above). A long-channel stage costs about its channel
@@ -80,5 +116,5 @@ comparator core and latch. Against the plan: core 0.65 uA of 1.0 uA; clocks 0.70
 - Bench run time: 20.4 to 21.1 s of CPU per corner run (measured with the machine loaded, load
   average 15 to 25 on 8 cores), against <= 20 s. Most of it is the delay chain's slow edges.
 - Offset sigma was run at tt only; slow_cold and fast_hot were run without mismatch.
-- No layout; the wire loads are estimates. No noise estimate (.noise) was made.
+- No layout; the wire loads are estimates. The noise is an estimate at one bias (above), at tt only.
 - The crossings of the corners (fast and hot at low supply, etc.) were not run.
