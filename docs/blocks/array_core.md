@@ -1,9 +1,9 @@
 # array_core: binary-weighted PMOS switch array with its gate drivers
 
 The block that delivers elbow-rail's output current: the 8-bit control word turns on 2^i PMOS units per
-bit i, from VIN into VOUT. It is the block that will be drawn (common-centroid). This is the first cut,
-on the schematic only: it is not drawn yet, and every figure below comes from the **schematic** with estimated
-wire loads.
+bit i, from VIN into VOUT. It is drawn (layout/array_core.tcl, common-centroid) and signed off alone
+on its extracted layout (signoff/array_core.toml, run **L1** below: SIGNOFF PASS). Each figure below
+says whether it comes from the **schematic** or the **extracted** layout, and which run made it.
 
 ## Ports and files
 
@@ -11,7 +11,11 @@ wire loads.
 
 | file | what |
 |---|---|
-| spice/array_core.spice | the level above the leaves, with estimated wire loads as capacitors |
+| spice/array_core.spice | the level above the leaves (the first cut's estimated wire loads are gone: the drawn wires are extracted) |
+| layout/array_core.tcl | the layout: Magic Tcl, the kit's device generator; `make layout` writes build/layout/array_core.gds |
+| layout/strap_ir.py | the IR-drop part of the DNL from the drawn straps (R-13, below) |
+| layout/render_png.py | docs/plots/array_core_layout.png from the GDS (`klayout -zz -r layout/render_png.py`) |
+| signoff/array_core.toml | the block's own sign-off: DRC, LVS, extraction, the locked dnl row, the layout fault |
 | cells/gate_drv.sch/.sym | xschem leaf `gate_drv D7..D0 G7..G0 VDD VSS`: an inverter chain per bit from VIN, G = not D |
 | cells/pmos_array.sch/.sym | xschem leaf `pmos_array G7..G0 VOUT VDD`: 255 units + 69 dummies, each its own instance |
 | benches/array.sp, benches/array_meas.py | bench `array` and its measurements |
@@ -72,21 +76,101 @@ Single-device runs (scratch, kit models, VOUT 0.9 V):
   Code patterns at 10 MHz, one step each period (tt, 1.2 V): 5,6,7,4 gives 0.30 uA; 5,6 gives 0.43 uA;
   3,4,5,2 gives 0.55 uA; 6,7,8,5 gives 1.14 uA. The last one is over the 1 uA budget: see "Not met" below.
 
-## Estimated wire loads (spice/array_core.spice)
+## Layout (layout/array_core.tcl)
 
-The floor plan assumed is 18 x 18 unit cells of about 3.0 x 2.0 um (about 54 x 36 um), with the drivers
-in a column beside it, and metal at about 0.1 fF/um.
+![array_core layout](../plots/array_core_layout.png)
 
-| wire | estimate |
-|---|---|
-| G7..G4 | 90 fF each: a line through every row |
-| G3, G2, G1, G0 | 50, 28, 16, 10 fF |
-| VOUT, VDD | 200 fF each |
-| D7..D0 | 5 fF each |
+Drawn area 95.4 x 77.8 um, **7422 um2** (signoff figure array_core.area_um2, run L1): the array with
+its trunks and rings about 66 x 56 um, the drivers and their gate channel (29 um) on its left.
 
-All are plain capacitors to VSS. Extraction replaces them once the block is drawn. The series
-resistance of the VIN and VOUT feeds is not modelled yet. Its effect on DNL is the drawn block's
-systematic part: common-centroid placement and symmetric feeds.
+- **Devices** from the kit's Magic generator (sg13g2::sg13_lv_pmos / sg13_lv_nmos, full_metal), placed
+  as cells. Units W 1.0 L 1.8, one finger, every one in the same orientation (drain left, source
+  right, gate contact on top), on a 3.2 um (x) by 2.6 um (y) pitch.
+- **Grid**: 16 x 16 inside a ring of 68 dummies (18 x 18 cells). Columns by bit, symmetric about the
+  centre line between grid columns 7 and 8: the column pairs 1.5, 3.5, 5.5 and 7.5 columns from the
+  centre are bit 7, 2.5 and 6.5 bit 6, 4.5 bit 5. Bits 7, 6 and 5 thus have 8, 4 and 2 units in every
+  row. The two centre columns hold the small bits, symmetric in y about the grid's centre: bit 4 in rows
+  0-3 and 12-15, bit 3 in rows 4-5 and 10-11, bit 2 in rows 6 and 9; bit 1 in column 7 at rows 7 and 8
+  (its centroid half a column off the centre line), bit 0 at column 8 row 7 and the spare (a dummy)
+  at column 8 row 8. Every bit's centroid is the grid's centre except bit 1 (half a column off) and
+  bit 0 (one unit cannot be).
+- **Dummies** (ring and spare): gate and drain tied to the source on Metal1, so all four terminals
+  are VIN, as in the schematic.
+- **Wiring**: each row has an n-well tie strip (Metal1 over an n+ tie, carrying VIN; the source of
+  every unit joins it), a VOUT strap on Metal4 (1.725 um wide) and a VIN strap on Metal5 (2.39 um
+  wide) over the whole row. Drains reach the VOUT strap through Via2-Via3, sources the VIN strap through
+  Via2-Via4. The straps end on trunks at both sides (VOUT Metal4, VIN Metal5, 1.5 um wide), which a
+  bar below and a bar above the grid join into rings. Gate lines are Metal3, one per bit and column
+  (four in each centre column), from the line's lowest unit up to a Metal2 gate bus above the grid,
+  one track per bit, which runs left to a Metal4 channel line per bit down to its driver.
+- **Drivers** (gate_drv): one row per bit, bit 7 at the top; each stage a PMOS over an NMOS with the
+  schematic's total widths and finger counts (MP7_3 60 um in 15 fingers, and so on), VDD rail over an
+  n-well tie, VSS rail over a substrate tie, VSS spine on Metal2 at the left, VDD fed on Metal5 to
+  the VIN trunk.
+- **Ports** labelled in the top cell: D7..D0 on Metal3 at the drivers' inputs, VOUT on the left Metal4
+  trunk, VDD on the left Metal5 trunk, VSS on the Metal2 spine.
+
+Checks (run L1): KLayout DRC of the kit, no violation; LVS, 360 devices and 11 ports match; the fault
+below caught. Failures met while drawing: docs/failures/array_layout_first_draw.md.
+
+## Wiring: the first cut's estimates against extraction
+
+Capacitance only (the project's rule). Total wiring **920.3 fF** (signoff figure array_core.wiring_fF,
+run L1). Per net, each extracted capacitor counted on both its nets (from the extracted netlist of L1,
+build/signoff/array_core/netlists/array_core.spice):
+
+| net | estimate (first cut, to VSS) | extracted (to every other net) | of which |
+|---|---|---|---|
+| G7 | 90 fF | 217 fF | 136 to VDD (under the Metal5 straps), 38 to VOUT |
+| G6 | 90 | 125 | 68 to VDD |
+| G5 | 90 | 75 | 35 to VDD |
+| G4 | 90 | 69 | 26 to G3 |
+| G3 | 50 | 66 | 26 to G4, 24 to G2 |
+| G2 | 28 | 57 | 24 to G3, 18 to G1 |
+| G1 | 16 | 39 | 18 to G2, 13 to G0 |
+| G0 | 10 | 31 | 13 to G1 |
+| VOUT | 200 | 417 | 325 to VDD (the Metal4 straps under the Metal5 straps) |
+| VDD | 200 | 626 | |
+| D7..D0 | 5 each | 0.8 each | |
+
+The gate lines of the small bits carry 2 to 3 times their estimate: they share the two centre
+columns at minimum Metal3 spacing, and each runs over the gate bus and the channel to the drivers.
+The extra charge per cycle (about 20 to 30 fF x 1.2 V on each of G0 to G2, 25 to 35 fC) adds to the
+driver energy of the limit cycle (docs/failures/array_driver_energy.md): the whole-IP iq row shows it.
+VOUT's 325 fF to VDD is a capacitance across the array, harmless next to the 1 nF load.
+
+## Strap resistance and the IR part of the DNL (Design review, R-13)
+
+Extraction is capacitance only, so the straps were sized by calculation. The kit's sheet
+resistances (its Magic extraction rules, ihp-sg13g2-extract.tech): Metal4 and Metal5 0.088 ohm/sq
+typical, 0.103 at the high corner; Via2 to Via4 9 ohm a cut. Drawn (layout/array_core.tcl):
+
+- VIN strap, Metal5, 2.39 um wide, 64.9 um between the trunk centres: 27.2 squares, **2.39 ohm**
+  end to end (2.80 at the high corner).
+- VOUT strap, Metal4, 1.725 um wide, 60.9 um between the trunk centres: 35.3 squares, **3.11 ohm**
+  (3.64).
+- Per column pitch (3.2 um): VIN 0.118 ohm, VOUT 0.163 ohm. Trunks 1.5 um wide, 0.153 ohm per row
+  pitch; bars 1.3 (VOUT) and 1.5 um (VIN) high.
+- A row with all 16 units on draws 173 uA; fed from both ends, the drop at its middle is about
+  I R / 8 = 52 uV on VIN and 67 uV on VOUT.
+- Each unit's own via stack (two or three cuts, 18 to 27 ohm) is the same for every unit: a gain,
+  not a DNL.
+
+A unit's current moves by gs = 39.9 uS per volt on its source and gd = -27.3 uS per volt on its drain
+(single-unit ngspice operating point on the kit's tt models, 27 C, VIN 1.2 V, VOUT 0.9 V, gate at 0:
+I0 10.81 uA; schematic, scratch). layout/strap_ir.py solves the drawn network (every row's two
+straps, a node at each column, both trunks, both bars, fed at the VDD and VOUT labels on the left
+trunks, which is worse than a feed from both sides) for every code, with each unit's current
+linearised as above, and gives (`python3 layout/strap_ir.py`, at commit d8c530b):
+
+| sheet resistance | full scale lost to the straps | 127 -> 128 | worst step |
+|---|---|---|---|
+| typical, 0.088 ohm/sq | 0.56 % | +0.0039 LSB | 0.0069 LSB (253 -> 254) |
+| high corner, 0.103 ohm/sq | 0.66 % | +0.0045 LSB | 0.0080 LSB (253 -> 254) |
+
+The IR-drop part of the DNL is thus at most 0.008 LSB, within the 0.05 LSB budget (Architecture,
+Budgets) by six times; it grows in proportion to the wiring's resistance, so the budget would be reached
+with straps and trunks about six times as resistive. Next to it, the extracted DNL (random, 60 samples) reaches 0.177 LSB (below).
 
 ## Bench `array` (benches/array.sp)
 
@@ -99,10 +183,49 @@ systematic part: common-centroid placement and symmetric feeds.
   the I(code, VIN - VOUT) table for the model.
 - LSB is the end-point LSB. dnl127_lsb is signed. gout_us is -dI/dVOUT at code 255 over 0.88 to 0.92 V.
   i_unit_ua is I(255)/255 at VIN - VOUT = 0.2 V.
-- A single run takes 10 s on one thread (slow_cold, mismatch sample, measured alone). A corner with its
-  21 runs took 71 to 105 s wall on 8 cores.
+- A mismatch sample skips the VOUT sweeps (Design review, R-12): they feed the model's nominal fit
+  only. signoff gives a deck no environment; the deck counts the kit's `*_mismatch` model sections in
+  the header that signoff writes into its run.sp (present exactly in a sample; `.option seed` is there
+  in every run). array_meas.py knows a sample by SIGNOFF_SEED (set for a sample, empty at nominal
+  models): there it needs only the code sweep and prints the code sweep's figures (ifs_ma, ileak_ua,
+  lsb_ua, dnl_lsb, dnl_code, inl_lsb, dnl127_lsb); at nominal models every sweep file must be there, and
+  gout_us and i_unit_ua are printed too.
+- Run times, one thread, each alone (slow_cold, scratch copies of the run folders of L1 and of
+  `signoff sim signoff/elbow_rail.toml array --corner slow_cold --schematic --samples 2`):
+  extracted sample 11.6 s, schematic sample 10.1 s, schematic nominal run with its sweeps 13.9 s.
+  The extracted netlist holds 413 transistors (the drivers' fingers apart; 69 of them dummies) and
+  128 capacitors; the schematic's 360 transistors and no capacitor.
 
-## Figures (schematic; `signoff sim signoff/elbow_rail.toml array --corner C`)
+## Figures on the extracted layout
+
+Run **L1**: `signoff run signoff/array_core.toml -j 2` at commit d8c530b (SIGNOFF PASS; 7.0 min wall on
+2 cores, 13.5 core-minutes, of which the 60 DNL runs about 13). The dnl row, VIN 1.2 V, 20 fixed-seed
+samples at each corner, **extracted**:
+
+| corner | dnl_lsb (row <= 0.5) | ifs_ma | lsb_ua | inl_lsb | dnl127_lsb mean, sd |
+|---|---|---|---|---|---|
+| tt | **0.034..0.169** | 2.728..2.731 | 10.70..10.71 | 0.65..0.73 | -0.005, 0.089 |
+| slow_cold | **0.037..0.177** | 3.170..3.174 | 12.43..12.45 | 0.77..0.86 | -0.005, 0.089 |
+| fast_hot | **0.030..0.162** | 2.458..2.461 | 9.64..9.65 | 0.57..0.65 | -0.004, 0.090 |
+
+The whole-IP configuration on the extracted array_core (signoff/elbow_rail.toml with its layout key,
+at commit 53bb90c; `signoff sim signoff/elbow_rail.toml array --corner C -j 2 --out ...`, **extracted**):
+
+| corner | full_scale, VIN 1.1 V (row >= 1.3 mA) | lsb_ua, 1.1 V | dnl, VIN 1.2 V, 20 seeds (row <= 0.5) |
+|---|---|---|---|
+| slow_cold | **2.021** mA | 7.92 | **0.037..0.177** |
+| tt | 1.753 mA | 6.88 | 0.034..0.169 |
+
+Schematic against extracted: full scale at slow_cold 1.1 V 2.021 mA on both; the worst DNL over 60
+samples 0.214 (schematic) and 0.177 LSB (extracted). The extracted netlist lists the devices in
+another order, so seed k draws other mismatch per unit there than in the schematic; the
+spread of the 127-to-128 step, sd 0.075 to 0.078 (schematic) and 0.089 to 0.090 LSB (extracted), lies
+within the scatter of a 20-sample sd (about 15 %) of the expected sqrt(255) x 0.50 % = 0.080 LSB.
+Without mismatch (nominal models) the extracted 127-to-128 step is -3e-5 LSB at slow_cold 1.1 V and
+-5e-6 LSB at tt 1.2 V: capacitance-only extraction adds no DC error, and the strap resistance it
+cannot see is the calculation above.
+
+## Figures (schematic; `signoff sim signoff/elbow_rail.toml array --corner C`, before the layout)
 
 Each `--corner` run holds the full_scale row at VIN 1.1 V (nominal models) and the dnl row at VIN 1.2 V
 with 20 fixed-seed mismatch samples.
@@ -146,8 +269,11 @@ straight line.
 - Driver energy: a limit cycle across the 7/8 carry every period draws 1.14 uA, against a budget of
   1 uA (see docs/failures/array_driver_energy.md). Lower patterns draw 0.3 to 0.55 uA. The loop
   model's record decides whether this is reached.
-- Not drawn. The DNL and full-scale rows are judged on extracted layout, so these figures are the
-  schematic's. The wire loads are estimates, and feed resistance is not modelled.
-- No PNG plots yet.
+- The extraction is capacitance only: the strap resistance enters by calculation (above), not in the
+  extracted runs.
+- Not checked by any run here: the whole-IP benches (startup, loadreg, step, iq, enable) on the
+  extracted array_core, including the larger small-bit gate loads in iq.
+- A centroid slip that keeps every count (two bits' columns exchanged) passes LVS and the extracted
+  DNL alike; the column table in layout/array_core.tcl is where it would be made.
 - The unit departs from the plan (W/L 0.56 at WL 1.8 um2, instead of W/L 1.2 at WL 3 to 5.4 um2);
   the reasons are given above.
