@@ -112,7 +112,6 @@ for {set i 0} {$i < $N} {incr i} {
         if {![info exists ylow($b,$tx)]} { set ylow($b,$tx) $y }   ;# the line's lowest unit
         lappend lines($b) $tx
     }
-    # nothing else per column
 }
 # per row: n-well tie strip (VIN, Metal1), VOUT strap (Metal4), VIN strap (Metal5)
 for {set j 0} {$j < $N} {incr j} {

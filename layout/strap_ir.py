@@ -27,10 +27,11 @@ import numpy as np  # noqa: E402
 PX, PY, N = 3.2, 2.6, 18                 # column and row pitch, cells a side (grid + dummy ring)
 XR, YT = (N - 1) * PX, (N - 1) * PY
 I0, GS, GD = 10.81e-6, 39.9e-6, -27.3e-6
-# drawn (um): strap widths, trunk centres and widths, bar centres and heights, feed height
+# drawn (um): strap widths and centres (from the row's unit), trunk centres and widths, bar centres
+# and heights; the feed's height on the left trunk
 NET = {
-    "VIN": dict(w=2.39, trunk_x=(-5.25, XR + 5.25), trunk_w=1.5, bar_y=(-5.25, YT + 4.95), bar_h=1.5),
-    "VOUT": dict(w=1.725, trunk_x=(-3.25, XR + 3.25), trunk_w=1.5, bar_y=(-3.35, YT + 2.85), bar_h=1.3),
+    "VIN": dict(w=2.39, dy=0.095, trunk_x=(-5.25, XR + 5.25), trunk_w=1.5, bar_y=(-5.25, YT + 4.95), bar_h=1.5),
+    "VOUT": dict(w=1.725, dy=-1.1375, trunk_x=(-3.25, XR + 3.25), trunk_w=1.5, bar_y=(-3.35, YT + 2.85), bar_h=1.3),
 }
 FEED_Y = 10.5
 
@@ -62,7 +63,7 @@ class Network:
         self.edges = []
         self.rsh = rsh
         lt, rt = g["trunk_x"]
-        rows_y = [j * PY + 0.1 for j in range(N)]
+        rows_y = [j * PY + g["dy"] for j in range(N)]
         for j in range(N):                                   # row straps
             xs = [lt] + [i * PX for i in range(1, N - 1)] + [rt]
             nodes = [("L", j)] + [("u", i, j) for i in range(1, N - 1)] + [("R", j)]
@@ -74,7 +75,7 @@ class Network:
             for a, b, ya, yb in zip(nodes, nodes[1:], ys, ys[1:]):
                 if side == "L" and ya < FEED_Y <= yb:       # the feed sits on the left trunk
                     self.res(a, "feed", (FEED_Y - ya) / g["trunk_w"])
-                    self.res("feed", b, max(yb - FEED_Y, 1e-6) / g["trunk_w"])   # at a row: joined
+                    self.res("feed", b, max(yb - FEED_Y, 1e-6) / g["trunk_w"])
                 else:
                     self.res(a, b, (yb - ya) / g["trunk_w"])
         for end in ("bot", "top"):                           # bars

@@ -1,5 +1,5 @@
 * array_core: the 8-bit binary-weighted PMOS switch array of elbow-rail with its gate drivers.
-* The block that is drawn (common-centroid); this is its schematic level, with estimated wire loads.
+* The block that is drawn (common-centroid); this is its schematic level, which LVS compares with the layout.
 *
 * Ports (MSB first): D7..D0 the control word from the controller's flops (bit i on = 2^i units on),
 *   VOUT the regulated rail, VDD = VIN (array sources, n-well and drivers), VSS.
