@@ -161,12 +161,13 @@ A unit's current moves by gs = 39.9 uS per volt on its source and gd = -27.3 uS 
 I0 10.81 uA; schematic, scratch). layout/strap_ir.py solves the drawn network (every row's two
 straps, a node at each column, both trunks, both bars, fed at the VDD and VOUT labels on the left
 trunks, which is worse than a feed from both sides) for every code, with each unit's current
-linearised as above, and gives (`python3 layout/strap_ir.py`, at commit d8c530b):
+linearised as above, and gives (`python3 layout/strap_ir.py`, at commit 3578cf7; a calculation, not a
+simulation):
 
 | sheet resistance | full scale lost to the straps | 127 -> 128 | worst step |
 |---|---|---|---|
-| typical, 0.088 ohm/sq | 0.56 % | +0.0039 LSB | 0.0069 LSB (253 -> 254) |
-| high corner, 0.103 ohm/sq | 0.66 % | +0.0045 LSB | 0.0080 LSB (253 -> 254) |
+| typical, 0.088 ohm/sq | 0.55 % | +0.0039 LSB | 0.0066 LSB (253 -> 254) |
+| high corner, 0.103 ohm/sq | 0.65 % | +0.0046 LSB | 0.0077 LSB (253 -> 254) |
 
 The IR-drop part of the DNL is thus at most 0.008 LSB, within the 0.05 LSB budget (Architecture,
 Budgets) by six times; it grows in proportion to the wiring's resistance, so the budget would be reached
