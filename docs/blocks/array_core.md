@@ -216,8 +216,10 @@ at commit 53bb90c; `signoff sim signoff/elbow_rail.toml array --corner C -j 2 --
 |---|---|---|---|
 | slow_cold | **2.021** mA | 7.92 | **0.037..0.177** |
 | tt | 1.753 mA | 6.88 | 0.034..0.169 |
+| fast_hot | 1.596 mA | 6.26 | 0.030..0.162 |
 
-Schematic against extracted: full scale at slow_cold 1.1 V 2.021 mA on both; the worst DNL over 60
+One corner there (21 runs: full_scale at nominal models, 20 dnl samples) took 2.2 min wall and 4.3
+core-minutes (fast_hot, `-j 2`). Schematic against extracted: full scale at slow_cold 1.1 V 2.021 mA on both; the worst DNL over 60
 samples 0.214 (schematic) and 0.177 LSB (extracted). The extracted netlist lists the devices in
 another order, so seed k draws other mismatch per unit there than in the schematic; the
 spread of the 127-to-128 step, sd 0.075 to 0.078 (schematic) and 0.089 to 0.090 LSB (extracted), lies
