@@ -274,8 +274,11 @@ straight line.
   model's record decides whether this is reached.
 - The extraction is capacitance only: the strap resistance enters by calculation (above), not in the
   extracted runs.
-- Not checked by any run here: the whole-IP benches (startup, loadreg, step, iq, enable) on the
-  extracted array_core, including the larger small-bit gate loads in iq.
+- Of the whole-IP benches only enable ran on the extracted array_core (`signoff sim
+  signoff/elbow_rail.toml enable --corner tt -j 1`, at commit b0f0236): disabled_code 0 and
+  disabled_clkd 20, met; 430 s on one thread against 382 s with `--schematic` beside it (12 % longer).
+  startup, loadreg, step and iq have not run on it, so the larger small-bit gate loads are not yet
+  seen in iq.
 - A centroid slip that keeps every count (two bits' columns exchanged) passes LVS and the extracted
   DNL alike; the column table in layout/array_core.tcl is where it would be made.
 - The unit departs from the plan (W/L 0.56 at WL 1.8 um2, instead of W/L 1.2 at WL 3 to 5.4 um2);
