@@ -275,7 +275,7 @@ straight line.
 - The extraction is capacitance only: the strap resistance enters by calculation (above), not in the
   extracted runs.
 - Of the whole-IP benches only enable ran on the extracted array_core (`signoff sim
-  signoff/elbow_rail.toml enable --corner tt -j 1`, at commit b0f0236): disabled_code 0 and
+  signoff/elbow_rail.toml enable --corner tt -j 1`, work tree at commit b0f0236): disabled_code 0 and
   disabled_clkd 20, met; 430 s on one thread against 382 s with `--schematic` beside it (12 % longer).
   startup, loadreg, step and iq have not run on it, so the larger small-bit gate loads are not yet
   seen in iq.
