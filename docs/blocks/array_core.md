@@ -201,7 +201,8 @@ with straps and trunks about six times as resistive. Next to it, the extracted D
 
 Run **L1**: `signoff run signoff/array_core.toml -j 2` at commit d8c530b (SIGNOFF PASS; 7.0 min wall on
 2 cores, 13.5 core-minutes, of which the 60 DNL runs about 13); repeated as run **L2** at commit 4fa4566
-(SIGNOFF PASS, the same 60 values, 6.5 min wall, 12.7 core-minutes). The dnl row, VIN 1.2 V, 20
+(SIGNOFF PASS; dnl again 0.030 to 0.177 LSB, every 127-to-128 step the same to three decimals;
+6.5 min wall, 12.7 core-minutes). The dnl row, VIN 1.2 V, 20
 fixed-seed samples at each corner, **extracted**:
 
 | corner | dnl_lsb (row <= 0.5) | ifs_ma | lsb_ua | inl_lsb | dnl127_lsb mean, sd |
