@@ -2,6 +2,7 @@
 #   make build   netlists of the xschem leaves and the controller's Verilator library
 #   make sim     the whole regulator at the typical corner from reset (figures and a PNG)
 #   make check   the project's tests, then signoff run on each configuration in signoff/
+#   make layout  build/layout/array_core.gds, the drawn array_core (Magic)
 
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
