@@ -117,4 +117,19 @@ transient.
   average 15 to 25 on 8 cores), against <= 20 s. Most of it is the delay chain's slow edges.
 - Offset sigma was run at tt only; slow_cold and fast_hot were run without mismatch.
 - No layout; the wire loads are estimates. The noise is an estimate at one bias (above), at tt only.
-- The crossings of the corners (fast and hot at low supply, etc.) were not run.
+- Crossings of the corners (docs/crossings.md; `bash benches/crossings.sh`, schematic): two of the
+  project's own rows miss outside the specification's corners. update_window (CLKU - CLKD, at least
+  4 ns) reads 3.92 ns at ff, -40 C, 1.3 V; update_by (CLKU, at most 16 ns) reads 17.5 ns at ss,
+  105 C, 1.1 V. Both are set by the long-PMOS stages of the delay chain, whose delay spreads 2.8x
+  between those two corners (CLKU - CLKD 3.92 to 10.82 ns). Scaling the two stages in proportion,
+  CLKD cut to its 1 ns capture margin at ff, -40 C, 1.3 V and the window raised to 4 ns there give
+  CLKU about 16.5 ns at ss, 105 C, 1.1 V (a hand estimate from these runs): no choice of the two long
+  PMOS meets both ends, so the chain needs a delay element that spreads less (an rppd-cmim RC into a
+  threshold, say), which was not done in this round.
+- Near-balanced decisions (scratch bench at slow_cold, whole-IP options, inputs within 0.1 mV of the
+  threshold, 40 decisions): both X-node inverter outputs rise above 0.3 V together for up to
+  0.83 ns, so the NOR latch sees set and reset at once, and Q is in transition for up to 0.72 ns
+  (CLKD samples it 5.2 ns after the edge). The losing X node dips to 0.46 to 0.61 V there, and the
+  inverters' threshold cannot go below about 0.49 V at ss, -40 C (the NMOS threshold): an output
+  stage whose set and reset exclude each other (each side's detector enabled by the other X node) is
+  the change to make; not made here (docs/failures/ip_timestep_newton.md).

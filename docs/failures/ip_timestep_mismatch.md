@@ -42,3 +42,8 @@ of them and stopped in three others, and is not used; the comparator bench keeps
 (it reads offsets to 0.15 mV and ran clean), and the array bench its own gear options. Whether every
 sample and corner runs is shown by the sign-off run itself: a run that stops gives no figure and its
 row fails.
+
+**Later (Design review, R-3).** The stops that remained with the 1 ns maximum step (5 of 28 runs of
+S3) are a different failure: one Newton failure at a high-gain point (a comparator regenerating
+from a sub-millivolt input, or CLK crossing the first clock inverters) that no smaller step
+recovers from. Runs and findings: docs/failures/ip_timestep_newton.md.

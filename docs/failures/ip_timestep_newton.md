@@ -1,0 +1,69 @@
+# Whole-IP runs stop on "timestep too small": one Newton failure that no smaller step recovers
+
+Design review, R-3. Follows docs/failures/ip_timestep_mismatch.md (the bare CLK node, fixed there).
+Status: **cause narrowed, not fixed**; the runs below are schematic, by hand on the run folders that
+`signoff sim` wrote (run.sp rerun with SPICE_USERINIT_DIR at signoff's .spiceinit), one ngspice
+thread each, with 3 to 4 such runs sharing the machine.
+
+**Seen.** Run S3 (trap, reltol 1e-3, 1 ns maximum step): 5 of 28 whole-IP runs stopped. Reproduced:
+`signoff sim signoff/elbow_rail.toml startup --corner slow_cold --out /tmp/stop/su_sc` stopped at
+8.01251 us (its 1 mA run beside it finished: startup_1ma 9.36 us), and its run.sp by hand stopped
+there again (4.4 min).
+
+**What the stop is.** ngspice's rusage of the stopped run: the last time point took 1313 Newton
+iterations, 13 attempts of 101, each followed by a cut of the step by 8, from 1 ns to 1.25e-21 s;
+no node or device is named ("cause unrecorded"). ngspice raises any iteration limit under 100 to
+100, which is why `.option itl4=30` and `=100` gave identical runs (same iteration counts, same
+stop); with `itl4=1000` the same deck passed 8.01251 us and stopped at 11.1126 us, after 13 attempts
+of 1001 iterations. So it is not a slow Newton loop but one that does not converge at any step size.
+A step of 1e-21 s pins every node with a capacitor; such a loop cannot be the circuit's dynamics.
+
+**The finding.** The same deck stopped by `stop when time > 8.01249u` and resumed with no option
+changed ran past 8.01251 us (and stopped at 8.61262 us, 2.6 ns after a later rising edge); options
+changed at that stop changed nothing (itl4 200 and gmin 1e-10 gave the identical run: options set
+mid-run do not reach the analysis). What the interruption changed is where Newton starts. In
+ngspice's OSDI interface (the PSP transistors and the r3_cmc resistors are OSDI models) every
+evaluation reads its terminal voltages from the previous Newton iterate, also on the first
+iteration of a retried time point, and an evaluation whose voltage limiting acted counts as not converged; built-in SPICE models instead restart a retried point from their stored, extrapolated
+states. So after one Newton failure the retries start from the failed iterate, not from the last
+accepted point, and the limiting keeps the loop from closing at every smaller step. Every stop
+seen has that first failure at a point where a few nodes form a high-gain loop for a step longer
+than their time constant: the VREF comparator regenerating from a sub-millivolt input (8.01251 us:
+X nodes 0.43 and 0.55 V, inverter outputs 0.35 and 0.11 V, UP still low), or CLK crossing the
+comparators' first clock inverters (0.41 to 0.51 ns into a rising edge in the runs with gear,
+pivrel 0.1 or gmin 1e-10 plus pivrel 0.1; 0.6 ns into a falling edge). Nothing in the saved
+waveforms up to the stop is out of range.
+
+**Tried, by run** (`startup` at slow_cold unless named; "ran" = to its end):
+
+| change | result |
+|---|---|
+| none (S3 options) | stop 8.01251 us (every run) |
+| stop at 8.01249 us, resume, no change | past it; stop 8.61262 us |
+| itl4 30 / 100 / 1000 | 8.01251 / 8.01251 / 11.1126 us |
+| gear (reltol 1e-3) | 1.71045 us (CLK at 0.49 V, rising) |
+| pivrel 0.1 (pivot threshold; numerical only) | ran (8.4 min); but `step` slow_cold stopped at 1.66058 us and `iq` tt at 6.16051 us (commit 4fa4566 with pivrel in a scratch clone) |
+| pivrel 0.1 with Sparse instead of KLU | `step` slow_cold: 1.66058 us, unchanged |
+| gmin 1e-10 | ran (8.2 min); with pivrel 0.1, `step` slow_cold stopped at 0.96041 us |
+| comparator: X inverters N 0.6u / P 0.15u, P cross pair 0.6u | 11.3129 us |
+| comparator: Q and QB each through two inverters | 5.51265 us |
+| both comparator changes | 4.26064 us (0.6 ns into a falling edge) |
+
+The slow_cold start-up figures of the two runs that ran through agree (pivrel 0.1 / gmin 1e-10):
+startup 3.860 / 3.860 us, vout_err 0.881 / 0.882 mV, ripple 2.80 / 2.80 mV, no search in steady
+state (benches/ipmeas.py on their ip.txt; schematic). A change that moves the first Newton failure
+moves the stop; none removes it. The review's gmin 1e-10 runs (four of five decks ran) fit the
+same reading.
+
+**Fix: not found in this round.** What it needs is the step after a failed Newton loop to restart
+from the last accepted solution, which is ngspice's behaviour (not an option of it), or no Newton
+failure at those two kinds of points. A circuit change only moves the points (the table); the
+simulator options tried either move them or add conductance to every junction (gmin). Open:
+R-3 stays open with these runs as its record.
+
+**Kept for the comparator.** A comparator bench at slow_cold with inputs within 0.1 mV of the
+threshold (scratch, whole-IP options, 40 decisions) showed both X-node inverter outputs above
+0.3 V together for up to 0.83 ns (the NOR latch sees set and reset at once) and Q in transition
+for up to 0.72 ns; the capture flop samples UP at CLKD, 5.2 ns after the edge. The inverters'
+threshold cannot go below about 0.49 V at ss, -40 C, while the losing X node dips to 0.46 to
+0.61 V: a set/reset-exclusive output stage is the design change to make (docs/blocks/sa_comp.md).
