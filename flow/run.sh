@@ -13,7 +13,7 @@ WORK=${FLOW_WORK:-$ROOT/build/flow}
 mkdir -p "$WORK"
 cd "$WORK"
 export TMPDIR=/tmp   # yosys-abc hangs where TMPDIR is long
-NUM_CORES=$(nproc)
+NUM_CORES=${NUM_CORES:-$(nproc)}   # a NUM_CORES already set (a core share) is kept
 export NUM_CORES
 log=$WORK/flow.log
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" FLOW_DIR="$ROOT/flow" \

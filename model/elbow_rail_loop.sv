@@ -18,34 +18,19 @@
 //
 // Plusargs (reals unless said): k_ua_v2 vov vin leak_na t_dec t_cap t_upd t_drv off_reg_mv off_droop_mv phase_ns t_rst_ns t_en_ns
 //   t_end_ns i0_ua (sink before the first step), tK_ns iK_ua for K = 1..7 (step K: time, new sink)
-//   trace=<file> (written every TRACE_NS: t_ns vout_v code mode gain_exp)
+//   trace=<file> (written every TRACE_NS: t_ns vout_v code mode lo hi)
 
 `timescale 1ns / 1ps
 
 module elbow_rail_loop #(
-    parameter int KICK      = 3,
-    parameter int N_RUN     = 5,
-    parameter int G_MAX     = 0,
-    parameter int W_HOLD    = 16,
-    parameter int W_DROOP   = 2,
-    parameter int S0_LOG2   = 6,
-    parameter int SB_LOG2   = 6,
-    parameter int R_LOG2    = 5,
-    parameter int LAND_LOG2 = 5,
-    parameter int N_DN      = 3,
-    parameter int W_DN      = 1,
-    parameter bit LAND_SAR  = 1'b0,
-    parameter bit FIRST_Q   = 1'b1,
-    parameter int GB_SH     = 3,
-    parameter bit DN_JUMP   = 1'b1,
-    parameter int BS_SAR    = 0,
-    parameter bit DN_BACK   = 1'b0,
-    parameter int DN_BMAX   = 3,
-    parameter int ND_CAP    = 2,
-    parameter bit BOOT_Q    = 1'b0,
-    parameter int N_LO      = 0,
-    parameter int LO_LOG2   = 6,
-    parameter bit BISECT    = 1'b0
+    parameter int W_HOLD  = 16,
+    parameter int W_DROOP = 2,
+    parameter int S0_LOG2 = 6,
+    parameter int R_LOG2  = 5,
+    parameter int NP      = 2,
+    parameter int NR      = 2,
+    parameter int NRUN    = 4,
+    parameter int END_W   = 8
 );
   // ---- fixed constants of the loop ----
   localparam real DT = 0.5;  // ns, integration step
@@ -76,29 +61,14 @@ module elbow_rail_loop #(
   logic [7:0] d_arr = 8'd0;  // the code as the array sees it
 
   elbow_rail_ctrl #(
-      .KICK(KICK),
-      .N_RUN(N_RUN),
-      .G_MAX(G_MAX),
       .W_HOLD(W_HOLD),
       .W_DROOP(W_DROOP),
       .S0_LOG2(S0_LOG2),
-      .SB_LOG2(SB_LOG2),
       .R_LOG2(R_LOG2),
-      .LAND_LOG2(LAND_LOG2),
-      .N_DN(N_DN),
-      .W_DN(W_DN),
-      .LAND_SAR(LAND_SAR),
-      .FIRST_Q(FIRST_Q),
-      .GB_SH(GB_SH),
-      .DN_JUMP(DN_JUMP),
-      .BS_SAR(BS_SAR),
-      .DN_BACK(DN_BACK),
-      .DN_BMAX(DN_BMAX),
-      .ND_CAP(ND_CAP),
-      .BOOT_Q(BOOT_Q),
-      .N_LO(N_LO),
-      .LO_LOG2(LO_LOG2),
-      .BISECT(BISECT)
+      .NP(NP),
+      .NR(NR),
+      .NRUN(NRUN),
+      .END_W(END_W)
   ) dut (
       .clk_cap(clk_cap),
       .clk_upd(clk_upd),
@@ -193,7 +163,7 @@ module elbow_rail_loop #(
     end
     $fwrite(fd, "# k_ua_v2=%g vov=%g vin=%g leak_na=%g off_reg_mv=%g off_droop_mv=%g phase_ns=%g\n",
             k_ua_v2, vov, vin, leak_na, off_reg_mv, off_droop_mv, phase_ns);
-    $fwrite(fd, "# t_ns vout_v code mode gain_exp\n");
+    $fwrite(fd, "# t_ns vout_v code mode lo hi\n");
   end
 
   // CLK: first rising edge at phase_ns, then every TCLK.
@@ -225,7 +195,7 @@ module elbow_rail_loop #(
       i_ld  = i_load(vout, t);
       i_c   = i_arr - i_ld;
       if (t >= next_trace) begin
-        $fwrite(fd, "%0.1f %0.6f %0d %0d %0d\n", t, vout, d_arr, dut.mode, dut.gexp);
+        $fwrite(fd, "%0.1f %0.6f %0d %0d %0d %0d\n", t, vout, d_arr, dut.s.mode, dut.s.lo, dut.s.hi);
         next_trace = next_trace + TRACE_NS;
       end
       vc = vc + DT * 1.0e-9 * i_c / C_OUT;

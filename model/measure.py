@@ -1,24 +1,25 @@
-"""Measurements on loop-model traces (t in ns, VOUT in V, code, mode).
+"""Measurements on loop-model traces (t in ns, VOUT in V, code, mode, bracket lo and hi).
 
 Every function raises ValueError on an empty or garbled input or an empty window, so a figure is
 printed only from a measurement that ran.
 """
 import numpy as np
 
-TRACK, SAR, HOLD, DOWN = 0, 1, 2, 3  # controller modes (rtl/elbow_rail_ctrl.sv)
+TRACK, SAR, HOLD = 0, 1, 2  # controller modes (rtl/elbow_rail_ctrl.sv)
+KICK = 3  # the track's largest move, 1 + 2 kp with kp = 1
 
 
 def read_trace(path):
-    """Read a trace written by model/elbow_rail_loop.sv: columns t_ns vout_v code mode gain_exp.
+    """Read a trace written by model/elbow_rail_loop.sv: columns t_ns vout_v code mode lo hi.
 
-    Returns t, vout, code, mode, gain_exp as numpy arrays."""
+    Returns t, vout, code, mode, lo, hi as numpy arrays."""
     rows = []
     with open(path) as f:
         for line in f:
             if line.startswith("#") or not line.strip():
                 continue
             parts = line.split()
-            if len(parts) != 5:
+            if len(parts) != 6:
                 raise ValueError(f"{path}: garbled line: {line!r}")
             # before the first clk_upd edge the state is unknown (x): count it as -1
             parts = ["-1" if ("x" in p or "z" in p) else p for p in parts]
@@ -28,7 +29,8 @@ def read_trace(path):
     a = np.asarray(rows)
     if not np.all(np.diff(a[:, 0]) > 0):
         raise ValueError(f"{path}: time not increasing")
-    return a[:, 0], a[:, 1], a[:, 2].astype(int), a[:, 3].astype(int), a[:, 4].astype(int)
+    return (a[:, 0], a[:, 1], a[:, 2].astype(int), a[:, 3].astype(int), a[:, 4].astype(int),
+            a[:, 5].astype(int))
 
 
 def window(t, t0, t1):
@@ -71,14 +73,29 @@ def settle_time(t, v, t_start, target, band, t_end):
     return float(tt[last + 1] - t_start)
 
 
-def search_entries(t, mode, gain, t0, t1):
-    """Number of search entries in [t0, t1]: a droop jump (mode from TRACK to HOLD), a release
-    cut (TRACK to DOWN) or the PD gain leaving 1 LSB in TRACK (gain exponent from 0 to above 0)."""
+def search_entries(t, mode, t0, t1):
+    """Number of search entries in [t0, t1]: the mode leaving TRACK (a droop jump into HOLD or a
+    release search into SAR)."""
     m = window(t, t0, t1)
-    md, g = mode[m], gain[m]
-    jumps = (md[:-1] == TRACK) & np.isin(md[1:], (HOLD, DOWN))
-    rises = (g[:-1] == 0) & (g[1:] > 0) & (md[:-1] == TRACK) & (md[1:] == TRACK)
-    return int(np.sum(jumps) + np.sum(rises))
+    md = mode[m]
+    return int(np.sum((md[:-1] == TRACK) & (md[1:] != TRACK)))
+
+
+def code_at(t, code, when):
+    """The code at each time in `when` (the last sample at or before it)."""
+    when = np.asarray(when, dtype=float)
+    if len(t) < 2 or np.any(when < t[0]) or np.any(when > t[-1]):
+        raise ValueError("sample time outside the trace")
+    return code[np.searchsorted(t, when, side="right") - 1]
+
+
+def searches_in(t, code, edges, kick=KICK):
+    """Periods between consecutive rising CLK edges (`edges`, ns) whose code moved by more than
+    the track's largest move (the project's definition of a search in a code trace)."""
+    if len(edges) < 3:
+        raise ValueError("fewer than three clock edges")
+    c = code_at(t, code, edges)
+    return int(np.sum(np.abs(np.diff(c)) > kick))
 
 
 def undershoot(t, v, t_step, pre_ns=1000.0, post_ns=2000.0):

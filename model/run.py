@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Run the elbow-rail loop model (model/elbow_rail_loop.sv around rtl/elbow_rail_ctrl.sv) in Icarus.
 
-    python3 model/run.py [limit] [step] [startup] [loadreg] [bench] [--cross] [--jobs N] [--out build/model]
-                         [-P NAME=VALUE]...
+    python3 model/run.py [limit] [step] [startup] [loadreg] [second] [bench] [--cross] [--phases N]
+                         [--jobs N] [--out build/model] [-P NAME=VALUE]...
 
 Records (each writes build/model/<record>.csv and prints `name = value` figures, marked model):
   loadreg  benches/loadreg.sp's profile (50u, 250u, 1m, 500u, 100u, 50u) at three clock phases
@@ -10,8 +10,12 @@ Records (each writes build/model/<record>.csv and prints `name = value` figures,
   limit    limit cycle at loads 50 uA..1 mA, three LSBs, comparator offsets 0 and +-3 sigma (15 mV)
   step     50 -> 500 uA step (10 ns edge) at ten phases within the clock period, then the release
   startup  reset, enable at 1 us, 0.5 mA and 1 mA, each LSB (the review case is LSB 7.92 uA)
-No record named: all five. -P overrides a controller parameter (any of rtl/elbow_rail_ctrl.sv's,
-e.g. N_DN, W_HOLD, LAND_SAR) for exploration; the figures of record use the RTL defaults.
+  second   a second step inside a search (Design review, R-9): 50 -> 500 uA then 1 mA, and
+           1 mA -> 500 uA then 50 uA, the second 200, 300 and 500 ns after the first
+No record named: all six. -P overrides a controller parameter (any of rtl/elbow_rail_ctrl.sv's,
+e.g. NP, END_W, W_DROOP) for exploration; the figures of record use the RTL defaults.
+Searches are counted as in benches/ipmeas.py: periods whose code, sampled at each rising CLK
+edge, moves by more than 3 (the track's largest move).
 --cross adds the ff / -40 C / 1.3 V crossing to every record.
 Exit status non-zero when a compile, a run or a measurement fails.
 """
@@ -21,6 +25,8 @@ import csv
 import os
 import subprocess
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as ms  # noqa: E402
@@ -116,13 +122,14 @@ def limit_cases():
 
 
 def limit_measure(meta, tr):
-    t, v, code, mode, gain = tr
+    t, v, code, mode, lo, hi = tr
     t0, t1 = 10000.0, 20000.0  # steady state: 9 us after enable
     vmin = ms.vmin(t, v, t0, t1)
     return dict(meta, ripple_mv=1e3 * ms.ripple_pp(t, v, t0, t1), mean_mv=1e3 * ms.mean(t, v, t0, t1),
                 vmin_mv=1e3 * vmin, droop_margin_mv=1e3 * (vmin - (V_DROOP + meta["off_droop"] * 1e-3)),
                 code_min=int(code[ms.window(t, t0, t1)].min()), code_max=int(code[ms.window(t, t0, t1)].max()),
-                searches=ms.search_entries(t, mode, gain, t0, t1))
+                searches=ms.search_entries(t, mode, t0, t1),
+                searches_code=ms.searches_in(t, code, np.arange(t0, t1, 100.0)))
 
 
 T_STEP = 12000.0
@@ -139,7 +146,7 @@ def step_cases():
 
 
 def step_measure(meta, tr):
-    t, v, code, mode, gain = tr
+    t, v, code, mode, lo, hi = tr
     t1 = meta["t_step"]
     t2 = t1 + T_REL
     fin1 = ms.mean(t, v, t2 - 2000, t2)
@@ -148,7 +155,36 @@ def step_measure(meta, tr):
                 recovery_us=ms.settle_time(t, v, t1, fin1, 0.020, t2) / 1e3, final_mv=1e3 * fin1,
                 rel_overshoot_mv=1e3 * ms.overshoot(t, v, t2), rel_vmax_mv=1e3 * ms.vmax(t, v, t2, t2 + T_REL),
                 rel_recovery_us=ms.settle_time(t, v, t2, fin2, 0.020, t2 + T_REL) / 1e3, rel_final_mv=1e3 * fin2,
-                searches_step=ms.search_entries(t, mode, gain, t1, t2), searches_rel=ms.search_entries(t, mode, gain, t2, t2 + T_REL))
+                searches_step=ms.search_entries(t, mode, t1, t2), searches_rel=ms.search_entries(t, mode, t2, t2 + T_REL))
+
+
+# A second step inside a search (Design review, R-9), both directions, at every case: up,
+# 50 -> 500 uA, then 1 mA DT2 later (inside the droop search); down, 1 mA -> 500 uA, then 50 uA
+# DT2 later (inside the release search). Loads are totals (the 18 kohm's 50 uA included).
+DT2_NS = [200.0, 300.0, 500.0]
+T2_END = 8000.0  # after the second step
+
+
+def second_cases():
+    for tag in TAGS:
+        for kind, (i0, i1, i2) in (("up", (50, 500, 1000)), ("down", (1000, 500, 50))):
+            for dt in DT2_NS:
+                t1 = T_STEP
+                yield f"second_{tag}_{kind}_dt{dt:g}", dict(case=tag, lsb=lsb_of(tag), kind=kind, dt_ns=dt,
+                                                           t_step=t1, t_second=t1 + dt), dict(
+                    corner_args(tag), phase_ns=0.0, i0_ua=i0 - R_LOAD_UA, t1_ns=t1, i1_ua=i1 - R_LOAD_UA,
+                    t2_ns=t1 + dt, i2_ua=i2 - R_LOAD_UA, t_end_ns=t1 + dt + T2_END)
+
+
+def second_measure(meta, tr):
+    t, v, code, mode, lo, hi = tr
+    t2 = meta["t_second"]
+    fin = ms.mean(t, v, t[-1] - 2000, t[-1])
+    return dict(meta, vmin_mv=1e3 * ms.vmin(t, v, meta["t_step"], t[-1]),
+                vmax_mv=1e3 * ms.vmax(t, v, meta["t_step"], t[-1]),
+                recovery_us=ms.settle_time(t, v, t2, fin, 0.020, t[-1]) / 1e3, final_mv=1e3 * fin,
+                final_err_mv=1e3 * (fin - 0.9), ripple_end_mv=1e3 * ms.ripple_pp(t, v, t[-1] - 2000, t[-1]),
+                searches_end=ms.searches_in(t, code, np.arange(t[-1] - 2000, t[-1] - 50, 100.0)))
 
 
 T_EN = 1000.0
@@ -162,11 +198,11 @@ def startup_cases():
 
 
 def startup_measure(meta, tr):
-    t, v, code, mode, gain = tr
+    t, v, code, mode, lo, hi = tr
     su = ms.settle_time(t, v, T_EN, 0.9, 0.020, t[-1])
     return dict(meta, startup_us=su / 1e3, overshoot_mv=1e3 * (ms.vmax(t, v, T_EN, t[-1]) - 0.9),
                 final_mv=1e3 * ms.mean(t, v, t[-1] - 2000, t[-1]), vout_t0_mv=1e3 * v[0],
-                searches=ms.search_entries(t, mode, gain, T_EN, t[-1]))
+                searches=ms.search_entries(t, mode, T_EN, t[-1]))
 
 
 # loadreg as benches/loadreg.sp: reset 0.2 us, enable 0.5 us, sink (beyond the 18 kohm's 50 uA)
@@ -190,7 +226,7 @@ def loadreg_cases():
 
 
 def loadreg_measure(meta, tr):
-    t, v, code, mode, gain = tr
+    t, v, code, mode, lo, hi = tr
     out = dict(meta)
     worst = 0.0
     for k, (a, b, load) in enumerate(LOADREG_LEVELS, start=1):
@@ -198,6 +234,9 @@ def loadreg_measure(meta, tr):
         out[f"level{k}_err_mv"] = 1e3 * (m - 0.9)
         out[f"level{k}_ripple_mv"] = 1e3 * ms.ripple_pp(t, v, 0.5 * (a + b), b)
         out[f"level{k}_vmax_mv"] = 1e3 * ms.vmax(t, v, a, b)
+        e0 = 0.5 * (a + b) + (meta["phase_ns"] - 0.5 * (a + b)) % 100.0  # first rising CLK edge
+        edges = np.arange(e0, min(b, t[-1]) - 1.0, 100.0)
+        out[f"level{k}_searches"] = ms.searches_in(t, code, edges)
         worst = max(worst, abs(m - 0.9))
     out["vout_err_mv"] = 1e3 * worst
     return out
@@ -215,7 +254,7 @@ def bench_cases():
 
 
 def bench_measure(meta, tr):
-    t, v, code, mode, gain = tr
+    t, v, code, mode, lo, hi = tr
     if meta["bench"] == "startup":
         su = ms.settle_time(t, v, 1000.0, 0.9, 0.020, t[-1])
         return dict(meta, startup_us=su / 1e3, overshoot_mv=1e3 * (ms.vmax(t, v, 1000.0, t[-1]) - 0.9),
@@ -233,7 +272,7 @@ def bench_measure(meta, tr):
 
 RECORDS = {"limit": (limit_cases, limit_measure), "step": (step_cases, step_measure),
            "startup": (startup_cases, startup_measure), "loadreg": (loadreg_cases, loadreg_measure),
-           "bench": (bench_cases, bench_measure)}
+           "bench": (bench_cases, bench_measure), "second": (second_cases, second_measure)}
 
 
 def summarize(rec, rows, p):
@@ -271,6 +310,16 @@ def summarize(rec, rows, p):
             for k in range(1, len(LOADREG_LEVELS) + 1):
                 w = ms.worst([(abs(r[f"level{k}_err_mv"]), r[f"level{k}_err_mv"]) for r in rl])
                 p(f"loadreg_{tag}_level{k}_err_mv", w[1], f"{LOADREG_LEVELS[k - 1][2]} uA, worst phase")
+    elif rec == "second":
+        for tag in TAGS:
+            for kind in ("up", "down"):
+                rl = [r for r in rows if r["case"] == tag and r["kind"] == kind]
+                w = ms.worst([(r["recovery_us"], r["dt_ns"]) for r in rl])
+                p(f"second_{tag}_{kind}_recovery_us_worst", w[0], f"second step {w[1]:g} ns after the first")
+                w = ms.worst([(abs(r["final_err_mv"]), r["final_err_mv"]) for r in rl])
+                p(f"second_{tag}_{kind}_final_err_mv_worst", w[1], "mean of the last 2 us - 0.9 V")
+                p(f"second_{tag}_{kind}_vmin_mv", min(r["vmin_mv"] for r in rl))
+                p(f"second_{tag}_{kind}_vmax_mv", max(r["vmax_mv"] for r in rl))
     elif rec == "bench":
         for r in rows:
             base = f"bench_{r['bench']}_{r['case']}"
@@ -286,7 +335,7 @@ def summarize(rec, rows, p):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("records", nargs="*", default=[], help="limit, step, startup (default: all)")
+    ap.add_argument("records", nargs="*", default=[], help="limit, step, startup, loadreg, second, bench (default: all)")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "model"))
     ap.add_argument("--cross", action="store_true", help="also the ff / -40 C / 1.3 V crossing")

@@ -47,18 +47,32 @@ def test_settle_time_known_exponential():
 
 
 def test_search_entries():
-    # TRACK 0, SAR 1, HOLD 2, DOWN 3: a droop jump, its SAR, a release cut, then a gain rise
-    mode = np.array([0, 0, 2, 2, 1, 0, 3, 3, 0, 0, 0, 0])
-    gain = np.array([0, 0, 0, 0, 2, 0, 0, 0, 0, 1, 1, 0])
+    # TRACK 0, SAR 1, HOLD 2: a droop search (TRACK, HOLD, SAR, TRACK), then a release search
+    mode = np.array([0, 0, 2, 2, 1, 0, 0, 1, 1, 0, 0, 0])
     t = np.arange(len(mode)) * 50.0
-    assert ms.search_entries(t, mode, gain, 0, t[-1]) == 3  # a jump, a cut, a gain rise (not the SAR's)
-    assert ms.search_entries(t, mode, gain, 250, t[-1]) == 2
-    assert ms.search_entries(t, mode, gain, 350, t[-1]) == 1
-    # the other order: a gain rise, a cut, then a jump
-    mode2 = np.array([0, 0, 0, 0, 3, 3, 0, 0, 2, 2, 1, 0])
-    gain2 = np.array([0, 1, 1, 0, 0, 0, 0, 0, 0, 0, 2, 0])
-    assert ms.search_entries(t, mode2, gain2, 0, t[-1]) == 3
-    assert ms.search_entries(t, mode2, gain2, 150, t[-1]) == 2
+    assert ms.search_entries(t, mode, 0, t[-1]) == 2  # the jump and the release (not SAR after HOLD)
+    assert ms.search_entries(t, mode, 150, t[-1]) == 1
+    # the other order: a release, then a droop search
+    mode2 = np.array([0, 1, 1, 0, 0, 0, 2, 1, 0, 0, 0, 0])
+    assert ms.search_entries(t, mode2, 0, t[-1]) == 2
+    assert ms.search_entries(t, mode2, 200, t[-1]) == 1
+
+
+def test_searches_in_code_trace():
+    # a code trace sampled every 2 ns, the clock's rising edges every 100 ns; the code moves
+    # 1 and 3 (track), then +64 (a jump) and -32 (a landing): two searches
+    t = np.arange(0.0, 1000.0, 2.0)
+    steps = [0, 1, 3, -3, 1, 64, -32, 1, -3, 1]
+    code = np.repeat(40 + np.cumsum(steps), 50)
+    edges = np.arange(10.0, 1000.0, 100.0)
+    assert ms.searches_in(t, code, edges) == 2
+    assert ms.searches_in(t, code[::-1], edges) == 2  # both orders
+    assert ms.searches_in(t, code, edges, kick=64) == 0
+    assert ms.searches_in(t, np.repeat(40 + np.cumsum([0, 4] * 5), 50), edges) == 5  # 4 is a search
+    with pytest.raises(ValueError):
+        ms.searches_in(t, code, edges[:2])  # too few edges
+    with pytest.raises(ValueError):
+        ms.searches_in(t, code, np.array([10.0, 110.0, 2000.0]))  # an edge outside the trace
 
 
 def test_worst_picks_both_orders():
@@ -74,7 +88,7 @@ def test_bad_input_fails(tmp_path):
     with pytest.raises(OSError):
         ms.read_trace(str(tmp_path / "missing.txt"))
     p = tmp_path / "garbled.txt"
-    p.write_text("# t v code mode gain\n0 0.9 3 0 0\n2 0.9 3\n")
+    p.write_text("# t v code mode lo hi\n0 0.9 3 0 0 255\n2 0.9 3\n")
     with pytest.raises(ValueError):
         ms.read_trace(str(p))
     p.write_text("# header only\n")
@@ -86,7 +100,8 @@ def test_bad_input_fails(tmp_path):
 
 def test_read_trace_roundtrip(tmp_path):
     p = tmp_path / "tr.txt"
-    p.write_text("# t v code mode gain\n0.0 0.000000 0 x x\n2.0 0.100000 128 2 0\n4.0 0.2 64 0 5\n")
-    t, v, code, mode, gain = ms.read_trace(str(p))
-    assert list(code) == [0, 128, 64] and list(mode) == [-1, 2, 0] and list(gain) == [-1, 0, 5]
+    p.write_text("# t v code mode lo hi\n0.0 0.000000 0 x x x\n2.0 0.100000 128 2 0 255\n4.0 0.2 64 0 60 66\n")
+    t, v, code, mode, lo, hi = ms.read_trace(str(p))
+    assert list(code) == [0, 128, 64] and list(mode) == [-1, 2, 0]
+    assert list(lo) == [-1, 0, 60] and list(hi) == [-1, 255, 66]
     assert v[1] == pytest.approx(0.1)

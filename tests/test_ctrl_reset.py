@@ -1,5 +1,5 @@
-"""The Icarus reset test (tests/logic/ctrl_reset.sh) passes on the RTL, and catches a code
-register left without reset (a deliberate test bug applied to a copy of the RTL)."""
+"""The Icarus reset test (tests/logic/ctrl_reset.sh) passes on the RTL, and catches a state
+register (the code among it) left without reset (a deliberate test bug applied to a copy of the RTL)."""
 import os
 import re
 import subprocess
@@ -24,7 +24,7 @@ def test_reset_script_reports_zero():
 
 def test_reset_test_catches_missing_reset(tmp_path):
     src = open(RTL).read()
-    bad = src.replace("      code   <= 8'd0;", "      code   <= code;  // deliberate test bug: no reset", 1)
+    bad = src.replace("      s      <= S_OFF;", "      s      <= s;  // deliberate test bug: no reset", 1)
     assert bad != src
     p = tmp_path / "bad_ctrl.sv"
     p.write_text("// deliberate test bug: the code register is not reset\n" + bad)
