@@ -275,9 +275,27 @@ work (clock gates, a steady-state VCD) is the next issue's. The run took 30 minu
 
 Run on this RTL: `signoff sim signoff/elbow_rail.toml loadreg --corner tt --at vdd=1.3` in a
 private copy of the project at commit 81d6d9e with its own `make build` (the controller's Verilator
-library built from this RTL). The run had not finished when this page was written; its figures
-are not here. Nothing else was run on transistors with this RTL (no slow_cold or fast_hot, no
-mismatch seed, no step or start-up bench).
+library built from this RTL); 15.5 minutes wall. The five mismatch samples that the command also
+starts were stopped by hand (core share), so the mismatch rows have no figure from this run.
+**Schematic**, tt, VIN 1.3 V, against the **model**'s loadreg record at the same first clock edge
+(10 ns; `loadreg_tt_1.3_ph10` of the model run above):
+
+| level | 50u | 250u | 1m | 500u | 100u | 50u | worst |
+|---|---|---|---|---|---|---|---|
+| mean error, schematic (mV) | +12.1 | -0.5 | -14.5 | +0.7 | -6.7 | -2.0 | 14.5 (met, 20) |
+| mean error, model (mV) | +7.0 | -1.5 | -0.4 | -1.3 | +2.8 | +6.5 | 7.0 |
+| ripple over the last half, schematic (mV p-p) | 56.5 | 29.5 | 51.0 | 14.7 | 24.4 | 21.9 | **miss** (10) |
+| ripple over the last half, model (mV p-p) | 34.2 | 39.2 | 103.7 | 25.9 | 62.8 | 33.7 | **miss** |
+| searches in the last half, schematic | 4 | 7 | 7 | 3 | 4 | 1 | **miss** (0) |
+| searches in the last half, model | 3 | 6 | 7 | 5 | 3 | 3 | **miss** |
+
+The sign-off command's rows from this run: regulation met on the schematic (14.5 mV; the last round
+gave 32.9 mV on the same bench), loadreg_no_search missed (7), loadreg_ripple missed (56.5 mV).
+VOUT's peak over the run 1.025 V (last round 1.043 V). Model and transistors agree in kind: searches
+at every level, tens of millivolts of ripple, every level mean within 20 mV. They do not agree level
+by level (the 1 mA level: -0.4 mV in the model, -14.5 mV on transistors), because which period a
+search ends in decides a level's mean while the searches go on. Nothing else was run on
+transistors with this RTL (no slow_cold or fast_hot, no mismatch seed, no step or start-up bench).
 
 ## Open items
 
@@ -292,7 +310,8 @@ mismatch seed, no step or start-up bench).
    against the move that separated them), judged over every case, not one.
 2. **Regulation at VIN 1.3 V (R-2), model:** slow_cold 72.3 mV, the crossing 56.1 mV, and tt
    1.2 V 43.3 mV miss; tt and fast_hot 1.3 V and every corner at 1.1 V meet 20 mV (10.0 to
-   12.3 mV).
+   12.3 mV). On the schematic only tt 1.3 V was run: 14.5 mV (met), with searches and ripple at
+   every level.
 3. **Step:** recovery over 2 us at 1 to 4 phases of ten at five cases (up to 3.53 us); undershoot
    151 and 156 mV at fast_hot and tt 1.1 V (under 200, over the 120 stretch).
 4. **Offsets -15 / +15 mV** (the droop window closed) miss at every case; the record keeps the case.
