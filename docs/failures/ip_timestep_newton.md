@@ -55,7 +55,7 @@ startup 3.860 / 3.860 us, vout_err 0.881 / 0.882 mV, ripple 2.80 / 2.80 mV, no s
 state (benches/ipmeas.py on their ip.txt; schematic). A change that moves the first Newton failure
 moves the stop; none removes it: even reltol 1e-4, which ran four decks that stop at 1e-3, stopped
 one that runs at 1e-3, and costs 1.6 to 1.9 times the run time (the whole-IP runs would take
-about 100 core-minutes more in CI, over its 180). Those runs: `signoff sim -j 1 --schematic
+75 to 110 core-minutes more in CI, against a budget of 180 for all of it). Those runs: `signoff sim -j 1 --schematic
 --samples 0` in a scratch clone of commit 4fa4566 with only `[spice] options` changed, folders
 /tmp/stop/r4/. The review's gmin 1e-10 runs (four of five decks ran) fit the
 same reading.
