@@ -45,7 +45,7 @@ waveforms up to the stop is out of range.
 | pivrel 0.1 (pivot threshold; numerical only) | ran (8.4 min); but `step` slow_cold stopped at 1.66058 us and `iq` tt at 6.16051 us (commit 4fa4566 with pivrel in a scratch clone) |
 | pivrel 0.1 with Sparse instead of KLU | `step` slow_cold: 1.66058 us, unchanged |
 | gmin 1e-10 | ran (8.2 min); with pivrel 0.1, `step` slow_cold stopped at 0.96041 us |
-| trap at reltol 1e-4 (a tolerance ten times tighter: smaller steps through the same points) | ran (13.7 min against 8.2 to 8.4 min for the runs at 1e-3 beside it); `iq` tt ran (12.6 min): iq 2.77 uA; `step` slow_cold ran (20.0 min; undershoot 61.6 mV, recovery 3.53 us, droop crossing 30.5 ns after the edge); `loadreg` slow_cold at VIN 1.3 V ran (vout_err 53.0 mV, the figure the review's gmin run gave); but `iq` fast_hot stopped at 3.06038 us (0.4 ns into a falling edge), a deck that runs at 1e-3 (iq 4.50 uA, 6.2 min; `signoff sim -j 1 --schematic --samples 0 signoff/elbow_rail.toml iq --corner fast_hot` at commit 9305223, /tmp/stop/r3/iq_fh) |
+| trap at reltol 1e-4 (a tolerance ten times tighter: smaller steps through the same points) | ran (13.7 min against 8.2 to 8.4 min for the runs at 1e-3 beside it); `iq` tt ran (12.6 min): iq 2.77 uA; `step` slow_cold ran (20.0 min; undershoot 61.6 mV, recovery 3.53 us, droop crossing 30.5 ns after the edge); `loadreg` slow_cold at VIN 1.3 V ran (vout_err 53.0 mV, the figure the review's gmin run gave); `loadreg` tt at VIN 1.1 V ran (19 min; vout_err 13.8 mV); but `iq` fast_hot stopped at 3.06038 us (0.4 ns into a falling edge), a deck that runs at 1e-3 (iq 4.50 uA, 6.2 min; `signoff sim -j 1 --schematic --samples 0 signoff/elbow_rail.toml iq --corner fast_hot` at commit 9305223, /tmp/stop/r3/iq_fh) |
 | comparator: X inverters N 0.6u / P 0.15u, P cross pair 0.6u | 11.3129 us |
 | comparator: Q and QB each through two inverters | 5.51265 us |
 | both comparator changes | 4.26064 us (0.6 ns into a falling edge) |
@@ -53,7 +53,7 @@ waveforms up to the stop is out of range.
 The slow_cold start-up figures of the two runs that ran through agree (pivrel 0.1 / gmin 1e-10):
 startup 3.860 / 3.860 us, vout_err 0.881 / 0.882 mV, ripple 2.80 / 2.80 mV, no search in steady
 state (benches/ipmeas.py on their ip.txt; schematic). A change that moves the first Newton failure
-moves the stop; none removes it: even reltol 1e-4, which ran four decks that stop at 1e-3, stopped
+moves the stop; none removes it: even reltol 1e-4, which ran five decks that stop at 1e-3, stopped
 one that runs at 1e-3, and costs 1.6 to 1.9 times the run time (the whole-IP runs would take
 75 to 110 core-minutes more in CI, against a budget of 180 for all of it). Those runs: `signoff sim -j 1 --schematic
 --samples 0` in a scratch clone of commit 4fa4566 with only `[spice] options` changed, folders
