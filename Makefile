@@ -3,6 +3,7 @@
 #   make sim     the whole regulator at the typical corner from reset (figures and a PNG)
 #   make check   the project's tests, then signoff run on each configuration in signoff/
 #   make layout  build/layout/array_core.gds, the drawn array_core (Magic)
+#   make crossings, make comp-noise   runs outside CI (docs/crossings.md, docs/blocks/sa_comp.md)
 
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
@@ -88,3 +89,12 @@ build/layout/array_core.gds: layout/array_core.tcl
 	  || { tail -20 build/layout/array_core.log; exit 1; }
 	@test -f $@ || { tail -20 build/layout/array_core.log; echo "magic wrote no $@"; exit 1; }
 # ---------------------------------------------------------------- end of layout
+
+# ---------------------------------------------------------------- outside CI
+.PHONY: crossings comp-noise
+# Crossings of the corners, outside CI (benches/crossings.toml); results in docs/crossings.md.
+crossings: build
+	bash benches/crossings.sh build/crossings 3
+# The comparator's input-referred noise estimate at tt (docs/blocks/sa_comp.md, "Noise").
+comp-noise: build
+	signoff sim benches/crossings.toml comp_noise --corner tt --out build/comp_noise
