@@ -8,9 +8,11 @@ export VERILOG_FILES      = $(FLOW_DIR)/../rtl/elbow_rail_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
-# About 500 cells (6,600 um2 after synthesis); the power ring wants a core of 100 um or more, 20 um inside the die.
-export DIE_AREA  = 0 0 200 200
-export CORE_AREA = 20 20 180 180
+# About 1,430 cells (15,600 um2 after synthesis; the bracket search); the power ring wants a core of
+# 100 um or more, 20 um inside the die. At a 160 x 155 um core the detailed router took 25 minutes
+# on two cores, at 200 x 200 um 16 minutes (41 % placement density).
+export DIE_AREA  = 0 0 240 240
+export CORE_AREA = 20 20 220 220
 export PLACE_DENSITY = 0.5
 
 # Repair and time both corners of the kit's stdcell Liberty (slow 1.08 V 125 C, fast 1.32 V -40 C).

@@ -255,21 +255,26 @@ Reading the tables:
 
 `NUM_CORES=2 FLOW_WORK=<folder> bash flow/run.sh` (flow/run.sh now keeps a NUM_CORES already set,
 default nproc) on the RTL of commit 81d6d9e (logic identical; run before its header comment was
-reworded), flow/config.mk and flow/constraint.sdc unchanged (4 ns from CLKD to CLKU, 5 % derate):
+reworded), flow/constraint.sdc unchanged (4 ns from CLKD to CLKU, 5 % derate). Two floorplans:
+the last round's (200 x 200 um die, 160 x 155 um core) and the one now in flow/config.mk (240 x
+240 um die, 200 x 200 um core), which routes faster:
 
-| figure | this RTL | the last round (for reference) | limit |
-|---|---|---|---|
-| route_violations | 0 | 0 | 0 |
-| slack_slow_ns (slow Liberty, 1.08 V, 125 C) | +0.293 | +0.062 | >= 0 |
-| slack_fast_ns (fast Liberty, 1.32 V, -40 C) | +0.124 | +0.124 | >= 0 |
-| logic_power_uw (typical, the flow's default activity) | 101 | 52.6 | reported; budget 10 from steady-state activity (R-7, R-11) |
-| cells after synthesis / area | 1,430 / 15,600 um2 | 724 instances / 8,945 um2 at floorplan | |
+| figure | core 200 x 200 um (kept) | core 160 x 155 um | the last round's RTL (for reference) | limit |
+|---|---|---|---|---|
+| route_violations | 0 | 0 | 0 | 0 |
+| slack_slow_ns (slow Liberty, 1.08 V, 125 C) | +0.288 | +0.293 | +0.062 | >= 0 |
+| slack_fast_ns (fast Liberty, 1.32 V, -40 C) | +0.122 | +0.124 | +0.124 | >= 0 |
+| logic_power_uw (typical, the flow's default activity) | 102 | 101 | 52.6 | reported; budget 10 from steady-state activity (R-7, R-11) |
+| placement density | 41 % | 65 % | | |
+| wall time on two cores (detailed routing) | 20.6 min (16.1) | 30.3 min (25.3) | | |
 
-Placement: 1,273 movable instances, 65 % of the core. The slow-corner margin grew from 62 to 293 ps:
-the captured decisions now pass only the 4:1 select and EN's clear. The cost is area and power:
-the bracket (two 8-bit bounds, the code before) and the four candidate next states double the
-logic, and the power with the flow's default activity is 101 uW, ten times the R-11 budget; that
-work (clock gates, a steady-state VCD) is the next issue's. The run took 30 minutes on two cores.
+Synthesis: 1,430 cells, 15,600 um2 (the last round: 724 instances, 8,945 um2 at floorplan). The
+slow-corner margin grew from 62 to about 290 ps: the captured decisions now pass only the 4:1
+select and EN's clear. The cost is area, power and run time: the bracket (two 8-bit bounds, the
+code before) and the four candidate next states double the logic, the power with the flow's default
+activity is about 100 uW, ten times the R-11 budget (that work, clock gates and a steady-state VCD,
+is the next issue's), and the flow takes about 20 minutes on two cores, over the bench table's
+10 minutes.
 
 ## Transistor check (schematic)
 
