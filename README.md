@@ -7,9 +7,11 @@ at 10 MHz; a controller in SystemVerilog (sg13g2_stdcell, supplied from VIN) run
 derivative track and a successive-approximation recursive search on an 8-bit word; the word switches
 a binary-weighted array of 255 sg13_lv PMOS units through inverter gate drivers.
 
-Status: first cut. The whole circuit regulates on its transistors at the typical corner in ngspice,
-with the controller acting through d_cosim and Verilator. Nothing is drawn yet. What is not met or not
-built stands in `signoff/pending`, which `make check` prints with the sign-off's verdict.
+Status: second cut. The whole circuit runs on its transistors in ngspice at the three corners, with
+the controller acting through d_cosim and Verilator; array_core is drawn (layout/array_core.tcl) and
+signs off alone on its extracted layout (signoff/array_core.toml), and every other configuration
+simulates its extracted netlist. The comparators stay schematic. What is not met or not built
+stands in `signoff/pending`, which `make check` prints with the sign-off's verdict.
 
 ## Block diagram
 
@@ -29,7 +31,7 @@ built stands in `signoff/pending`, which `make check` prints with the sign-off's
 | sa_comp | `cells/sa_comp.sch` | StrongARM comparator, NMOS pair, SR latch, kick-matched input RC, CLKD/CLKU delay taps, EN gate after the taps ([notes](docs/blocks/sa_comp.md)) |
 | gate_drv | `cells/gate_drv.sch` | one inverter chain per bit from VIN, G = not D ([notes](docs/blocks/array_core.md)) |
 | pmos_array | `cells/pmos_array.sch` | 255 sg13_lv_pmos units (W/L 1.0/1.8 um), each its own instance, with a ring of dummies |
-| array_core | `spice/array_core.spice` | the drivers and the array: the block to be drawn |
+| array_core | `spice/array_core.spice`, `layout/array_core.tcl` | the drivers and the array; drawn in Magic Tcl: a 16 x 16 common-centroid grid in a ring of dummies, the drivers in a column beside it ([notes](docs/blocks/array_core.md)) |
 | controller | `rtl/elbow_rail_ctrl.sv` | track PD and search; UP/DROOP captured on CLKD, code updated on CLKU ([notes](docs/controller.md)) |
 | ctrl_cosim | `spice/ctrl_cosim.spice`, `rtl/elbow_rail_cosim.v` | the controller in ngspice: d_cosim, Verilator library, bridges at VIN's levels |
 | elbow_rail | `spice/elbow_rail.spice` | the whole IP |
@@ -76,23 +78,28 @@ Curves (S3, schematic): ![startup](docs/plots/ip_startup_tt.png)
     make check    # the project's tests (pytest), then `signoff run` on each configuration in signoff/
 
 `make check` is the test command; `.ci/run` installs the Python packages it uses and calls it.
-Other targets: `make build` (the leaf netlists from xschem and the controller's Verilator library),
+Other targets: `make build` (the leaf netlists from xschem, the drawn array's GDS and the controller's
+Verilator library), `make layout` (the GDS alone), `make crossings` (each block's shortest bench and
+start-up at the crossings of the corners, outside CI; docs/crossings.md), `make comp-noise` (the
+comparator's noise estimate from .noise),
 `make model` (the loop model's records), `make reset` (the controller's reset test in Icarus).
 
 ## Tools it needs
 
 - `signoff`, the project's sign-off command (`signoff help`). It runs the benches at the corners of
-  `signoff/elbow_rail.limits.toml` and judges every figure against the specification. Its last line
+  `signoff/elbow_rail.limits.toml` (and, for the drawn array, DRC, LVS and extraction with
+  `signoff/array_core.limits.toml`) and judges every figure against the specification. Its last line
   is the verdict: **only `SIGNOFF PASS` is signed off**; `SIGNOFF OPEN` means that everything that
   failed is on the pending list, `SIGNOFF FAIL` that something failed that is not.
 - ngspice 45 with its XSPICE code models and `vlnggen`; Verilator 5; Icarus Verilog 13; xschem;
-  Yosys (with read_slang) and OpenROAD-flow-scripts in `$FLOW_HOME`; the IHP SG13G2 kit in
-  `$PDK_ROOT/ihp-sg13g2`.
+  Yosys (with read_slang) and OpenROAD-flow-scripts in `$FLOW_HOME`; Magic (the layout script) and
+  KLayout (its PNG, and signoff's DRC); the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`.
 - Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs them).
 
 ## Where things are
 
-`cells/` xschem leaves and symbols · `spice/` the levels above them · `rtl/` the controller and its
+`cells/` xschem leaves and symbols · `spice/` the levels above them · `layout/` the drawn array (Magic
+Tcl) and its strap calculation · `rtl/` the controller and its
 d_cosim wrapper · `model/` the loop model · `benches/` ngspice decks and their measurement scripts ·
 `flow/` the controller's OpenROAD configuration, constraints and script · `signoff/` configuration,
 locked limits, pending list · `tests/` unit tests, cases, the logic's reset test · `docs/` block notes,
