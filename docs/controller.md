@@ -272,8 +272,8 @@ Synthesis: 1,430 cells, 15,600 um2 (the last round: 724 instances, 8,945 um2 at 
 slow-corner margin grew from 62 to about 290 ps: the captured decisions now pass only the 4:1
 select and EN's clear. The cost is area, power and run time: the bracket (two 8-bit bounds, the
 code before) and the four candidate next states double the logic, the power with the flow's default
-activity is about 100 uW, ten times the R-11 budget (that work, clock gates and a steady-state VCD,
-is the next issue's), and the flow takes about 20 minutes on two cores, over the bench table's
+activity is about 100 uW, ten times the R-11 budget (clock gates and a steady-state VCD are not
+built yet), and the flow takes about 20 minutes on two cores, over the bench table's
 10 minutes.
 
 ## Transistor check (schematic)
@@ -328,8 +328,8 @@ transistors with this RTL (no slow_cold or fast_hot, no mismatch seed, no step o
    W_DROOP periods later is hi dropped and the code raised by 32. The test is kept with its limit
    and marked as an expected failure (strict: it fails again as soon as the case passes).
 6. **Power (R-7, R-11):** the flow's logic_power_uw rose with the bracket registers and the four
-   candidate next states (figures above); clock gating and power from a steady-state VCD are the
-   next issue's.
+   candidate next states (figures above); clock gating and power from a steady-state VCD are not
+   built yet.
 
 ## The loop model
 
@@ -410,7 +410,7 @@ ctrl_step.png.
 - `$ROOT`: the model line is `simulation="$ROOT/build/cosim/elbow_rail_cosim.so"`. Whether signoff
   replaces $ROOT inside a file that a deck `.include`s was not tested here: no bench of the
   project's configuration uses the subcircuit yet, and no signoff run was made. signoff inlines
-  `.include ../spice/...` (the lead's probe run shows the subcircuit text in run.sp) and replaces
+  `.include ../spice/...` (a probe run shows the subcircuit text in run.sp) and replaces
   $ROOT in the deck. If the replacement happens after inlining, the line works as it is. If not,
   the deck can carry `.model ctrl_lib d_cosim(simulation="$ROOT/build/cosim/elbow_rail_cosim.so"
   delay=300p)` itself, and the line in the subcircuit would have to be removed. One `signoff sim`

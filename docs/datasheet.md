@@ -2,14 +2,16 @@
 
 Digital LDO hard IP, IHP SG13G2 (sg13_lv devices, sg13g2_stdcell controller).
 VIN 1.1 to 1.3 V, VOUT 0.9 V (= VREF), 50 uA to 1 mA into 1 nF + 0.1 ohm (off the IP), 10 MHz
-clock, -40 to 105 C. Status: schematic only (xschem leaves and SPICE levels with estimated wire
-loads); the array is not drawn yet; several rows of the specification are not met yet (below, and
-`signoff/pending`).
+clock, -40 to 105 C. Status: the comparators are schematic (xschem leaves with estimated wire
+loads); array_core is drawn (Magic Tcl, 95.4 x 77.8 um, 7,422 um2) and simulated from its
+extracted layout (capacitance only); several rows of the specification are not met yet (below,
+and `signoff/pending`).
 
-Every figure names its run and its source. Run **S3** is `signoff run signoff/elbow_rail.toml` at
-commit 6f11cd8 (schematic, ngspice 45, the kit's corner models; tt = typical, 1.2 V, 27 C;
-slow_cold = ss, 1.1 V, -40 C; fast_hot = ff, 1.3 V, 105 C; mismatch with fixed seeds where a row
-asks). Model figures come from `make model` (the loop model, from the model).
+Every figure names its run and its source. Run **S4** is `signoff run signoff/elbow_rail.toml` at
+commit ceba419 (ngspice 45, the kit's corner models; tt = typical, 1.2 V, 27 C; slow_cold = ss,
+1.1 V, -40 C; fast_hot = ff, 1.3 V, 105 C; mismatch with fixed seeds where a row asks); run **L2**
+is `signoff run signoff/array_core.toml` at commit 4fa4566 (the drawn array alone). Model figures
+come from the loop model (`make model`; docs/controller.md), marked model.
 
 ## Pins
 
@@ -28,31 +30,40 @@ asks). Model figures come from `make model` (the loop model, from the model).
 
 | row (specification) | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function_tt: mean VOUT error at 0.5 mA after start-up | 20 mV | 0.65 mV | | | met |
-| function (every corner) | 20 mV | 0.65 mV | no figure | 0.91 mV | open |
-| startup, enable to within 20 mV, 0.5 mA | 10 us | 4.35 us | no figure | 1.48 us | open |
-| ripple at 0.5 mA, peak to peak | 10 mV | 5.37 mV | no figure | 5.04 mV | open |
-| regulation, worst level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | no figure / 33.0 mV | 15.6 mV / no figure | 13.6 / 27.0 mV | open |
-| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 10.8-21.0 / 28.9-40.1 mV (one run no figure) | | | open |
-| undershoot, 50 -> 500 uA, 10 ns edge | 200 mV (stretch 120) | 67.0 mV | no figure | 57.9 mV | open |
-| recovery to within 20 mV | 2 us | 0.31 us | no figure | 0.23 us | open |
-| full_scale, VIN 1.1 V, VOUT 0.9 V (extracted layout asked) | 1.3 mA | | 2.02 mA | | met on the schematic |
-| dnl, 20 seeds each corner, VIN 1.2 V (extracted layout asked) | 0.5 LSB | worst 0.21 LSB over all 60 runs | | | met on the schematic |
-| iq at 50 uA, tt | 12 uA (stretch 6) | no figure (S3); 2.99 uA in the previous whole run (commit 0ca9b10) | | | open |
+| function_tt: mean VOUT error at 0.5 mA after start-up | 20 mV | 0.67 mV | | | met |
+| function (every corner) | 20 mV | 0.67 mV | no figure | 0.78 mV | open |
+| startup, enable to within 20 mV, 0.5 mA | 10 us | 2.67 us | no figure | 1.48 us | open |
+| ripple at 0.5 mA, peak to peak | 10 mV | 5.35 mV | no figure | 5.05 mV | open |
+| regulation, worst level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | 10.0 / 14.5 mV | 4.7 mV / no figure | 11.3 / 8.8 mV | open |
+| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 10.5-16.8 / 12.5-55.8 mV (sample 4 no figure at both) | | | open |
+| undershoot, 50 -> 500 uA, 10 ns edge | 200 mV (stretch 120) | 123.1 mV | 134.2 mV | 127.2 mV | met (stretch missed) |
+| recovery to within 20 mV | 2 us | 0.72 us | 1.98 us | 2.21 us | open |
+| full_scale, VIN 1.1 V, VOUT 0.9 V | 1.3 mA | | 2.02 mA (extracted) | | met |
+| dnl, 20 seeds each corner, VIN 1.2 V | 0.5 LSB | worst 0.177 LSB over all 60 runs (extracted) | | | met |
+| iq at 50 uA, tt | 12 uA (stretch 6) | 3.30 uA | | | met (stretch met) |
 | model_agreement | 15 % | model bench not built | | | open |
 | logic_bench / logic_reset | 0 | not built / 0 unknown outputs | | | open / met |
-| route, slack slow / fast (OpenROAD, 5% derate) | 0, >= 0 ns | 0 violations, +0.062 / +0.124 ns | | | met |
-| logic_power (reported) | | 52.6 uW | | | |
+| route, slack slow / fast (OpenROAD, 5% derate) | 0, >= 0 ns | 0 violations, +0.288 / +0.122 ns | | | met |
+| logic_power (reported; the flow's default activity) | | 102 uW | | | |
 
+Other figures of S4 (schematic comparators, extracted array): at the 50 uA load, tt, the analog
+part draws 54.7 uA from VIN (iq bench, iin_ua), a current efficiency of 50 / 54.7 = 91 % with the
+logic left out (the controller is simulated as logic, drawing nothing; the flow reports its power
+from default activity, 102 uW, not yet from the activity of steady regulation); undershoot
+123 to 134 mV for the 450 uA step into 1 nF, against 450 uA x 100 ns / 1 nF = 45 mV from sensing
+alone (Huang and Lu, "An Overview of Digital Low Drop-out Regulator Design", section III.A); the
+comparator's input-referred noise 0.42 mV rms, an estimate from .noise at an integration-phase bias
+(docs/blocks/sa_comp.md), beside its offset sigma of 4.74 mV (20 seeds, comp bench, S3).
 
-## Every row, corner and sample of run S3
+## Every row, corner and sample of run S4
 
-The table generated from S3's values (docs/make_datasheet.py) is in
+The table generated from S4's values (docs/make_datasheet.py) is in
 [datasheet_figures.md](datasheet_figures.md).
 
 ## Curves
 
-- Start-up at tt, 0.5 mA (S3, schematic): ![startup](plots/ip_startup_tt.png)
-- Load step 50 -> 500 uA and release at tt (S3, schematic): ![step](plots/ip_step_tt.png)
-- Load walk at tt, VIN 1.3 V (S3, schematic): ![loadreg](plots/ip_loadreg_tt_1v3.png)
+- Start-up at tt, 0.5 mA (S4): ![startup](plots/ip_startup_tt.png)
+- Load step 50 -> 500 uA and release at tt (S4): ![step](plots/ip_step_tt.png)
+- Load walk at tt, VIN 1.3 V (S4; the searches of R-1 show in the code): ![loadreg](plots/ip_loadreg_tt_1v3.png)
+- The drawn array_core (layout/array_core.tcl): ![layout](plots/array_core_layout.png)
 - Loop model records: limit cycle and ten step phases (model): docs/controller.md.

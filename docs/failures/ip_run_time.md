@@ -19,3 +19,16 @@ step was set back to 1 ns (`tran 5n T 0 1n`) to keep runs from stopping on "time
 (docs/failures/ip_timestep_mismatch.md), which costs some of that gain back. The run time stays
 above the plan's 4 minutes for the 18 us loadreg bench; the measured times are in the review table
 (DR-9) and the item stays open there.
+
+**Run S4 (commit ceba419): the runs took about twice as long again.** Each whole-IP run's minutes,
+from its run.sp to its last run.log write, eight runs sharing the 8 cores: loadreg 13.6 to 16.0
+(S3: about 6), step 12.9 to 13.5, startup 9.9 to 11.3, iq 7.8, enable 5.8 to 7.2; about 300
+core-minutes of simulation in all against the plan's 180. Two causes are known, neither measured
+apart from the other: the extracted array_core (413 transistors with the drivers' fingers split,
+128 wiring capacitors; the enable bench at tt took 430 s against 382 s on the schematic, +12 %), and
+the bracket search, which still searches in steady state (Design review, R-1): every search moves
+the large bits, whose gate lines and units then switch. Tried: `set xtrtol=7` (ngspice otherwise
+lowers trtol from 7 to 1 in any deck with XSPICE devices): the S4 startup deck at tt took 7.9 min
+against 10.2 (hand run beside eight others), with ripple 6.29 mV against 5.35 and start-up 2.81 us
+against 2.67: a fifth of the time for a visible change in the figures, so not taken. Open: the
+searches of R-1 are the first thing to remove (pending ci_time).
