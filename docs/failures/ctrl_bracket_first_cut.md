@@ -15,6 +15,7 @@ figures are the worst over the cases unless said). The kept rules are in docs/co
 | a second period of DROOP inside a search opens a new droop search (+64 from the code) | worst loadreg level 7 to 66 mV, step recovery not settled at three cases | the new search's jump overshoots the loads the first search had nearly found | no |
 | END_W 4, NP 3, NRUN 3 (each with the other kept rules) | worst loadreg level 11.8 to 29.5 mV (END_W 4), 15 to 98 mV (NP 3), 11.8 to 29.5 mV (NRUN 3); step recovery over 2 us at four to six cases | NP = 3 slows the release; the others leave searches running at the levels | END_W = 8 kept: worst level 10.0 to 12.2 mV at six of nine cases, 42 to 50 mV at the other three, in this 5-phase run |
 
+| the SAR ends in TRACK after K_SAR = 8 periods, whatever the bracket's width (a scratch copy of the RTL of commit 81d6d9e with a 4-bit period count; `python3 model/run.py limit loadreg -P K_SAR=8 --phases 3`) | limit record worse: searches at nominal offsets at six of seven cases (1 to 16 in 10 us), worst ripple 23.9 to 143 mV; load walk worst level 11.9 to 43.7 mV | the track, handed a code a few LSB off, swings into the release rule (NRUN) and a new search starts | no |
 **Cause (common).** The comparators give the side of VOUT, and only a crossing gives the side of
 the current; between crossings every rule is a guess that stored charge can mislead. The kept rules
 take bounds only from crossings and move on persistence without crediting a bound, which ends a
@@ -22,3 +23,12 @@ search slowly when VOUT hovers near VREF: searches go on at the load walk's leve
 Open items).
 
 **Fix:** open (docs/controller.md, Open items).
+
+**A steady-state cycle read from the model's trace** (`limit` case tt 1.3 V, 100 uA, nominal
+offsets, RTL of commit 81d6d9e; the load's code is about 6.8): the search stays in SAR with the
+bracket [0, 12] for the whole 10 us, the code going 12, 6, 0, 2, 6, 9, 11, 12, 6, ... every 1.2 us.
+At 12 VOUT rises through VREF (hi = 12) and the code halves to 6; VOUT stays above VREF on the stored
+charge for NP = 2 periods, so the persistence rule sends the code to lo = 0; VOUT then falls through
+VREF, but the crossing is credited to min(c0, c1) = 0, so lo never rises and hi - lo never reaches
+END_W. The persistence move to a lo that no crossing has raised, and a fall's credit taken from the
+code the persistence move itself set, are where the next round should start.
