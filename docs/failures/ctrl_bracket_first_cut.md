@@ -15,7 +15,7 @@ figures are the worst over the cases unless said). The kept rules are in docs/co
 | a second period of DROOP inside a search opens a new droop search (+64 from the code) | worst loadreg level 7 to 66 mV, step recovery not settled at three cases | the new search's jump overshoots the loads the first search had nearly found | no |
 | END_W 4, NP 3, NRUN 3 (each with the other kept rules) | worst loadreg level 11.8 to 29.5 mV (END_W 4), 15 to 98 mV (NP 3), 11.8 to 29.5 mV (NRUN 3); step recovery over 2 us at four to six cases | NP = 3 slows the release; the others leave searches running at the levels | END_W = 8 kept: worst level 10.0 to 12.2 mV at six of nine cases, 42 to 50 mV at the other three, in this 5-phase run |
 
-| the SAR ends in TRACK after K_SAR = 8 periods, whatever the bracket's width (a scratch copy of the RTL of commit 81d6d9e with a 4-bit period count; `python3 model/run.py limit loadreg -P K_SAR=8 --phases 3`) | limit record worse: searches at nominal offsets at six of seven cases (1 to 16 in 10 us), worst ripple 23.9 to 143 mV; load walk worst level 11.9 to 43.7 mV | the track, handed a code a few LSB off, swings into the release rule (NRUN) and a new search starts | no |
+| the SAR ends in TRACK after K_SAR = 8 periods, whatever the bracket's width (a scratch copy of the RTL of commit 81d6d9e with a 4-bit period count; `python3 model/run.py limit loadreg -P K_SAR=8`, loadreg at its default three phases) | limit record worse: searches at nominal offsets at all seven cases (1 to 16 in 10 us), worst ripple 23.9 to 143 mV; load walk worst level 11.9 to 43.7 mV | the track, handed a code a few LSB off, swings into the release rule (NRUN) and a new search starts | no |
 **Cause (common).** The comparators give the side of VOUT, and only a crossing gives the side of
 the current; between crossings every rule is a guess that stored charge can mislead. The kept rules
 take bounds only from crossings and move on persistence without crediting a bound, which ends a
