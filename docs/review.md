@@ -34,7 +34,7 @@ Runs named below:
 | DR-6 undershoot depends on the step's phase | step deck places the step from VOUT at the target instant of a first pass (R-6); droop_phase rows in S4; ten phases in M4 | S4: crossing 30.5 / 31.6 / 36.6 ns after the edge (tt / slow_cold / fast_hot; rows ask 20..40); M4: worst of ten phases 71 to 156 mV | placement closed at every corner; the transistor ten-phase sweep is not built (pending step_phase_sweep) |
 | DR-7 kickback becomes offset | comp bench: offset with 10 kohm against 0 ohm, same sample (row kickback), every corner; regulation_mismatch | S4: kick shift 0.75 mV at all three corners (limit 2); offset sigma 4.74 mV (20 seeds, tt, comp bench, S3); regulation_mismatch at VIN 1.3 V 12.5 to 55.8 mV | kick closed; regulation_mismatch open (R-1) |
 | DR-8 DNL budget over its limit | array bench, 20 seeds at tt, slow_cold, fast_hot (row dnl) on the extracted layout, in S4 and in L2 | S4 and L2: worst 0.177 LSB over 60 extracted runs (limit 0.5); unit sigma(I)/I 0.50 % (docs/blocks/array_core.md) | closed on the extracted layout |
-| DR-9 CI would overrun 30 minutes | S4's run folders (minutes from each run.sp to its last run.log write); CI on a fresh clone | S4: whole-IP runs 5.8 to 16.0 min each with eight sharing the cores (S3: 3.8 to 6.1), about 300 core-minutes of simulation; the simulations ran 46 min wall and the flow after them; the fresh-clone CI time is in the table "CI time" below | open (pending ci_time) |
+| DR-9 CI would overrun 30 minutes | S4's run folders (minutes from each run.sp to its last run.log write); CI on a fresh clone | S4: whole-IP runs 5.8 to 16.0 min each with eight sharing the cores (S3: 3.8 to 6.1), 329 core-minutes of simulation in its run folders (loadreg 209), plus about 13 in array_core.toml (L2); the simulations ran 46 min wall and the flow after them; the fresh-clone CI time is in the table "CI time" below | open (pending ci_time) |
 | DR-10 droop window margin thin | startup.ss_searches (row ss_no_search) in S4; loadreg searches rows; M4's record with 3-sigma offsets | S4: 0 searches in the last 4 us at 0.5 mA at tt and fast_hot, slow_cold no figure; searches in every loadreg level (R-1); M4: searches at most offset points | open |
 
 ## Second review of the plan (cases from reading the plan)
@@ -60,5 +60,5 @@ Runs named below:
 | R-9 a bracket widened only by crossings loses a moving load | each search opens its own bracket at [0, 255] with its entry code as one bound; a bound is dropped by persistence or by a crossing that contradicts it; crossings credited to min or max of the two codes that could have caused them | M4 record "second" (a second step 200, 300, 500 ns inside a search, up and down, nine cases) | the load found again in 17 of 18 case-directions (final mean within 4.1 mV; VOUT 609 mV to 1.15 V); ff -40 C 1.3 V upward still searching at the end (-16.7 mV) | open at that one case |
 | R-10 the bracket logic does not fit 4 ns | the next state is formed for each (up, droop) pair from registered state; the captured decisions drive a 4:1 select | flow bench (slack_slow, slack_fast), S4 | slack_slow +0.288 ns, slack_fast +0.122 ns, route violations 0 (S4); a separate run of the flow on the same RTL (docs/controller.md, Flow): +0.288 / +0.122 ns | closed |
 | R-11 the clock alone exceeds 10 uW | not yet: clock gates, a smaller clock tree, power from activity | flow bench | as R-7 | open |
-| R-12 the CI budget does not add up | the array deck skips its VOUT sweeps in a mismatch sample; measured times below | S4 run folders; CI on a fresh clone | array sample runs 11.6 s against 13.9 s with the sweeps (L2); S4's simulations about 300 core-minutes, over the 180 budget, whole-IP runs about twice S3's (extracted array and the new controller's searching) | open: over the 180 core-minutes and 30 minutes (pending ci_time) |
+| R-12 the CI budget does not add up | the array deck skips its VOUT sweeps in a mismatch sample; measured times below | S4 run folders; CI on a fresh clone | array sample runs 11.6 s against 13.9 s with the sweeps (L2); S4's simulations 329 core-minutes (loadreg 209), over the 180 budget, whole-IP runs about twice S3's (extracted array and the new controller's searching) | open: over the 180 core-minutes and 30 minutes (pending ci_time) |
 | R-13 capacitance-only extraction cannot see strap resistance | straps drawn on Metal4 (VOUT, 1.725 um) and Metal5 (VIN, 2.39 um), fed from both sides; the calculation from the drawn widths and the kit's sheet resistance (layout/strap_ir.py, tested) in docs/blocks/array_core.md | layout/strap_ir.py; array_core.toml run L2; S4 dnl on the extracted layout | IR part of the DNL +0.0039 LSB at 127 -> 128, at most 0.0077 LSB at the high sheet resistance (budget 0.05); extracted DNL worst 0.177 LSB over 60 runs (S4, L2) | closed |

@@ -22,8 +22,8 @@ above the plan's 4 minutes for the 18 us loadreg bench; the measured times are i
 
 **Run S4 (commit ceba419): the runs took about twice as long again.** Each whole-IP run's minutes,
 from its run.sp to its last run.log write, eight runs sharing the 8 cores: loadreg 13.6 to 16.0
-(S3: about 6), step 12.9 to 13.5, startup 9.9 to 11.3, iq 7.8, enable 5.8 to 7.2; about 300
-core-minutes of simulation in all against the plan's 180. Two causes are known, neither measured
+(S3: about 6), step 12.9 to 13.5, startup 9.9 to 11.3, iq 7.8, enable 5.8 to 7.2; 329
+core-minutes of simulation in all (loadreg 209) against the plan's 180. Two causes are known, neither measured
 apart from the other: the extracted array_core (413 transistors with the drivers' fingers split,
 128 wiring capacitors; the enable bench at tt took 430 s against 382 s on the schematic, +12 %), and
 the bracket search, which still searches in steady state (Design review, R-1): every search moves
