@@ -32,7 +32,7 @@ stands in `signoff/pending`, which `make check` prints with the sign-off's verdi
 | gate_drv | `cells/gate_drv.sch` | one inverter chain per bit from VIN, G = not D ([notes](docs/blocks/array_core.md)) |
 | pmos_array | `cells/pmos_array.sch` | 255 sg13_lv_pmos units (W/L 1.0/1.8 um), each its own instance, with a ring of dummies |
 | array_core | `spice/array_core.spice`, `layout/array_core.tcl` | the drivers and the array; drawn in Magic Tcl: a 16 x 16 common-centroid grid in a ring of dummies, the drivers in a column beside it ([notes](docs/blocks/array_core.md)) |
-| controller | `rtl/elbow_rail_ctrl.sv` | track PD and search; UP/DROOP captured on CLKD, code updated on CLKU ([notes](docs/controller.md)) |
+| controller | `rtl/elbow_rail_ctrl.sv` | track PD and a search that keeps a bracket of codes; UP/DROOP captured on CLKD, code updated on CLKU ([notes](docs/controller.md)) |
 | ctrl_cosim | `spice/ctrl_cosim.spice`, `rtl/elbow_rail_cosim.v` | the controller in ngspice: d_cosim, Verilator library, bridges at VIN's levels |
 | elbow_rail | `spice/elbow_rail.spice` | the whole IP |
 | loop model | `model/` | real-number SystemVerilog model that runs the RTL in the loop (Icarus) |
@@ -75,7 +75,7 @@ CLKU - CLKD 4.83 to 8.34 ns; CLKU 7.85 to 13.50 ns after CLK; kick shift 0.75 mV
 [docs/datasheet_figures.md](docs/datasheet_figures.md); the review table: [docs/review.md](docs/review.md);
 the crossings of the corners (outside CI): [docs/crossings.md](docs/crossings.md).
 
-Curves: start-up at tt (S3, schematic, the controller before the bracket search):
+Curves (S4): start-up at tt, 0.5 mA:
 ![startup](docs/plots/ip_startup_tt.png) · the drawn array_core:
 ![layout](docs/plots/array_core_layout.png)
 
