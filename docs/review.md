@@ -62,3 +62,30 @@ Runs named below:
 | R-11 the clock alone exceeds 10 uW | not yet: clock gates, a smaller clock tree, power from activity | flow bench | as R-7 | open |
 | R-12 the CI budget does not add up | the array deck skips its VOUT sweeps in a mismatch sample; measured times below | S4 run folders; CI on a fresh clone | array sample runs 11.6 s against 13.9 s with the sweeps (L2); S4's simulations 329 core-minutes (loadreg 209), over the 180 budget, whole-IP runs about twice S3's (extracted array and the new controller's searching) | open: over the 180 core-minutes and 30 minutes (pending ci_time) |
 | R-13 capacitance-only extraction cannot see strap resistance | straps drawn on Metal4 (VOUT, 1.725 um) and Metal5 (VIN, 2.39 um), fed from both sides; the calculation from the drawn widths and the kit's sheet resistance (layout/strap_ir.py, tested) in docs/blocks/array_core.md | layout/strap_ir.py; array_core.toml run L2; S4 dnl on the extracted layout | IR part of the DNL +0.0039 LSB at 127 -> 128, at most 0.0077 LSB at the high sheet resistance (budget 0.05); extracted DNL worst 0.177 LSB over 60 runs (S4, L2) | closed |
+
+## CI time (DR-9, R-12)
+
+`.ci/run` on a fresh clone of commit c351b5e (the design and pending list of this landing; later
+commits change documents and the wording of pending reasons only), with an empty HOME and shared/
+beside it, on this 8-core machine, 22 Dec 2026 04:34 to 05:52 UTC: exit 0; 97 tests passed, 1
+listed miss (xfail); `signoff run signoff/array_core.toml` SIGNOFF PASS; `signoff run
+signoff/elbow_rail.toml` SIGNOFF OPEN (everything that failed is on signoff/pending). Wall time
+78 minutes, with two hand runs (one ngspice, one loop-model job) beside it for part of that time.
+Simulation time from the run folders (each run.sp to its last run.log write, one thread a run):
+
+| configuration, bench | runs | core-minutes |
+|---|---|---|
+| elbow_rail, loadreg | 16 | 244.5 |
+| elbow_rail, step | 3 | 42.0 |
+| elbow_rail, startup | 4 | 41.1 |
+| elbow_rail, enable | 3 | 22.9 |
+| elbow_rail, iq | 1 | 7.4 |
+| elbow_rail, array (extracted) | 61 | 13.6 |
+| elbow_rail, comp | 3 | 1.3 |
+| array_core, array (extracted, 60 DNL seeds) | 60 | 14.3 |
+| all | | about 387 |
+
+The flow bench (OpenROAD, not a simulation) ran 05:17 to 05:52 beside and after the simulations.
+Against the plan's 30 minutes and 180 core-minutes this misses by more than two: on a 2-core
+machine these simulations alone would take over three hours, past CI's 120 minutes. Open, in
+signoff/pending (ci_time); the first cause to remove is the steady-state searching of R-1.
