@@ -25,7 +25,8 @@ mid-run do not reach the analysis). What the interruption changed is where Newto
 ngspice's OSDI interface (the PSP transistors and the r3_cmc resistors are OSDI models) every
 evaluation reads its terminal voltages from the previous Newton iterate, also on the first
 iteration of a retried time point, and an evaluation whose voltage limiting acted counts as not converged; built-in SPICE models instead restart a retried point from their stored, extrapolated
-states. So after one Newton failure the retries start from the failed iterate, not from the last
+states (read in ngspice's source, the OSDI load and the built-in models' MODEINITPRED branch;
+no run here isolates it). So after one Newton failure the retries start from the failed iterate, not from the last
 accepted point, and the limiting keeps the loop from closing at every smaller step. Every stop
 seen has that first failure at a point where a few nodes form a high-gain loop for a step longer
 than their time constant: the VREF comparator regenerating from a sub-millivolt input (8.01251 us:
