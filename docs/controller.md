@@ -312,7 +312,12 @@ transistors with this RTL (no slow_cold or fast_hot, no mismatch seed, no step o
    searches in a level's last half, 76 to 162 mV p-p; limit record: 9 of 54 nominal points, and
    most offset points). The next step is a rule that ends a search from what the crossings say
    about the code's distance to the load (e.g. the number of periods between two VREF crossings
-   against the move that separated them), judged over every case, not one.
+   against the move that separated them), judged over every case, not one. Round 6 tried ending
+   every search at a VREF crossing on the mean code since the crossing before (the charge returns,
+   so the mean current is the load's): 1 of 54 limit points still searching, but up to 10 codes
+   off after a large excursion, and worse load-walk levels; not kept
+   (docs/failures/ctrl_charge_balance_landing.md, with the analysis of the 100 uA level after
+   500 uA, whose last half cannot hold 10 mV p-p: the excess drains at the load's 100 uA).
 2. **Regulation at VIN 1.3 V (R-2), model:** slow_cold 72.3 mV, the crossing 56.1 mV, and tt
    1.2 V 43.3 mV miss; tt and fast_hot 1.3 V and every corner at 1.1 V meet 20 mV (10.0 to
    12.3 mV). On the schematic only tt 1.3 V was run: 14.5 mV (met), with searches and ripple at

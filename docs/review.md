@@ -49,7 +49,7 @@ Runs named below:
 
 | finding | what was done | test or run | figure | status |
 |---|---|---|---|---|
-| R-1 the search cycles in steady state at mid loads | the search keeps a bracket [lo, hi] credited from crossings, each search opening its own (docs/controller.md); rows loadreg_no_search, loadreg_no_search_mismatch, loadreg_ripple, loadreg_ripple_mismatch judge the last half of every loadreg level on transistors | M4 limit record (54 nominal points); S4 loadreg at every corner, VIN and sample | M4: searches and over 10 mV at 9 of 54 points (97 to 151 mV at 250 uA, VIN 1.3 V); S4: searches in the last half of the worst loadreg level 7 to 10 at every nominal case that ran and 6 to 11 in every sample, ripple there 55 to 128 mV p-p (limits 0 and 10 mV) | open: searches go on while VOUT hovers near VREF (docs/controller.md, Open items) |
+| R-1 the search cycles in steady state at mid loads | the search keeps a bracket [lo, hi] credited from crossings, each search opening its own (docs/controller.md); rows loadreg_no_search, loadreg_no_search_mismatch, loadreg_ripple, loadreg_ripple_mismatch judge the last half of every loadreg level on transistors | M4 limit record (54 nominal points); S4 loadreg at every corner, VIN and sample | M4: searches and over 10 mV at 9 of 54 points (97 to 151 mV at 250 uA, VIN 1.3 V); S4: searches in the last half of the worst loadreg level 7 to 10 at every nominal case that ran and 6 to 11 in every sample, ripple there 55 to 128 mV p-p (limits 0 and 10 mV) | open after six recorded rounds (docs/failures/ctrl_rounds_1_to_4.md, ctrl_bracket_first_cut.md, ctrl_charge_balance_landing.md): searches go on while VOUT hovers near VREF; round 6's landing at the mean code between VREF crossings leaves 1 of 54 limit points searching (model) but lands up to 10 codes off after a large excursion (the unit current falls with VDS), worsening the regulation row's levels, so not kept; analysis in round 6's note: the 100 uA level after 500 uA cannot hold 10 mV p-p in its last half with two comparators and a pull-up array (the excess drains at 100 uA) |
 | R-2 regulation at VIN 1.3 V misses | the bracket search; the release starts when the track moves below lo with VOUT above VREF (NR = 2), or after NRUN = 4 periods above VREF | row regulation at VIN 1.3 V, regulation_mismatch; M4 load walk | S4: regulation at VIN 1.3 V 8.8 mV (fast_hot), 14.5 mV (tt), slow_cold no figure (stopped); regulation_mismatch at 1.3 V 12.5, 40.1, 22.5, 55.8 mV (samples 1, 2, 3, 5; sample 4 stopped); M4: worst level 72.3 mV (slow_cold 1.3 V), 43.3 mV (tt 1.2 V), 56.1 mV (ff -40 C 1.3 V), 8.9 to 12.3 mV at the other six cases | open: nominal met where measured; mismatch samples miss (R-1) |
 | R-3 whole-IP runs stop on "timestep too small" | cause narrowed: one Newton failure at a high-gain point (a comparator regenerating from a sub-millivolt input, or CLK through the first clock inverters) that no smaller step recovers; options and comparator changes tried (docs/failures/ip_timestep_newton.md) | hand reruns of the decks that stopped (C-runs); S4 | S4: 5 of 31 whole-IP runs stopped (startup slow_cold at 11.11 us, startup_1ma at 6.66 us, loadreg slow_cold 1.3 V at 5.56 us, loadreg sample 4 at 1.1 V at 11.36 us and at 1.3 V at 3.66 us); reltol 1e-4 ran five decks that stop at 1e-3 but stopped iq at fast_hot and costs 1.6 to 1.9 times the run time | open (pending ip_timestep_stops) |
 | R-4 model and transistors disagree after the step at fast_hot | not yet: the model bench and the transistor ten-phase sweep are not built | M4 step record; S4 step | M4: fast_hot 1.3 V recovery up to 2.85 us at 2 of 10 phases; S4 (one phase): recovery 2.21 us at fast_hot (over the 2 us limit), 0.72 us at tt | open (pending model_bench, step_phase_sweep) |
