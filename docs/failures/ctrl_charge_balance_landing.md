@@ -46,6 +46,16 @@ allowed only while hi - lo <= WL.
   mean code over an interval spent far above VREF overstates the load by that much (far below
   VREF, after a droop, it understates it). The track then has a 10-code error to walk off at one
   code a period, and the swing that makes starts the next search.
+- The bias is the array's output conductance, and it is largest where the headroom is least: from
+  the same fits, a unit's current changes by about 0.5 % per mV of VOUT at tt 1.1 V (VDS 0.2 V),
+  0.25 % at 1.2 V and 0.17 % at 1.3 V. At 1 mA and tt 1.1 V (code about 144) a mean excursion of
+  10 mV over the interval moves the mean code by about 7 codes: in the loadreg trace at that case
+  (phase 0) the 250 uA to 1 mA droop search, with VOUT 20 to 80 mV low for eight periods, landed
+  at 129. Landing only after searches that neither raised in HOLD nor moved on persistence (the
+  small excursions) was also run: almost every search does one or the other, so it ran as the
+  committed RTL (limit 9 of 54; the same loadreg levels). The track's move growing to 2 and 3 after
+  two periods of one decision (to walk a landing error off sooner) gave limit 19 of 54 and worst
+  levels 26 to 77 mV.
 - The track forgives a landing error of about 4 codes only: an error of E codes walked off at one
   code a period moves VOUT by about E^2 / 2 periods' worth of one LSB's current, 1.07 mV a code-period
   at tt 1.2 V (the second row: 123 to 329 mV when every search hands over at the bracket's middle).
