@@ -73,3 +73,24 @@ threshold (scratch, whole-IP options, 40 decisions) showed both X-node inverter 
 for up to 0.72 ns; the capture flop samples UP at CLKD, 5.2 ns after the edge. The inverters'
 threshold cannot go below about 0.49 V at ss, -40 C, while the losing X node dips to 0.46 to
 0.61 V: a set/reset-exclusive output stage is the design change to make (docs/blocks/sa_comp.md).
+
+**Later reading of the S4 stops (hand runs, not a fix).** The five S4 stops (extracted array_core,
+schematic comparators) fall at: startup slow_cold 11.1113 us, 3.3 ns after a rising CLK edge (the
+VREF comparator regenerating); startup_1ma 6.66066 us, loadreg slow_cold 1.3 V 5.56056 us, loadreg tt
+sample 4 at 1.1 V 11.3606 us and at 1.3 V 3.66042 us, each 0.42 to 0.66 ns into a falling CLK edge.
+The last deck, rerun by hand from its S4 run folder with the comparators' nodes saved, stopped at
+3.66042 us again (2.65 min): before the stop the time step doubles on the linear part of CLK's ramp
+while nothing else moves (0.014, 0.027, 0.054, 0.108, 0.217 ns), and the next step, about 0.43 ns,
+spans the whole clock cascade of both comparators (ckb, ck, clkc, precharge, the delay chain's reset);
+that Newton solve fails and never recovers. So for this stop the cause read is trap's step control
+growing the step on a ramp until one step lands across the switching. Three variants of that deck run
+to 8 us by hand (5.7 to 6.0 min each) all passed 3.66 us: (A) CLK as a piecewise-linear copy of the
+same waveform with breakpoints every 0.25 ns inside each edge; (B) the comparator with set and reset
+made exclusive (each X-node inverter's PMOS source on the other X node, so its output can rise only
+when the X nodes differ by more than |Vtp|: the pending item comp_setreset_overlap); (C) both. A stop
+moves whenever anything changes, so this does not show that either removes the stops: none of the
+five decks was run to its end with either change, and iq was not run, so the effect on the measured
+currents is not stated. The comparator change met every comp row at tt, slow_cold and fast_hot on the
+comp bench (clkd margin 2.06 / 2.51 / 1.45 ns, update window 6.32 / 8.34 / 4.83 ns, CLKU 10.24 / 13.50 /
+7.85 ns; decision about 0.3 ns slower), in a scratch clone; it is not committed (offset sigma and Iq
+not rerun). Next: run all five decks and iq at tt to their ends with (A) and with (B).
