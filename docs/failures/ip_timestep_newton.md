@@ -1,7 +1,7 @@
 # Whole-IP runs stop on "timestep too small": one Newton failure that no smaller step recovers
 
 Design review, R-3. Follows docs/failures/ip_timestep_mismatch.md (the bare CLK node, fixed there).
-Status: **cause narrowed, not fixed**; the runs below are schematic, by hand on the run folders that
+Status: **fixed in the stimulus** (section "Fix" at the end; to be shown by the whole sign-off run); earlier sections: the runs below are schematic, by hand on the run folders that
 `signoff sim` wrote (run.sp rerun with SPICE_USERINIT_DIR at signoff's .spiceinit), one ngspice
 thread each, with 3 to 4 such runs sharing the machine.
 
@@ -94,3 +94,38 @@ currents is not stated. The comparator change met every comp row at tt, slow_col
 comp bench (clkd margin 2.06 / 2.51 / 1.45 ns, update window 6.32 / 8.34 / 4.83 ns, CLKU 10.24 / 13.50 /
 7.85 ns; decision about 0.3 ns slower), in a scratch clone; it is not committed (offset sigma and Iq
 not rerun). Next: run all five decks and iq at tt to their ends with (A) and with (B).
+
+**Fix (22 Dec 2026, runs R3-A, R3-B, R3-C).** The CLK source of the whole-IP stimulus
+(benches/ip_stimulus.spice) is now a repeating PWL with corners at 0, 0.25, 0.5, 0.75 and 1 ns of
+each edge: the same waveform as the pulse it replaces (a 400 ns check of the two sources side by
+side differed by less than 1e-13 V), but each corner is a breakpoint, so trap's step restarts small
+four times on every edge and never spans the edge and the clock cascade behind it. Runs: `signoff sim
+signoff/elbow_rail.toml BENCH --corner C [--at ...] --samples 0 -j 1` in scratch clones of commit
+64e8d35 with only the change named (extracted array_core, schematic comparators, eight to ten such
+runs sharing the 8 cores); the two sample-4 decks are the signoff-written tt decks with the
+mismatch libraries and seed 4, run by hand (the unchanged 1.3 V deck stopped at 3.66042 us again,
+which confirms it is S4's sample 4).
+
+| deck (the five that stopped in S4, and iq) | unchanged (S4 or by hand) | R3-A: CLK breakpoints | R3-B: exclusive output stage | R3-C: both |
+|---|---|---|---|---|
+| startup slow_cold | stop 11.1113 us | ran, 5.7 min: startup 2.46 us, vout_err 0.94 mV, ripple 2.78 mV, 0 searches | not run to its end | ran, 5.4 min |
+| startup slow_cold, 1 mA | stop 6.66066 us | ran, 5.3 min: 4.90 us | not run to its end | ran, 4.8 min: 4.90 us |
+| loadreg slow_cold 1.3 V | stop 5.56056 us | ran, 7.9 min: vout_err 38.6 mV, 7 searches, 143.6 mV ripple | stop 5.26066 us | ran: 38.6 mV |
+| loadreg tt sample 4, 1.1 V | stop 11.3606 us | ran, 7.0 min: 12.9 mV, 9 searches, 63.6 mV | not run | ran, 7.5 min: 5.4 mV |
+| loadreg tt sample 4, 1.3 V | stop 3.66042 us | ran, 7.0 min: 26.2 mV, 8 searches, 117.4 mV | not run | ran, 7.7 min: 25.7 mV |
+| iq tt | ran, 4.1 min: 3.299 uA | ran, 4.6 min: 3.289 uA | stop 1.6116 us | ran, 4.0 min: 3.278 uA |
+
+The effect on the currents the rows measure: iq at tt moves by -0.3 % (3.299 to 3.289 uA, the
+same commit, both runs ending); the load and array currents are set by the same waveforms, and the
+figures that come from them (levels, undershoot, recovery) are measured in the sign-off run with
+the change. The breakpoints also halve the run time: the steps that failed and were cut by 8 again
+and again before each stop (and before the near-stops of the runs that ended) are gone; loadreg took
+7 to 8 minutes against 13.6 to 16.0 in S4.
+
+Taken: R3-A alone. The exclusive output stage (each X-node inverter's PMOS source on the other X
+node) ends the decks only together with the breakpoints, and alone stops sooner than the present
+stage (iq at 1.61 us, loadreg slow_cold 1.3 V at 5.26 us); in a 20-seed comparator bench at tt with
+it, seed 5 stopped on "timestep too small" at 1.45 us (node vdd), where the present stage ran 20 of
+20 (no offset sigma is given for it). At tt without mismatch it met the comparator's rows (kick shift
+0.75 mV, capture margin 2.06 ns, update window 6.32 ns, CLKU 10.24 ns). So the set/reset
+overlap stays open (pending comp_setreset_overlap) and the stage is not in the netlist.
