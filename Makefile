@@ -93,7 +93,7 @@ build/layout/array_core.gds: layout/array_core.tcl
 # ---------------------------------------------------------------- outside CI
 .PHONY: crossings comp-noise
 # Crossings of the corners, outside CI (benches/crossings.toml); results in docs/crossings.md.
-crossings: build
+crossings: build layout
 	bash benches/crossings.sh build/crossings 3
 # The comparator's input-referred noise estimate at tt (docs/blocks/sa_comp.md, "Noise").
 comp-noise: build
