@@ -88,12 +88,20 @@ build/layout/array_core.gds: layout/array_core.tcl
 	OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/array_core.log 2>&1 \
 	  || { tail -20 build/layout/array_core.log; exit 1; }
 	@test -f $@ || { tail -20 build/layout/array_core.log; echo "magic wrote no $@"; exit 1; }
+# array_core as the whole-IP benches see it: Magic's extraction (signoff extract, on the block's own
+# configuration) less the dummies whose four terminals are one net (layout/pex_drop_shorted.py).
+.PHONY: pex
+pex: build/array_core.pex.spice
+build: pex
+build/array_core.pex.spice: build/layout/array_core.gds build/array_core.spice layout/pex_drop_shorted.py
+	signoff extract signoff/array_core.toml array_core
+	$(PYTHON) layout/pex_drop_shorted.py build/extracted/array_core.spice $@
 # ---------------------------------------------------------------- end of layout
 
 # ---------------------------------------------------------------- outside CI
 .PHONY: crossings comp-noise
 # Crossings of the corners, outside CI (benches/crossings.toml); results in docs/crossings.md.
-crossings: build layout
+crossings: build
 	bash benches/crossings.sh build/crossings 3
 # The comparator's input-referred noise estimate at tt (docs/blocks/sa_comp.md, "Noise").
 comp-noise: build

@@ -32,3 +32,29 @@ lowers trtol from 7 to 1 in any deck with XSPICE devices): the S4 startup deck a
 against 10.2 (hand run beside eight others), with ripple 6.29 mV against 5.35 and start-up 2.81 us
 against 2.67: a fifth of the time for a visible change in the figures, so not taken. Open: the
 searches of R-1 are the first thing to remove (pending ci_time).
+
+**22 Dec 2026: the CLK breakpoints halve the runs; the shorted dummies go.** With CLK written as a
+PWL with breakpoints inside each edge (the R-3 fix, docs/failures/ip_timestep_newton.md), the hand
+runs of the sign-off decks took 4.1 to 7.9 minutes (loadreg 7.0 to 7.9, startup 5.3 to 5.7, step at
+fast_hot 6.6, iq 4.6), against 13.6 to 16.0 minutes for loadreg in S4: the steps that failed Newton
+and were cut again and again on the clock edges are gone (eight to ten runs sharing the 8 cores;
+runs R3-A). Then the extracted array's devices, measured on the iq deck at tt by hand (one comparator
+netlist, three copies of the deck run side by side, with eight other runs on the machine):
+
+| array_core netlist | transistors in it | run | iq |
+|---|---|---|---|
+| Magic's extraction | 413 | 237 s | 3.2781 uA |
+| less the 69 dummies whose four terminals are one net | 344 | 207 s | 3.2799 uA |
+| parallel units of a bit merged into one device with m = N | 73 | 83 s | 3.2801 uA |
+
+The maximum step matters little once the edges have breakpoints (the same deck with a 1, 2 and 5 ns
+maximum step: 243, 220 and 218 s), so it stays at 1 ns.
+
+Taken: the second row. A dummy with its four terminals on one net carries nothing in any analysis,
+so dropping it changes no figure (iq moved by 0.05 %, the numerical noise of a different matrix);
+layout/pex_drop_shorted.py writes that netlist from Magic's (make pex) and signoff/elbow_rail.toml
+gives it as array_core's extracted netlist. Not taken: the merged units. Without mismatch they are
+the same circuit, but the kit draws a unit's width and length error (4 nm and 2 nm sigma) once per
+instance and does not scale it by m, so a merged bit would carry one unit's width error on all its
+units: about 0.4 % of the MSB's current at sigma, which the 128 separate units average down to
+0.035 %, and the dnl and regulation_mismatch samples would be wrong.
