@@ -7,11 +7,14 @@
 Vvin   vin_src 0 {vdd}
 Rvin   vin_src vin 1
 * CLK: 10 MHz, 0 to {vdd}, 1 ns edges, first rising edge at tclk0. Written as a repeating PWL with
-* corners every 0.25 ns inside each edge (the same waveform as pulse(0 {vdd} {tclk0} 1n 1n 49n
-* 100n)): each corner is a simulator breakpoint, so trap cannot grow one step across the whole
-* edge and the comparators' clock cascade behind it, the Newton failure that stopped whole-IP
-* runs (Design review, R-3; docs/failures/ip_timestep_newton.md).
-Vclk   clk_src 0 pwl(0 0 0.25n {vdd/4} 0.5n {vdd/2} 0.75n {0.75*vdd} 1n {vdd} 50n {vdd}
+* a corner every 0.25 ns through each edge and through the 3 ns after the rising edge's top, where
+* both comparators decide and regenerate (the same waveform as pulse(0 {vdd} {tclk0} 1n 1n 49n
+* 100n)): each corner is a simulator breakpoint, so trap cannot grow one step across an edge and the
+* comparators' clock cascade behind it, or across a regeneration: the Newton failures that stopped
+* whole-IP runs (Design review, R-3; docs/failures/ip_timestep_newton.md).
+Vclk   clk_src 0 pwl(0 0 0.25n {vdd/4} 0.5n {vdd/2} 0.75n {0.75*vdd} 1n {vdd}
++ 1.25n {vdd} 1.5n {vdd} 1.75n {vdd} 2n {vdd} 2.25n {vdd} 2.5n {vdd} 2.75n {vdd} 3n {vdd}
++ 3.25n {vdd} 3.5n {vdd} 3.75n {vdd} 4n {vdd} 50n {vdd}
 + 50.25n {0.75*vdd} 50.5n {vdd/2} 50.75n {vdd/4} 51n 0 100n 0) td={tclk0} r=0
 Rclk   clk_src clk 50
 Vref   vref_src 0 0.9

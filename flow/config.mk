@@ -33,41 +33,7 @@ export USE_FILL   = 1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# The flow sources the two settings below as Tcl files; they are written into the work folder
-# from here (only when changed, so make redoes no step), which keeps the flow's settings in this file.
-FLOW_TCL_DIR := $(or $(WORK_HOME),.)
-
-# Routing tracks on the tech LEF's pitches: vertical layers at 0.48 um (the site), horizontal at
-# 0.42 um (a ninth of the 3.78 um row), where the cells' Metal1 pins lie. The kit's make_tracks.tcl
-# swaps them (Metal2/4 at 0.42, Metal1/3/5 at 0.48): each cell then sat at one of 56 offsets to the
-# tracks, 743 pin-access patterns to compute (2.6 minutes, in global and again in detailed routing)
-# and pins off the tracks. Rows start on both grids (the core snaps to 20.16, 22.68): 62 patterns.
-# TopMetal1/2 as the kit's (the power grid).
-define TRACKS_TCL
-make_tracks Metal1 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal2 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal3 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal4 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks Metal5 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
-make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
-make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
-endef
-ifneq ($(file <$(FLOW_TCL_DIR)/make_tracks.tcl),$(TRACKS_TCL))
-$(file >$(FLOW_TCL_DIR)/make_tracks.tcl,$(TRACKS_TCL))
-endif
-export MAKE_TRACKS = $(FLOW_TCL_DIR)/make_tracks.tcl
-
-# Global routing capacity: Metal2 carries every pin's via and its 0.72 um min-area landing, so it
-# keeps 10 % for wires and Metal3 half; the long runs go to Metal4 and 5. The kit's fastroute.tcl
-# cuts each layer by 5 %: half the wire went on Metal2, Metal4/5 stayed empty, and the detailed
-# router spent its passes on Metal2 shorts between wires and pin vias all over the core.
-define FASTROUTE_TCL_TEXT
-set_global_routing_layer_adjustment Metal2 0.9
-set_global_routing_layer_adjustment Metal3 0.5
-set_global_routing_layer_adjustment Metal4-Metal5 0.05
-set_routing_layers -signal Metal2-Metal5
-endef
-ifneq ($(file <$(FLOW_TCL_DIR)/fastroute.tcl),$(FASTROUTE_TCL_TEXT))
-$(file >$(FLOW_TCL_DIR)/fastroute.tcl,$(FASTROUTE_TCL_TEXT))
-endif
-export FASTROUTE_TCL = $(FLOW_TCL_DIR)/fastroute.tcl
+# Routing tracks on the tech LEF's pitches and the global router's layer capacities, in place of
+# the kit's (each file says why; docs/failures/flow_route_time.md).
+export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

@@ -273,8 +273,10 @@ slow-corner margin grew from 62 to about 290 ps: the captured decisions now pass
 select and EN's clear. The cost is area, power and run time: the bracket (two 8-bit bounds, the
 code before) and the four candidate next states double the logic, the power with the flow's default
 activity is about 100 uW, ten times the R-11 budget (clock gates and a steady-state VCD are not
-built yet), and the flow takes about 20 minutes on two cores, over the bench table's
-10 minutes.
+built yet), and the flow took about 20 minutes on two cores, over the bench table's
+10 minutes. Later the routing tracks, cell padding and global-routing capacities were set for the
+kit's pin grid (flow/config.mk, docs/failures/flow_route_time.md): the flow then took 3.0 minutes
+on one core, with 0 violations and slacks +0.271 / +0.114 ns (run "final" there).
 
 ## Transistor check (schematic)
 

@@ -5,14 +5,20 @@ crossings here pull those apart, and set passives against transistors: each bloc
 (comp, array) and the whole-IP start-up bench, once at each crossing. They are not sign-off rows and
 not part of CI (the configuration, `benches/crossings.toml`, lives outside signoff/).
 
-**Run.** `bash benches/crossings.sh /tmp/stop/crossrun 2` (two runs at a time, one ngspice thread
-each, 22 Dec 2026, 02:36 to 03:01 UTC), on the sources of commit 2b7b6b7: sa_comp and array_core
-from their **schematics** (build/sa_comp.spice, build/array_core.spice), the controller through the
-Verilator library build/cosim/elbow_rail_cosim.so built at 01:31 UTC from the committed RTL,
-options `method=trap reltol=1e-3 rshunt=1e12` as in the sign-off configuration. Every figure below
-is from that run; each run's folder is `/tmp/stop/crossrun/<bench>_<corner>/`. Nominal models (no
-mismatch). Limits quoted are the specification's rows and the project's own rows; where a row is
-asked at another VIN or corner, the figure is shown for what it says, not as a pass.
+**Runs.** XR2: `bash benches/crossings.sh build/crossings 3` (three runs at a time, one ngspice
+thread each, 22 Dec 2026, 16:01 to 16:23 UTC) in a scratch clone holding the sources of commit efec715: sa_comp from its
+**schematic**, array_core **extracted** by Magic from its drawn layout (as in the sign-off run), the
+controller of that commit (the bracket search) through d_cosim, CLK with breakpoints inside its
+edges (run R3-A of docs/failures/ip_timestep_newton.md), options `method=trap reltol=1e-3
+rshunt=1e12` as in the sign-off configuration. Its start-up at fs stopped (below); that one deck
+comes again from run R3-E (`signoff sim benches/crossings.toml startup --corner fs`, commit
+fb04311 with the CLK breakpoints through the decision window, array_core less its shorted
+dummies). Nominal models (no mismatch). Limits quoted are the specification's rows and the
+project's own rows; where a row is asked at another VIN or corner, the figure is shown for what it
+says, not as a pass. XR1, the first run (commit 2b7b6b7, before the bracket search, both blocks
+schematic, 22 Dec 2026 02:36 to 03:01 UTC), gave the comparator and array figures below to the
+digits shown (array leakage at ff_passives_wcs 0.0019 uA against XR2's 0.0018); its start-up
+figures are in the last section.
 
 | corner | process | temp | VIN | res, cap |
 |---|---|---|---|---|
@@ -63,30 +69,35 @@ typical one: the step the loop sees is largest there (below).
 
 ## Whole IP (startup bench, `benches/startup.sp`, 0.5 mA)
 
-Minutes are each run's wall time with two runs (and one other ngspice run) sharing the machine.
-The script exits non-zero because one run stopped.
+Minutes are each run's wall time with three runs (and up to eight other ngspice runs) sharing the
+machine.
 
 | corner | startup_us (<= 10) | vout_err_mv (<= 20) | ripple_mv (<= 10) | ss_searches (0) | overshoot_mv | code_mean | minutes |
 |---|---|---|---|---|---|---|---|
-| ss_hot_low | 3.58 | 0.26 | 1.74 | 0 | 6.6 | 92 | 7.4 |
-| ff_cold_high | **not settled** (10.999) | **29.30** | **148.5** | **33** | 94.6 | 29.5 | 8.3 |
-| ff_hot_low | stopped at 8.21219 us | | | | | | 5.0 |
-| sf | 4.88 | 0.21 | 3.43 | 0 | 60.0 | 45 | 7.7 |
-| fs | **10.97** | 4.41 | **72.4** | **28** | 28.4 | 45 | 8.1 |
-| ff_passives_wcs | 2.47 | 0.96 | 4.16 | 0 | 54.3 | 43.9 | 8.0 |
-| ss_passives_bcs | 2.59 | 0.97 | 3.15 | 0 | 27.9 | 49 | 8.6 |
+| ss_hot_low | **not settled** (10.999) | 14.19 | **40.5** | **11** | 3.5 | 86.7 | 4.1 |
+| ff_cold_high | 1.00 | 0.98 | 7.05 | 0 | 10.5 | 26.9 | 4.8 |
+| ff_hot_low | 2.70 | 0.66 | 2.27 | 0 | 6.2 | 79.6 | 4.4 |
+| sf | 2.15 | 0.18 | 3.39 | 0 | 9.7 | 45 | 4.7 |
+| fs (XR2: stopped at 11.8121 us; R3-E) | 1.90 | 0.44 | 5.20 | 0 | 17.8 | 47.5 | 6.0 |
+| ff_passives_wcs | 1.77 | 0.93 | 4.24 | 0 | 3.1 | 43.9 | 4.6 |
+| ss_passives_bcs | 2.29 | 0.96 | 3.14 | 0 | 10.5 | 49 | 5.1 |
 
-- **ff, -40 C, 1.3 V: the loop does not settle.** The code cycles between about 3 and 75 (at 8.0 to
-  9.2 us: 43, 42, 31, 15, 7, 3, 7, 71, 39, 38, 28, 14, 7 at 100 ns steps) and VOUT between 0.84 and
-  0.98 V: as read from that trace, each release walks the code down until VOUT falls through VDROOP, the
-  search then jumps far past the load's code (LSB 18.4 uA there, code about 29 for 0.5 mA), and the next release
-  starts again. A controller matter (its search landing and release rules at the largest LSB),
-  outside the files of this round; reported for the pending list.
-- **fs, 27 C, 1.2 V: the same kind of cycle**, smaller: start-up 10.97 us (limit 10), ripple
-  72.4 mV, 28 searches in the last 4 us.
-- **ff, 105 C, 1.1 V: the run stopped** on "timestep too small" at 8.21219 us, 2.2 ns after a
-  rising CLK edge: the failure of Design review R-3 (docs/failures/ip_timestep_newton.md); no
-  figure.
+- **ss, 105 C, 1.1 V: the search cycles in steady state.** VOUT's mean holds (14.2 mV from 0.9 V)
+  but 11 searches in the last 4 us give 40.5 mV of ripple, and VOUT never stays within 20 mV long
+  enough to count as started. It is the steady-state searching of Design review R-1 (the bracket
+  search ends slowly while VOUT hovers near VREF; docs/controller.md) at the crossing with the
+  weakest array at low VIN (LSB 5.41 uA, code about 87 for 0.5 mA). In XR1, with the controller
+  before the bracket search, this crossing settled (3.58 us, 1.74 mV ripple). Listed in
+  signoff/pending (crossing_startup_cycles).
+- **ff, -40 C, 1.3 V and fs now settle**: in XR1 the earlier controller's search cycled there (not
+  settled, 148.5 mV ripple; 10.97 us, 72.4 mV at fs); the bracket search settles both within 2 us.
+- **No run stops** once the CLK breakpoints cover the decision window (R3-E); with breakpoints inside
+  the edges only (XR2), fs stopped at 11.8121 us, 2.1 ns after a rising edge, a comparator
+  regenerating (docs/failures/ip_timestep_newton.md).
 
-What was not run: mismatch at the crossings, the loadreg and step benches at the crossings, and
-the extracted layout (array_core is drawn; these runs use its schematic).
+XR1's start-up figures (commit 2b7b6b7, schematics, pulse CLK): ss_hot_low 3.58 us, 0.26 mV, 1.74 mV
+ripple; ff_cold_high not settled (29.3 mV, 148.5 mV ripple, 33 searches); ff_hot_low stopped at
+8.21219 us; sf 4.88 us; fs 10.97 us, 72.4 mV ripple, 28 searches; ff_passives_wcs 2.47 us;
+ss_passives_bcs 2.59 us.
+
+What was not run: mismatch at the crossings, and the loadreg and step benches at the crossings.

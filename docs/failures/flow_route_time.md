@@ -65,7 +65,11 @@ not kept: it costs area and power and gains less than the routing settings.
 on the tech LEF's pitches (MAKE_TRACKS), two and one sites of cell padding in global and detailed
 placement, and global-routing capacity cut by 90 % on Metal2 and 50 % on Metal3 (5 % on Metal4 and
 5, as the kit's). The two Tcl files that ORFS sources for the tracks and the global-routing layers
-are written by flow/config.mk into the flow's work folder, only when their text changes. The run
+are the project's flow/make_tracks.tcl and flow/fastroute.tcl, named in flow/config.mk (in run
+"final" the same text was written by config.mk into the work folder). Run FV, the two files as
+committed (`NUM_CORES=1 OMP_NUM_THREADS=1 bash flow/run.sh` in a clone of this commit, 22 Dec 2026
+16:45 UTC, the machine shared with nine simulations): 2.98 minutes, route_violations 0,
+slack_slow_ns 0.2715, slack_fast_ns 0.1142, logic_power_uw 103, the same as run final. The run
 "final" took 3.0 minutes at NUM_CORES=1 (detailed routing 1.6, its first pass 33 s with 286
 violations, zero after the fifth pass), with route_violations 0, slack_slow_ns 0.271, slack_fast_ns
 0.114 and logic_power_uw 103. The slacks fell by 0.016 and 0.008 ns (longer wires on the upper

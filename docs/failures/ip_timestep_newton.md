@@ -95,16 +95,19 @@ comp bench (clkd margin 2.06 / 2.51 / 1.45 ns, update window 6.32 / 8.34 / 4.83 
 7.85 ns; decision about 0.3 ns slower), in a scratch clone; it is not committed (offset sigma and Iq
 not rerun). Next: run all five decks and iq at tt to their ends with (A) and with (B).
 
-**Fix (22 Dec 2026, runs R3-A, R3-B, R3-C).** The CLK source of the whole-IP stimulus
-(benches/ip_stimulus.spice) is now a repeating PWL with corners at 0, 0.25, 0.5, 0.75 and 1 ns of
-each edge: the same waveform as the pulse it replaces (a 400 ns check of the two sources side by
-side differed by less than 1e-13 V), but each corner is a breakpoint, so trap's step restarts small
-four times on every edge and never spans the edge and the clock cascade behind it. Runs: `signoff sim
-signoff/elbow_rail.toml BENCH --corner C [--at ...] --samples 0 -j 1` in scratch clones of commit
-64e8d35 with only the change named (extracted array_core, schematic comparators, eight to ten such
-runs sharing the 8 cores); the two sample-4 decks are the signoff-written tt decks with the
-mismatch libraries and seed 4, run by hand (the unchanged 1.3 V deck stopped at 3.66042 us again,
-which confirms it is S4's sample 4).
+**Fix (22 Dec 2026, runs R3-A, R3-B, R3-C, R3-E).** The CLK source of the whole-IP stimulus
+(benches/ip_stimulus.spice) is now a repeating PWL with a corner every 0.25 ns through each edge
+and through the 3 ns after the rising edge's top (R3-E; R3-A had the corners inside the edges only).
+It is the same waveform as the pulse it replaces (a 400 ns check of the two sources side by side
+differed by less than 1e-13 V), but each corner is a breakpoint, so trap's step restarts small
+there and never spans an edge and the clock cascade behind it (the four stops inside a falling
+edge) or a comparator's regeneration (the start-up stop 3.3 ns after a rising edge). Runs:
+`signoff sim signoff/elbow_rail.toml BENCH --corner C [--at ...] --samples 0 -j 1` in scratch clones
+of the commits named with only the change named (extracted array_core, schematic comparators,
+eight to eleven such runs sharing the 8 cores); the two sample-4 decks are the signoff-written tt
+decks with the mismatch libraries and seed 4, run by hand (the unchanged 1.3 V deck stopped at
+3.66042 us again, which confirms it is S4's sample 4). R3-A to C: commit 64e8d35; R3-E: commit
+fb04311 (with array_core's shorted dummies dropped, docs/failures/ip_run_time.md).
 
 | deck (the five that stopped in S4, and iq) | unchanged (S4 or by hand) | R3-A: CLK breakpoints | R3-B: exclusive output stage | R3-C: both |
 |---|---|---|---|---|
@@ -115,14 +118,29 @@ which confirms it is S4's sample 4).
 | loadreg tt sample 4, 1.3 V | stop 3.66042 us | ran, 7.0 min: 26.2 mV, 8 searches, 117.4 mV | not run | ran, 7.7 min: 25.7 mV |
 | iq tt | ran, 4.1 min: 3.299 uA | ran, 4.6 min: 3.289 uA | stop 1.6116 us | ran, 4.0 min: 3.278 uA |
 
-The effect on the currents the rows measure: iq at tt moves by -0.3 % (3.299 to 3.289 uA, the
-same commit, both runs ending); the load and array currents are set by the same waveforms, and the
+R3-A then met a stop of the other kind at a crossing of the corners (the startup bench at fs, 27 C,
+1.2 V, `make crossings`): 11.8121 us, 2.1 ns after a rising edge, a comparator regenerating; the
+deck rerun by hand stopped there again, and with corners added through the 3 ns after the rising
+edge's top it ran to its end. R3-E, that stimulus, on the same decks:
+
+| deck | R3-E: corners through the edges and the decision window |
+|---|---|
+| startup slow_cold | ran, 5.9 min: startup 2.46 us, vout_err 0.94 mV, ripple 2.78 mV, 0 searches |
+| startup slow_cold, 1 mA | ran, 6.0 min: 4.90 us |
+| loadreg slow_cold 1.3 V | ran, 7.9 min: vout_err 38.6 mV, 7 searches, 143.6 mV |
+| loadreg tt sample 4, 1.1 V / 1.3 V | ran, 8.2 / 7.6 min: 13.2 / 26.2 mV, 9 / 8 searches, 66.4 / 117.4 mV |
+| loadreg tt nominal, 1.1 V / 1.3 V | ran, 8.4 / 7.7 min: 10.0 / 14.5 mV (S4: 10.0 / 14.5 mV) |
+| iq tt | ran, 4.9 min: 3.290 uA |
+| startup at the fs crossing (benches/crossings.toml) | ran, 6.0 min: 1.90 us, 0.44 mV, 5.2 mV ripple |
+
+The effect on the currents the rows measure: iq at tt moves by -0.3 % (3.299 uA with the pulse,
+3.289 with R3-A, 3.290 with R3-E, the same netlists, every run ending); the load and array currents are set by the same waveforms, and the
 figures that come from them (levels, undershoot, recovery) are measured in the sign-off run with
 the change. The breakpoints also halve the run time: the steps that failed and were cut by 8 again
 and again before each stop (and before the near-stops of the runs that ended) are gone; loadreg took
 7 to 8 minutes against 13.6 to 16.0 in S4.
 
-Taken: R3-A alone. The exclusive output stage (each X-node inverter's PMOS source on the other X
+Taken: R3-E (the breakpoints, with the present comparator). The exclusive output stage (each X-node inverter's PMOS source on the other X
 node) ends the decks only together with the breakpoints, and alone stops sooner than the present
 stage (iq at 1.61 us, loadreg slow_cold 1.3 V at 5.26 us); in a 20-seed comparator bench at tt with
 it, seed 5 stopped on "timestep too small" at 1.45 us (node vdd), where the present stage ran 20 of
