@@ -13,7 +13,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(en) v(iprof) v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.clkd)
-tran 5n 10u 0 1n
+tran 5n 10u 0 2n
 wrdata ip.txt v(vout) v(en) v(iprof) v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.clkd)
 .endc
 .end

@@ -22,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(en) v(iprof) v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.up) v(xdut.droop)
 * pass 1: settle, with the step still in the future, up to just past the target instant
-tran 5n 5.05u 0 1n
+tran 5n 5.05u 0 2n
 meas tran v0 find v(vout) at=5.0405u
 let dv = v0 - 0.87
 if dv < 0
@@ -42,7 +42,7 @@ alterparam tstep = $&tplace
 reset
 let tplace_us = tplace * 1e6
 echo "step_start_us = $&tplace_us"
-tran 5n 12u 0 1n
+tran 5n 12u 0 2n
 wrdata ip.txt v(vout) v(en) v(iprof) v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.up) v(xdut.droop)
 .endc
 .end

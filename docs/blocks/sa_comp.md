@@ -132,4 +132,10 @@ transient.
   (CLKD samples it 5.2 ns after the edge). The losing X node dips to 0.46 to 0.61 V there, and the
   inverters' threshold cannot go below about 0.49 V at ss, -40 C (the NMOS threshold): an output
   stage whose set and reset exclude each other (each side's detector enabled by the other X node) is
-  the change to make; not made here (docs/failures/ip_timestep_newton.md).
+  the change to make. Tried (22 Dec 2026, runs R3-B and R3-C of docs/failures/ip_timestep_newton.md):
+  each X-node inverter's PMOS source on the other X node, so its output can rise only when the X
+  nodes differ by more than |Vtp|. It met this cell's rows at tt, slow_cold and fast_hot (capture
+  margin 2.06 / 2.51 / 1.45 ns, update window 6.32 / 8.34 / 4.83 ns), but the whole-IP runs with it
+  stopped on "timestep too small" sooner than with the present stage (iq at tt at 1.61 us) and one
+  of 20 mismatch seeds of this bench stopped at 1.45 us, so it is not in the netlist; the overlap
+  stays open (pending comp_setreset_overlap).

@@ -58,3 +58,16 @@ the same circuit, but the kit draws a unit's width and length error (4 nm and 2 
 instance and does not scale it by m, so a merged bit would carry one unit's width error on all its
 units: about 0.4 % of the MSB's current at sigma, which the 128 separate units average down to
 0.035 %, and the dnl and regulation_mismatch samples would be wrong.
+
+**The maximum step back to 2 ns.** The 1 ns maximum step was set against stops at the clock edges
+(docs/failures/ip_timestep_mismatch.md); the CLK breakpoints now bound the step through each edge
+and the decision window, so between them the step is set by the circuit. With `tran 5n T 0 2n` in
+the five whole-IP decks (hand runs T, commit dcbc24f with that change, five runs sharing the
+machine) against the sign-off run CI1 at 1 ns (commit dcbc24f, eight runs and the flow sharing it):
+loadreg tt 1.3 V 386 s against 452 s, vout_err 14.506 against 14.492 mV, ripple 56.53 against
+56.51 mV, 7 searches both; startup slow_cold 275 against 315 s (2.4645 against 2.4646 us, vout_err
+0.940 against 0.939 mV), into 1 mA 264 against 269 s (4.905 us both); step slow_cold 386 against 397 s,
+undershoot 134.13 against 134.14 mV, recovery 1.985 us both; iq at tt 220 against 229 s, 3.2944
+against 3.2899 uA (+0.14 %). The run times are taken under different loads, so the gain is read as
+5 to 15 %; the figures move in their fourth digit. Taken; what it does to the whole run is in the
+review table (CI time).
