@@ -9,8 +9,8 @@ a binary-weighted array of 255 sg13_lv PMOS units through inverter gate drivers.
 
 Status: second cut. The whole circuit runs on its transistors in ngspice at the three corners, with
 the controller acting through d_cosim and Verilator; array_core is drawn (layout/array_core.tcl) and
-signs off alone on its extracted layout (signoff/array_core.toml), and every other configuration
-simulates its extracted netlist. The comparators stay schematic. What is not met or not built
+signs off alone on its extracted layout (signoff/array_core.toml), and the whole-IP configuration
+simulates that extraction less its shorted dummies (make pex). The comparators stay schematic. What is not met or not built
 stands in `signoff/pending`, which `make check` prints with the sign-off's verdict.
 
 ## Block diagram
@@ -39,41 +39,44 @@ stands in `signoff/pending`, which `make check` prints with the sign-off's verdi
 
 ## Results
 
-Run **S4**: `signoff run signoff/elbow_rail.toml` at commit ceba419. The comparators are judged on
-their **schematic** (xschem leaves with estimated wire loads); array_core on its **extracted**
-layout (capacitance only), in every bench. tt = typical, 1.2 V, 27 C; slow_cold = ss, 1.1 V,
--40 C; fast_hot = ff, 1.3 V, 105 C. "No figure" means the run stopped on ngspice's "timestep too
-small" (Design review, R-3; [note](docs/failures/ip_timestep_newton.md)); such rows stand in
-`signoff/pending`. The drawn array alone: run **L2**, `signoff run signoff/array_core.toml` at
-commit 4fa4566, SIGNOFF PASS (DRC clean, LVS match).
+Run **S5**: `signoff run signoff/elbow_rail.toml` inside `.ci/run` on a fresh clone of commit
+3e87603 (22 Dec 2026; 20.6 minutes on 8 cores, 145 core-minutes of simulation). The comparators are
+judged on their **schematic** (xschem leaves with estimated wire loads); array_core on its
+**extracted** layout (capacitance only; Magic's extraction less the 69 dummies whose four terminals
+are one net), in every bench. tt = typical, 1.2 V, 27 C; slow_cold = ss, 1.1 V, -40 C; fast_hot =
+ff, 1.3 V, 105 C. No whole-IP run stopped (Design review, R-3;
+[note](docs/failures/ip_timestep_newton.md)). The drawn array alone: `signoff run
+signoff/array_core.toml` in the same .ci/run, SIGNOFF PASS (DRC clean, LVS match, worst DNL 0.177
+LSB over 60 extracted runs).
 
 | row (specification) | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | function_tt: mean VOUT error at 0.5 mA after start-up | 20 mV | 0.67 mV | | | met |
-| function (every corner) | 20 mV | 0.67 mV | no figure | 0.78 mV | open |
-| startup, enable to within 20 mV, 0.5 mA | 10 us | 2.67 us | no figure | 1.48 us | open |
-| ripple at 0.5 mA, peak to peak | 10 mV | 5.35 mV | no figure | 5.05 mV | open |
-| regulation, worst level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | 10.0 / 14.5 mV | 4.7 mV / no figure | 11.3 / 8.8 mV | open |
-| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 10.5-16.8 / 12.5-55.8 mV (sample 4 no figure at both) | | | open |
-| undershoot, 50 -> 500 uA, 10 ns edge | 200 mV (stretch 120) | 123.1 mV | 134.2 mV | 127.2 mV | met (stretch missed) |
-| recovery to within 20 mV | 2 us | 0.72 us | 1.98 us | 2.21 us | open |
+| function (every corner) | 20 mV | 0.67 mV | 0.94 mV | 0.78 mV | met |
+| startup, enable to within 20 mV, 0.5 mA | 10 us | 2.67 us | 2.46 us | 1.48 us | met |
+| ripple at 0.5 mA, peak to peak | 10 mV | 5.36 mV | 2.79 mV | 5.05 mV | met |
+| regulation, worst level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | 10.0 / 14.5 mV | 4.7 / **38.6** mV | 11.3 / 8.8 mV | open |
+| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 6.0-18.3 / **12.0-45.7** mV | | | open |
+| undershoot, 50 -> 500 uA, 10 ns edge | 200 mV (stretch 120) | 123.2 mV | 134.1 mV | 127.3 mV | met (stretch missed) |
+| recovery to within 20 mV | 2 us | 0.72 us | 1.98 us | **2.21 us** | open |
 | full_scale, VIN 1.1 V, VOUT 0.9 V | 1.3 mA | | 2.02 mA (extracted) | | met |
-| dnl, 20 seeds each corner, VIN 1.2 V | 0.5 LSB | worst 0.177 LSB over all 60 runs (extracted) | | | met |
-| iq at 50 uA, tt | 12 uA (stretch 6) | 3.30 uA | | | met (stretch met) |
+| dnl, 20 seeds each corner, VIN 1.2 V | 0.5 LSB | worst 0.186 LSB over all 60 runs (extracted) | | | met |
+| iq at 50 uA, tt | 12 uA (stretch 6) | 3.29 uA | | | met (stretch met) |
 | model_agreement | 15 % | model bench not built | | | open |
 | logic_bench / logic_reset | 0 | not built / 0 unknown outputs | | | open / met |
-| route, slack slow / fast (OpenROAD, 5% derate) | 0, >= 0 ns | 0 violations, +0.288 / +0.122 ns | | | met |
-| logic_power (reported; the flow's default activity) | | 102 uW | | | |
+| route, slack slow / fast (OpenROAD, 5% derate) | 0, >= 0 ns | 0 violations, +0.271 / +0.114 ns | | | met |
+| logic_power (reported; the flow's default activity) | | 103 uW | | | |
 
-The project's own rows, S4: no search and ripple at most 10 mV in the last half of every loadreg
-level (R-1): **missed** at every case that ran, 6 to 11 searches and 55 to 128 mV (the bracket
-search still searches while VOUT hovers near VREF; [controller notes](docs/controller.md)); EN low
-gives code 0 with CLKD running (20 edges in 2 us) at every corner; the step's VDROOP crossing 30.5 to
-36.6 ns after the rising edge (rows 20 to 40); CLKD 1.70 to 2.88 ns after the slowest 1 mV decision;
-CLKU - CLKD 4.83 to 8.34 ns; CLKU 7.85 to 13.50 ns after CLK; kick shift 0.75 mV; start-up into
-1 mA at slow_cold: no figure (stopped). Every row, corner and sample of S4:
-[docs/datasheet_figures.md](docs/datasheet_figures.md); the review table: [docs/review.md](docs/review.md);
-the crossings of the corners (outside CI): [docs/crossings.md](docs/crossings.md).
+The project's own rows, S5: no search and ripple at most 10 mV in the last half of every loadreg
+level (R-1): **missed** at every case, 4 to 11 searches and 55 to 144 mV (the bracket search still
+searches while VOUT hovers near VREF; [controller notes](docs/controller.md)); start-up into 1 mA
+at slow_cold 4.90 us; no search in steady state at 0.5 mA at every corner; EN low gives code 0 with
+CLKD running (20 edges in 2 us) at every corner; the step's VDROOP crossing 30.5 to 36.6 ns after
+the rising edge (rows 20 to 40); CLKD 1.70 to 2.88 ns after the slowest 1 mV decision; CLKU - CLKD
+4.83 to 8.34 ns; CLKU 7.85 to 13.50 ns after CLK; kick shift 0.75 mV. Every row, corner and sample
+of S5: [docs/datasheet_figures.md](docs/datasheet_figures.md); the review table:
+[docs/review.md](docs/review.md); the crossings of the corners (outside CI):
+[docs/crossings.md](docs/crossings.md).
 
 Curves (S4): start-up at tt, 0.5 mA:
 ![startup](docs/plots/ip_startup_tt.png) · the drawn array_core:

@@ -7,10 +7,11 @@ loads); array_core is drawn (Magic Tcl, 95.4 x 77.8 um, 7,422 um2) and simulated
 extracted layout (capacitance only); several rows of the specification are not met yet (below,
 and `signoff/pending`).
 
-Every figure names its run and its source. Run **S4** is `signoff run signoff/elbow_rail.toml` at
-commit ceba419 (ngspice 45, the kit's corner models; tt = typical, 1.2 V, 27 C; slow_cold = ss,
-1.1 V, -40 C; fast_hot = ff, 1.3 V, 105 C; mismatch with fixed seeds where a row asks); run **L2**
-is `signoff run signoff/array_core.toml` at commit 4fa4566 (the drawn array alone). Model figures
+Every figure names its run and its source. Run **S5** is `signoff run signoff/elbow_rail.toml`
+inside `.ci/run` on a fresh clone of commit 3e87603 (ngspice 45, the kit's corner models; tt = typical, 1.2 V, 27 C; slow_cold = ss,
+1.1 V, -40 C; fast_hot = ff, 1.3 V, 105 C; mismatch with fixed seeds where a row asks; array_core
+from its extraction less the 69 dummies whose four terminals are one net); the same .ci/run signed
+off the drawn array alone (`signoff run signoff/array_core.toml`, SIGNOFF PASS). Model figures
 come from the loop model (`make model`; docs/controller.md), marked model.
 
 ## Pins
@@ -31,39 +32,39 @@ come from the loop model (`make model`; docs/controller.md), marked model.
 | row (specification) | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | function_tt: mean VOUT error at 0.5 mA after start-up | 20 mV | 0.67 mV | | | met |
-| function (every corner) | 20 mV | 0.67 mV | no figure | 0.78 mV | open |
-| startup, enable to within 20 mV, 0.5 mA | 10 us | 2.67 us | no figure | 1.48 us | open |
-| ripple at 0.5 mA, peak to peak | 10 mV | 5.35 mV | no figure | 5.05 mV | open |
-| regulation, worst level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | 10.0 / 14.5 mV | 4.7 mV / no figure | 11.3 / 8.8 mV | open |
-| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 10.5-16.8 / 12.5-55.8 mV (sample 4 no figure at both) | | | open |
-| undershoot, 50 -> 500 uA, 10 ns edge | 200 mV (stretch 120) | 123.1 mV | 134.2 mV | 127.2 mV | met (stretch missed) |
-| recovery to within 20 mV | 2 us | 0.72 us | 1.98 us | 2.21 us | open |
+| function (every corner) | 20 mV | 0.67 mV | 0.94 mV | 0.78 mV | met |
+| startup, enable to within 20 mV, 0.5 mA | 10 us | 2.67 us | 2.46 us | 1.48 us | met |
+| ripple at 0.5 mA, peak to peak | 10 mV | 5.36 mV | 2.79 mV | 5.05 mV | met |
+| regulation, worst level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | 10.0 / 14.5 mV | 4.7 / **38.6** mV | 11.3 / 8.8 mV | open |
+| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 6.0-18.3 / **12.0-45.7** mV | | | open |
+| undershoot, 50 -> 500 uA, 10 ns edge | 200 mV (stretch 120) | 123.2 mV | 134.1 mV | 127.3 mV | met (stretch missed) |
+| recovery to within 20 mV | 2 us | 0.72 us | 1.98 us | **2.21 us** | open |
 | full_scale, VIN 1.1 V, VOUT 0.9 V | 1.3 mA | | 2.02 mA (extracted) | | met |
-| dnl, 20 seeds each corner, VIN 1.2 V | 0.5 LSB | worst 0.177 LSB over all 60 runs (extracted) | | | met |
-| iq at 50 uA, tt | 12 uA (stretch 6) | 3.30 uA | | | met (stretch met) |
+| dnl, 20 seeds each corner, VIN 1.2 V | 0.5 LSB | worst 0.186 LSB over all 60 runs (extracted) | | | met |
+| iq at 50 uA, tt | 12 uA (stretch 6) | 3.29 uA | | | met (stretch met) |
 | model_agreement | 15 % | model bench not built | | | open |
 | logic_bench / logic_reset | 0 | not built / 0 unknown outputs | | | open / met |
-| route, slack slow / fast (OpenROAD, 5% derate) | 0, >= 0 ns | 0 violations, +0.288 / +0.122 ns | | | met |
-| logic_power (reported; the flow's default activity) | | 102 uW | | | |
+| route, slack slow / fast (OpenROAD, 5% derate) | 0, >= 0 ns | 0 violations, +0.271 / +0.114 ns | | | met |
+| logic_power (reported; the flow's default activity) | | 103 uW | | | |
 
-Other figures of S4 (schematic comparators, extracted array): at the 50 uA load, tt, the analog
+Other figures of S5 (schematic comparators, extracted array): at the 50 uA load, tt, the analog
 part draws 54.7 uA from VIN (iq bench, iin_ua), a current efficiency of 50 / 54.7 = 91 % with the
 logic left out (the controller is simulated as logic, drawing nothing; the flow reports its power
-from default activity, 102 uW, not yet from the activity of steady regulation); undershoot
+from default activity, 103 uW, not yet from the activity of steady regulation); undershoot
 123 to 134 mV for the 450 uA step into 1 nF, against 450 uA x 100 ns / 1 nF = 45 mV from sensing
 alone (Huang and Lu, "An Overview of Digital Low Drop-out Regulator Design", section III.A); the
 comparator's input-referred noise 0.42 mV rms, an estimate from .noise at an integration-phase bias
 (docs/blocks/sa_comp.md), beside its offset sigma of 4.74 mV (20 seeds, comp bench, S3).
 
-## Every row, corner and sample of run S4
+## Every row, corner and sample of run S5
 
-The table generated from S4's values (docs/make_datasheet.py) is in
+The table generated from S5's values (docs/make_datasheet.py) is in
 [datasheet_figures.md](datasheet_figures.md).
 
 ## Curves
 
-- Start-up at tt, 0.5 mA (S4): ![startup](plots/ip_startup_tt.png)
-- Load step 50 -> 500 uA and release at tt (S4): ![step](plots/ip_step_tt.png)
-- Load walk at tt, VIN 1.3 V (S4; the searches of R-1 show in the code): ![loadreg](plots/ip_loadreg_tt_1v3.png)
+- Start-up at tt, 0.5 mA (S5): ![startup](plots/ip_startup_tt.png)
+- Load step 50 -> 500 uA and release at tt (S5): ![step](plots/ip_step_tt.png)
+- Load walk at tt, VIN 1.3 V (S5; the searches of R-1 show in the code): ![loadreg](plots/ip_loadreg_tt_1v3.png)
 - The drawn array_core (layout/array_core.tcl): ![layout](plots/array_core_layout.png)
 - Loop model records: limit cycle and ten step phases (model): docs/controller.md.

@@ -221,7 +221,17 @@ at commit 53bb90c; `signoff sim signoff/elbow_rail.toml array --corner C -j 2 --
 | fast_hot | 1.596 mA | 6.26 | 0.030..0.162 |
 
 One corner there (21 runs: full_scale at nominal models, 20 dnl samples) took 2.2 min wall and 4.3
-core-minutes (fast_hot, `-j 2`). Schematic against extracted: full scale at slow_cold 1.1 V 2.021 mA on both; the worst DNL over 60
+core-minutes (fast_hot, `-j 2`).
+
+Since commit 14d93e2 the whole-IP configuration gives array_core as Magic's extraction less the 69
+dummies whose four terminals are one net (layout/pex_drop_shorted.py, `make pex`; signoff/elbow_rail.toml
+names it as the cell's extracted netlist): such a device carries nothing, and the whole-IP runs are
+about 13 % faster without it (docs/failures/ip_run_time.md). Run S5 (the sign-off runs of a
+fresh-clone CI at commit 3e87603), **extracted**: signoff/array_core.toml on Magic's extraction as
+written, dnl 0.034..0.169 / 0.037..0.177 / 0.030..0.162 LSB (tt / slow_cold / fast_hot, the figures
+of L2); signoff/elbow_rail.toml on the netlist less the dummies, full_scale 2.021 mA at slow_cold
+and dnl 0.032..0.177 / 0.037..0.186 / 0.031..0.170 LSB: the same seeds draw other mismatch per unit
+once 69 devices are gone from the list. Schematic against extracted: full scale at slow_cold 1.1 V 2.021 mA on both; the worst DNL over 60
 samples 0.214 (schematic) and 0.177 LSB (extracted). The extracted netlist lists the devices in
 another order, so seed k draws other mismatch per unit there than in the schematic; the
 spread of the 127-to-128 step, sd 0.075 to 0.078 (schematic) and 0.089 to 0.090 LSB (extracted), lies

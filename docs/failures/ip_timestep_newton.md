@@ -1,7 +1,7 @@
 # Whole-IP runs stop on "timestep too small": one Newton failure that no smaller step recovers
 
 Design review, R-3. Follows docs/failures/ip_timestep_mismatch.md (the bare CLK node, fixed there).
-Status: **fixed in the stimulus** (section "Fix" at the end; to be shown by the whole sign-off run); earlier sections: the runs below are schematic, by hand on the run folders that
+Status: **fixed in the stimulus** (section "Fix" at the end): in run S5, the sign-off run of a fresh-clone CI at commit 3e87603, none of the 27 whole-IP runs stopped. Earlier sections: the runs below are schematic, by hand on the run folders that
 `signoff sim` wrote (run.sp rerun with SPICE_USERINIT_DIR at signoff's .spiceinit), one ngspice
 thread each, with 3 to 4 such runs sharing the machine.
 
