@@ -31,7 +31,7 @@ the large bits, whose gate lines and units then switch. Tried: `set xtrtol=7` (n
 lowers trtol from 7 to 1 in any deck with XSPICE devices): the S4 startup deck at tt took 7.9 min
 against 10.2 (hand run beside eight others), with ripple 6.29 mV against 5.35 and start-up 2.81 us
 against 2.67: a fifth of the time for a visible change in the figures, so not taken. Open: the
-searches of R-1 are the first thing to remove (pending ci_time).
+searches of R-1 are the first thing to remove (pending ci_time then; met in run S5, below).
 
 **22 Dec 2026: the CLK breakpoints halve the runs; the shorted dummies go.** With CLK written as a
 PWL with breakpoints inside each edge (the R-3 fix, docs/failures/ip_timestep_newton.md), the hand
