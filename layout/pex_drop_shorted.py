@@ -2,9 +2,9 @@
 """array_core's extracted netlist for the whole-IP benches: Magic's, less the shorted dummies.
 
 The drawn array has a ring of dummy units and one spare unit in its grid whose drain, gate, source
-and bulk are all tied to VIN (69 of its 413 transistors). A transistor whose four terminals are one net carries no current and
-moves no charge in any analysis, so it is dropped, as LVS drops it; every other device and every
-extracted capacitor is kept as Magic wrote it. Each PSP transistor costs the simulator the same
+and bulk are all tied to VIN (69 of its 413 transistors). A transistor whose four terminals are one
+net carries no current and moves no charge in any analysis, so it is dropped, as LVS drops it;
+every other device and every extracted capacitor is kept as Magic wrote it. Each PSP transistor costs the simulator the same
 whatever it carries, so the whole-IP runs are about 13 % faster for it (the iq deck at tt by hand,
 the same deck and comparator netlist both ways, eight other runs sharing the cores: 207 s against
 237 s, iq 3.2799 against 3.2781 uA; docs/failures/ip_run_time.md).
