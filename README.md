@@ -89,7 +89,8 @@ Curves (S4): start-up at tt, 0.5 mA:
 
 `make check` is the test command; `.ci/run` installs the Python packages it uses and calls it.
 Other targets: `make build` (the leaf netlists from xschem, the drawn array's GDS and the controller's
-Verilator library), `make layout` (the GDS alone), `make crossings` (each block's shortest bench and
+Verilator library), `make layout` (the GDS alone), `make pex` (array_core's extraction less its shorted dummies, the
+netlist the whole-IP benches simulate), `make crossings` (each block's shortest bench and
 start-up at the crossings of the corners, outside CI; docs/crossings.md), `make comp-noise` (the
 comparator's noise estimate from .noise),
 `make model` (the loop model's records), `make reset` (the controller's reset test in Icarus).
