@@ -47,8 +47,8 @@ netlist, three copies of the deck run side by side, with eight other runs on the
 | less the 69 dummies whose four terminals are one net | 344 | 207 s | 3.2799 uA |
 | parallel units of a bit merged into one device with m = N | 73 | 83 s | 3.2801 uA |
 
-The maximum step matters little once the edges have breakpoints (the same deck with a 1, 2 and 5 ns
-maximum step: 243, 220 and 218 s), so it stays at 1 ns.
+With the breakpoints the maximum step matters less than before (the same deck with a 1, 2 and 5 ns
+maximum step: 243, 220 and 218 s); it was left at 1 ns at first and set to 2 ns later (below).
 
 Taken: the second row. A dummy with its four terminals on one net carries nothing in any analysis,
 so dropping it changes no figure (iq moved by 0.05 %, the numerical noise of a different matrix);
