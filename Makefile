@@ -3,7 +3,7 @@
 #   make sim     the whole regulator at the typical corner from reset (figures and a PNG)
 #   make check   the project's tests, then signoff run on each configuration in signoff/
 #   make layout  build/layout/array_core.gds, the drawn array_core (Magic)
-#   make crossings, make comp-noise   runs outside CI (docs/crossings.md, docs/blocks/sa_comp.md)
+#   make crossings, make comp-noise   runs outside CI (doc/crossings.md, doc/blocks/sa_comp.md)
 
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
@@ -100,9 +100,9 @@ build/array_core.pex.spice: build/layout/array_core.gds build/array_core.spice l
 
 # ---------------------------------------------------------------- outside CI
 .PHONY: crossings comp-noise
-# Crossings of the corners, outside CI (benches/crossings.toml); results in docs/crossings.md.
+# Crossings of the corners, outside CI (benches/crossings.toml); results in doc/crossings.md.
 crossings: build
 	bash benches/crossings.sh build/crossings 3
-# The comparator's input-referred noise estimate at tt (docs/blocks/sa_comp.md, "Noise").
+# The comparator's input-referred noise estimate at tt (doc/blocks/sa_comp.md, "Noise").
 comp-noise: build
 	signoff sim benches/crossings.toml comp_noise --corner tt --out build/comp_noise

@@ -1,7 +1,7 @@
 * comp_noise: input-referred noise of sa_comp, estimated with .noise at a bias that stands for the
 * StrongARM's integration phase (ngspice has no periodic noise analysis).
 *
-* Reasoning (docs/blocks/sa_comp.md, "Noise"):
+* Reasoning (doc/blocks/sa_comp.md, "Noise"):
 *   During integration the tail is on, the precharge devices are off, and the input pair's drain
 *   currents discharge the D and then the X nodes; the decision is set by the charge difference
 *   they remove before the X nodes fall by about |Vtp| and the P cross pair starts regeneration.

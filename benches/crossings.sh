@@ -4,7 +4,7 @@
 # transistors). Not part of CI (the configuration lives outside signoff/). Three runs at a time, one
 # ngspice thread each. Each run's folder: $OUT/<bench>_<corner>/ (signoff sim --out); each run's
 # printout: $OUT/<bench>_<corner>.log, its wall time in $OUT/<bench>_<corner>.time.
-# Exits non-zero if any run failed or gave no figure. Results are written up in docs/crossings.md.
+# Exits non-zero if any run failed or gave no figure. Results are written up in doc/crossings.md.
 #   usage: bash benches/crossings.sh [OUT] [JOBS]     (defaults build/crossings, 3)
 set -u
 cd "$(dirname "$0")/.."

@@ -11,7 +11,7 @@ Rvin   vin_src vin 1
 * both comparators decide and regenerate (the same waveform as pulse(0 {vdd} {tclk0} 1n 1n 49n
 * 100n)): each corner is a simulator breakpoint, so trap cannot grow one step across an edge and the
 * comparators' clock cascade behind it, or across a regeneration: the Newton failures that stopped
-* whole-IP runs (Design review, R-3; docs/failures/ip_timestep_newton.md).
+* whole-IP runs (Design review, R-3; doc/failures/ip_timestep_newton.md).
 Vclk   clk_src 0 pwl(0 0 0.25n {vdd/4} 0.5n {vdd/2} 0.75n {0.75*vdd} 1n {vdd}
 + 1.25n {vdd} 1.5n {vdd} 1.75n {vdd} 2n {vdd} 2.25n {vdd} 2.5n {vdd} 2.75n {vdd} 3n {vdd}
 + 3.25n {vdd} 3.5n {vdd} 3.75n {vdd} 4n {vdd} 50n {vdd}

@@ -9,7 +9,7 @@ T {Q = 1 when INP > INN, decided on the rising CLK edge and held through the pre
 T {so CLKD and CLKU run whatever EN is. EN low: core held in precharge (no decision, no dynamic current) and the latch cleared to Q = 0 (defined start).} 0 -356 0 0 0.3 0.3 {}
 T {INP and INN each reach their gate through the same rppd (10 kohm) onto the same cmim (0.5 pF): the kick at decision time is common-mode for any source resistance (DR-7).} 0 -334 0 0 0.3 0.3 {}
 T {Delay chain: stages with a fast edge on one side and a long (starved) PMOS on the other; each stage's weak device limits the crowbar current of slow edges.} 0 -312 0 0 0.3 0.3 {}
-T {Capacitors CW* are estimated wire loads (not designed parts). Sizes and reasons beside each device. Figures: docs/blocks/sa_comp.md.} 0 -290 0 0 0.3 0.3 {}
+T {Capacitors CW* are estimated wire loads (not designed parts). Sizes and reasons beside each device. Figures: doc/blocks/sa_comp.md.} 0 -290 0 0 0.3 0.3 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=EN}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=INP}

@@ -11,7 +11,7 @@ export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 # About 1,430 cells (15,600 um2 after synthesis; the bracket search); the power ring wants a core of
 # 100 um or more, 20 um inside the die. With the padding, tracks and global-route settings below
 # flow/run.sh took 3.0 minutes at NUM_CORES=1, 1.6 of them detailed routing (run "final" of
-# docs/failures/flow_route_time.md, machine shared; 18.7 minutes before them, run t0).
+# doc/failures/flow_route_time.md, machine shared; 18.7 minutes before them, run t0).
 export DIE_AREA  = 0 0 240 240
 export CORE_AREA = 20 20 220 220
 export PLACE_DENSITY = 0.5
@@ -34,6 +34,6 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # Routing tracks on the tech LEF's pitches and the global router's layer capacities, in place of
-# the kit's (each file says why; docs/failures/flow_route_time.md).
+# the kit's (each file says why; doc/failures/flow_route_time.md).
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

@@ -4,7 +4,7 @@
 # (Metal2/4 at 0.42, Metal1/3/5 at 0.48): each cell then sat at one of 56 offsets to the tracks, 743
 # pin-access patterns to compute (2.6 minutes, in global and again in detailed routing) and pins off
 # the tracks. Rows start on both grids (the core snaps to 20.16, 22.68): 62 patterns.
-# TopMetal1/2 as the kit's (the power grid). docs/failures/flow_route_time.md.
+# TopMetal1/2 as the kit's (the power grid). doc/failures/flow_route_time.md.
 make_tracks Metal1 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 make_tracks Metal2 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42
 make_tracks Metal3 -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42

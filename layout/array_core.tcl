@@ -8,7 +8,7 @@
 # Metal3 one gate line per bit and column, drain bars in the drivers;
 # Metal4 the VOUT strap of each row and the VOUT trunks and ring; the gate lines' channel to the drivers;
 # Metal5 the VIN strap of each row, the VIN trunks and ring, the drivers' VDD feeds.
-# Sizes (um). Straps: see docs/blocks/array_core.md (strap resistance, R-13).
+# Sizes (um). Straps: see doc/blocks/array_core.md (strap resistance, R-13).
 
 set out [expr {[info exists ::env(OUT)] ? $::env(OUT) : "build/layout"}]
 units microns

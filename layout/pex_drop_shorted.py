@@ -7,7 +7,7 @@ net carries no current and moves no charge in any analysis, so it is dropped, as
 every other device and every extracted capacitor is kept as Magic wrote it. Each PSP transistor costs the simulator the same
 whatever it carries, so the whole-IP runs are about 13 % faster for it (the iq deck at tt by hand,
 the same deck and comparator netlist both ways, eight other runs sharing the cores: 207 s against
-237 s, iq 3.2799 against 3.2781 uA; docs/failures/ip_run_time.md).
+237 s, iq 3.2799 against 3.2781 uA; doc/failures/ip_run_time.md).
 
 Input: the netlist that `signoff extract` writes (build/extracted/array_core.spice). Output: the
 same with the shorted devices left out and a header that says so (generated: do not edit).

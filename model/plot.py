@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Plots of the loop model's records (run `python3 model/run.py` first):
-docs/plots/ctrl_step.png   50 -> 500 uA step, VOUT and code at each LSB, worst-undershoot phase
-docs/plots/ctrl_limit.png  limit cycle at 0.5 mA, VOUT and code at each LSB
+doc/plots/ctrl_step.png   50 -> 500 uA step, VOUT and code at each LSB, worst-undershoot phase
+doc/plots/ctrl_limit.png  limit cycle at 0.5 mA, VOUT and code at each LSB
 Exit status non-zero when a trace or the step record is missing."""
 import csv
 import os
@@ -39,7 +39,7 @@ def main():
     ax[1].set_ylabel("code")
     ax[1].set_xlabel("time after the step (us)")
     fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "docs", "plots", "ctrl_step.png"), dpi=90)
+    fig.savefig(os.path.join(ROOT, "doc", "plots", "ctrl_step.png"), dpi=90)
 
     fig, ax = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     for case in CASES:
@@ -54,7 +54,7 @@ def main():
     ax[1].set_ylabel("code")
     ax[1].set_xlabel("time (us)")
     fig.tight_layout()
-    fig.savefig(os.path.join(ROOT, "docs", "plots", "ctrl_limit.png"), dpi=90)
+    fig.savefig(os.path.join(ROOT, "doc", "plots", "ctrl_limit.png"), dpi=90)
     return 0
 
 

@@ -1,6 +1,6 @@
 // elbow-rail controller: track PD, and searches that keep a bracket [lo, hi] of codes.
 // sg13g2_stdcell, supplied from VIN. Plain synthesisable SystemVerilog (no initial, no delays).
-// State diagram and equations: docs/controller.md.
+// State diagram and equations: doc/controller.md.
 //
 // Timing (10 MHz, all edges derived from CLK, the comparators' sampling clock):
 //   clk_cap = CLKD, ~4-10 ns after CLK's rising edge, past the slowest comparator decision.

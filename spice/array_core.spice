@@ -9,7 +9,7 @@
 * Drawn: layout/array_core.tcl (make layout). The wires are the extracted layout's; this level holds
 * no wire-load estimates (ideal elements have no place in the drawn block's netlist, and extraction
 * gives the real ones). The estimates of the first cut and what extraction gave instead are in
-* docs/blocks/array_core.md.
+* doc/blocks/array_core.md.
 .subckt array_core D7 D6 D5 D4 D3 D2 D1 D0 VOUT VDD VSS
 xdrv D7 D6 D5 D4 D3 D2 D1 D0 G7 G6 G5 G4 G3 G2 G1 G0 VDD VSS gate_drv
 xarr G7 G6 G5 G4 G3 G2 G1 G0 VOUT VDD pmos_array

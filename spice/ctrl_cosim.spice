@@ -12,7 +12,7 @@
 *   clock and reset pins: the input of a sg13g2_buf_1 at the clock-tree root, ~2 fF; RST_N drives
 *   two RESET_B pins (5.1 fF each), EN one D pin.
 * The R and C below stand for cell drive and pin capacitance, not for drawn devices.
-* The library path uses $ROOT, which signoff replaces by the project root (see docs/controller.md
+* The library path uses $ROOT, which signoff replaces by the project root (see doc/controller.md
 * for the include question); a plain ngspice run must substitute it.
 
 .subckt ctrl_cosim CLKD CLKU RST_N EN UP DROOP D7 D6 D5 D4 D3 D2 D1 D0 CMP_EN VDD VSS

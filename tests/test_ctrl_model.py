@@ -57,7 +57,7 @@ def test_cases_take_lsb_per_corner_and_vin():
         run.corner_args("tt_1.25")
 
 
-# Open (docs/controller.md, Open items): on the bracket search's first cut VOUT's minimum here is
+# Open (doc/controller.md, Open items): on the bracket search's first cut VOUT's minimum here is
 # 0.691 V. The release search's bracket [0, entry] clamps the droop jump at its hi (the old load),
 # and only W_DROOP periods later is hi dropped and the code raised by 32 (Design review, R-9). The
 # limit stays; strict, so that the test fails again as soon as the case passes.

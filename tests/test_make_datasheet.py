@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-TOOL = os.path.join(os.path.dirname(HERE), "docs", "make_datasheet.py")
+TOOL = os.path.join(os.path.dirname(HERE), "doc", "make_datasheet.py")
 
 
 def run(*args):

@@ -28,11 +28,11 @@ stands in `signoff/pending`, which `make check` prints with the sign-off's verdi
 
 | block | file | what it is |
 |---|---|---|
-| sa_comp | `cells/sa_comp.sch` | StrongARM comparator, NMOS pair, SR latch, kick-matched input RC, CLKD/CLKU delay taps, EN gate after the taps ([notes](docs/blocks/sa_comp.md)) |
-| gate_drv | `cells/gate_drv.sch` | one inverter chain per bit from VIN, G = not D ([notes](docs/blocks/array_core.md)) |
+| sa_comp | `cells/sa_comp.sch` | StrongARM comparator, NMOS pair, SR latch, kick-matched input RC, CLKD/CLKU delay taps, EN gate after the taps ([notes](doc/blocks/sa_comp.md)) |
+| gate_drv | `cells/gate_drv.sch` | one inverter chain per bit from VIN, G = not D ([notes](doc/blocks/array_core.md)) |
 | pmos_array | `cells/pmos_array.sch` | 255 sg13_lv_pmos units (W/L 1.0/1.8 um), each its own instance, with a ring of dummies |
-| array_core | `spice/array_core.spice`, `layout/array_core.tcl` | the drivers and the array; drawn in Magic Tcl: a 16 x 16 common-centroid grid in a ring of dummies, the drivers in a column beside it ([notes](docs/blocks/array_core.md)) |
-| controller | `rtl/elbow_rail_ctrl.sv` | track PD and a search that keeps a bracket of codes; UP/DROOP captured on CLKD, code updated on CLKU ([notes](docs/controller.md)) |
+| array_core | `spice/array_core.spice`, `layout/array_core.tcl` | the drivers and the array; drawn in Magic Tcl: a 16 x 16 common-centroid grid in a ring of dummies, the drivers in a column beside it ([notes](doc/blocks/array_core.md)) |
+| controller | `rtl/elbow_rail_ctrl.sv` | track PD and a search that keeps a bracket of codes; UP/DROOP captured on CLKD, code updated on CLKU ([notes](doc/controller.md)) |
 | ctrl_cosim | `spice/ctrl_cosim.spice`, `rtl/elbow_rail_cosim.v` | the controller in ngspice: d_cosim, Verilator library, bridges at VIN's levels |
 | elbow_rail | `spice/elbow_rail.spice` | the whole IP |
 | loop model | `model/` | real-number SystemVerilog model that runs the RTL in the loop (Icarus) |
@@ -45,7 +45,7 @@ judged on their **schematic** (xschem leaves with estimated wire loads); array_c
 **extracted** layout (capacitance only; Magic's extraction less the 69 dummies whose four terminals
 are one net), in every bench. tt = typical, 1.2 V, 27 C; slow_cold = ss, 1.1 V, -40 C; fast_hot =
 ff, 1.3 V, 105 C. No whole-IP run stopped (Design review, R-3;
-[note](docs/failures/ip_timestep_newton.md)). The drawn array alone: `signoff run
+[note](doc/failures/ip_timestep_newton.md)). The drawn array alone: `signoff run
 signoff/array_core.toml` in the same .ci/run, SIGNOFF PASS (DRC clean, LVS match, worst DNL 0.177
 LSB over 60 extracted runs).
 
@@ -69,18 +69,18 @@ LSB over 60 extracted runs).
 
 The project's own rows, S5: no search and ripple at most 10 mV in the last half of every loadreg
 level (R-1): **missed** at every case, 4 to 11 searches and 55 to 144 mV (the bracket search still
-searches while VOUT hovers near VREF; [controller notes](docs/controller.md)); start-up into 1 mA
+searches while VOUT hovers near VREF; [controller notes](doc/controller.md)); start-up into 1 mA
 at slow_cold 4.90 us; no search in steady state at 0.5 mA at every corner; EN low gives code 0 with
 CLKD running (20 edges in 2 us) at every corner; the step's VDROOP crossing 30.5 to 36.6 ns after
 the rising edge (rows 20 to 40); CLKD 1.70 to 2.88 ns after the slowest 1 mV decision; CLKU - CLKD
 4.83 to 8.34 ns; CLKU 7.85 to 13.50 ns after CLK; kick shift 0.75 mV. Every row, corner and sample
-of S5: [docs/datasheet_figures.md](docs/datasheet_figures.md); the review table:
-[docs/review.md](docs/review.md); the crossings of the corners (outside CI):
-[docs/crossings.md](docs/crossings.md).
+of S5: [doc/datasheet_figures.md](doc/datasheet_figures.md); the review table:
+[doc/review.md](doc/review.md); the crossings of the corners (outside CI):
+[doc/crossings.md](doc/crossings.md).
 
 Curves (S4): start-up at tt, 0.5 mA:
-![startup](docs/plots/ip_startup_tt.png) · the drawn array_core:
-![layout](docs/plots/array_core_layout.png)
+![startup](doc/plots/ip_startup_tt.png) · the drawn array_core:
+![layout](doc/plots/array_core_layout.png)
 
 ## Commands
 
@@ -91,7 +91,7 @@ Curves (S4): start-up at tt, 0.5 mA:
 Other targets: `make build` (the leaf netlists from xschem, the drawn array's GDS and the controller's
 Verilator library), `make layout` (the GDS alone), `make pex` (array_core's extraction less its shorted dummies, the
 netlist the whole-IP benches simulate), `make crossings` (each block's shortest bench and
-start-up at the crossings of the corners, outside CI; docs/crossings.md), `make comp-noise` (the
+start-up at the crossings of the corners, outside CI; doc/crossings.md), `make comp-noise` (the
 comparator's noise estimate from .noise),
 `make model` (the loop model's records), `make reset` (the controller's reset test in Icarus).
 
@@ -113,5 +113,5 @@ comparator's noise estimate from .noise),
 Tcl) and its strap calculation · `rtl/` the controller and its
 d_cosim wrapper · `model/` the loop model · `benches/` ngspice decks and their measurement scripts ·
 `flow/` the controller's OpenROAD configuration, constraints and script · `signoff/` configuration,
-locked limits, pending list · `tests/` unit tests, cases, the logic's reset test · `docs/` block notes,
-the review table (`docs/review.md`), failure notes (`docs/failures/`), plots.
+locked limits, pending list · `tests/` unit tests, cases, the logic's reset test · `doc/` block notes,
+the review table (`doc/review.md`), failure notes (`doc/failures/`), plots.

@@ -19,5 +19,5 @@ geometric mean. D to G delay stays under 0.7 ns at ss, -40 C, 1.1 V. The same pa
 
 **Still open.** A limit cycle that straddles the 7/8 carry every period stays over 1 uA. At tt and VIN 1.2 V
 the 50 uA load sits near code 5 (LSB 10.7 uA), where the patterns measured stay at 0.3 to 0.55 uA. At VIN 1.1 V
-(LSB 6.9 uA) it sits near code 7. The loop model must count the charge per bit (docs/blocks/array_core.md) in
+(LSB 6.9 uA) it sits near code 7. The loop model must count the charge per bit (doc/blocks/array_core.md) in
 its quiescent-current record. A smaller unit (W 0.9 L 1.6, sigma 0.56 %) would take about 20 % off the unit share.

@@ -1,6 +1,6 @@
 # Whole-IP runs stop on "timestep too small": one Newton failure that no smaller step recovers
 
-Design review, R-3. Follows docs/failures/ip_timestep_mismatch.md (the bare CLK node, fixed there).
+Design review, R-3. Follows doc/failures/ip_timestep_mismatch.md (the bare CLK node, fixed there).
 Status: **fixed in the stimulus** (section "Fix" at the end): in run S5, the sign-off run of a fresh-clone CI at commit 3e87603, none of the 27 whole-IP runs stopped. Earlier sections: the runs below are schematic, by hand on the run folders that
 `signoff sim` wrote (run.sp rerun with SPICE_USERINIT_DIR at signoff's .spiceinit), one ngspice
 thread each, with 3 to 4 such runs sharing the machine.
@@ -72,7 +72,7 @@ threshold (scratch, whole-IP options, 40 decisions) showed both X-node inverter 
 0.3 V together for up to 0.83 ns (the NOR latch sees set and reset at once) and Q in transition
 for up to 0.72 ns; the capture flop samples UP at CLKD, 5.2 ns after the edge. The inverters'
 threshold cannot go below about 0.49 V at ss, -40 C, while the losing X node dips to 0.46 to
-0.61 V: a set/reset-exclusive output stage is the design change to make (docs/blocks/sa_comp.md).
+0.61 V: a set/reset-exclusive output stage is the design change to make (doc/blocks/sa_comp.md).
 
 **Later reading of the S4 stops (hand runs, not a fix).** The five S4 stops (extracted array_core,
 schematic comparators) fall at: startup slow_cold 11.1113 us, 3.3 ns after a rising CLK edge (the
@@ -107,7 +107,7 @@ of the commits named with only the change named (extracted array_core, schematic
 eight to eleven such runs sharing the 8 cores); the two sample-4 decks are the signoff-written tt
 decks with the mismatch libraries and seed 4, run by hand (the unchanged 1.3 V deck stopped at
 3.66042 us again, which confirms it is S4's sample 4). R3-A to C: commit 64e8d35; R3-E: commit
-fb04311 (with array_core's shorted dummies dropped, docs/failures/ip_run_time.md).
+fb04311 (with array_core's shorted dummies dropped, doc/failures/ip_run_time.md).
 
 | deck (the five that stopped in S4, and iq) | unchanged (S4 or by hand) | R3-A: CLK breakpoints | R3-B: exclusive output stage | R3-C: both |
 |---|---|---|---|---|

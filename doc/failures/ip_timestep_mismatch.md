@@ -46,4 +46,4 @@ row fails.
 **Later (Design review, R-3).** The stops that remained with the 1 ns maximum step (5 of 28 runs of
 S3) are a different failure: one Newton failure at a high-gain point (a comparator regenerating
 from a sub-millivolt input, or CLK crossing the first clock inverters) that no smaller step
-recovers from. Runs and findings: docs/failures/ip_timestep_newton.md.
+recovers from. Runs and findings: doc/failures/ip_timestep_newton.md.

@@ -6,7 +6,7 @@ its real-number SystemVerilog loop model (`model/`), and its ngspice form throug
 (Architecture, "Blocks", controller; Design review, R-1, R-5, R-9, R-10), their figures on the loop
 model and what is still open. Every figure says whether it comes from the model or the schematic
 and names the command and commit or folder that made it. The four earlier rounds of the search
-(rules without a bracket) and why each was replaced: docs/failures/ctrl_rounds_1_to_4.md.
+(rules without a bracket) and why each was replaced: doc/failures/ctrl_rounds_1_to_4.md.
 
 Status: first cut of the bracket search. On the model it meets the step's undershoot limit
 (200 mV) at every case, start-up within 10 us at 17 of 18 points, and the load walk's 20 mV at every
@@ -128,7 +128,7 @@ code at each rising edge); they also count mode entries out of TRACK (search_ent
 
 ![limit cycle](plots/ctrl_limit.png)
 
-(docs/plots/ctrl_step.png and ctrl_limit.png: `ELBOW_RAIL_MODEL_OUT=<folder> python3 model/plot.py` on
+(doc/plots/ctrl_step.png and ctrl_limit.png: `ELBOW_RAIL_MODEL_OUT=<folder> python3 model/plot.py` on
 the model run of the records below; **model**.)
 
 ## Records (model)
@@ -275,7 +275,7 @@ code before) and the four candidate next states double the logic, the power with
 activity is about 100 uW, ten times the R-11 budget (clock gates and a steady-state VCD are not
 built yet), and the flow took about 20 minutes on two cores, over the bench table's
 10 minutes. Later the routing tracks, cell padding and global-routing capacities were set for the
-kit's pin grid (flow/config.mk, docs/failures/flow_route_time.md): the flow then took 3.0 minutes
+kit's pin grid (flow/config.mk, doc/failures/flow_route_time.md): the flow then took 3.0 minutes
 on one core, with 0 violations and slacks +0.271 / +0.114 ns (run "final" there).
 
 ## Transistor check (schematic)
@@ -308,7 +308,7 @@ transistors with this RTL (no slow_cold or fast_hot, no mismatch seed, no step o
 
 1. **Searches in steady state (R-1, not closed).** The bracket search takes bounds only from
    crossings and, between crossings, moves on the side of VOUT without crediting a bound (crediting
-   was tried and is worse: docs/failures/ctrl_bracket_first_cut.md). While VOUT hovers within a few
+   was tried and is worse: doc/failures/ctrl_bracket_first_cut.md). While VOUT hovers within a few
    mV of VREF the crossings come slowly and the bracket narrows to END_W only after many periods,
    so a search started by a load step is often still moving at the next step (load walk: up to 8
    searches in a level's last half, 76 to 162 mV p-p; limit record: 9 of 54 nominal points, and
@@ -318,7 +318,7 @@ transistors with this RTL (no slow_cold or fast_hot, no mismatch seed, no step o
    every search at a VREF crossing on the mean code since the crossing before (the charge returns,
    so the mean current is the load's): 1 of 54 limit points still searching, but up to 10 codes
    off after a large excursion, and worse load-walk levels; not kept
-   (docs/failures/ctrl_charge_balance_landing.md, with the analysis of the 100 uA level after
+   (doc/failures/ctrl_charge_balance_landing.md, with the analysis of the 100 uA level after
    500 uA, whose last half cannot hold 10 mV p-p: the excess drains at the load's 100 uA).
 2. **Regulation at VIN 1.3 V (R-2), model:** slow_cold 72.3 mV, the crossing 56.1 mV, and tt
    1.2 V 43.3 mV miss; tt and fast_hot 1.3 V and every corner at 1.1 V meet 20 mV (10.0 to
@@ -388,7 +388,7 @@ Command: `python3 model/run.py [limit] [step] [startup] [loadreg] [second] [benc
 `build/model/<record>.csv` and traces under `build/model/traces/`, and prints `name = value`
 figures marked model; it exits non-zero when a compile, a run or a measurement fails. Each figure
 is named by its case, e.g. `loadreg_tt_1.1_vout_err_mv_worst`. All records with `--cross
---phases 10` (nine cases, 729 runs): about 15 minutes wall on one job (`--jobs 1`). `python3 model/plot.py` makes docs/plots/ctrl_limit.png and
+--phases 10` (nine cases, 729 runs): about 15 minutes wall on one job (`--jobs 1`). `python3 model/plot.py` makes doc/plots/ctrl_limit.png and
 ctrl_step.png.
 
 ## ngspice: d_cosim

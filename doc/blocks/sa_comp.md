@@ -27,8 +27,8 @@ Netlist: `make build/sa_comp.spice`. Bench: `benches/comp.sp` with `benches/comp
   0.3u/0.2u, precharge of the X and D nodes.
 - Each X node drives an inverter (the same load whatever the latch state), the inverters drive a NOR
   SR latch. The brief asked for a NAND SR latch on X: it left a ~1 mV memory of the last decision
-  (docs/failures/sa_comp_latch_memory.md).
-- EN low clears the latch through one NMOS on Q (docs/failures/sa_comp_metastable_start.md): a defined
+  (doc/failures/sa_comp_latch_memory.md).
+- EN low clears the latch through one NMOS on Q (doc/failures/sa_comp_metastable_start.md): a defined
   start, also after a failed operating point, as long as EN starts low (it comes from a reset flop).
   Started with EN high and no clock edge, the latch can sit at its midpoint (seen at fast_hot: Q = QB
   = 0.59 V and 24 uA through the NOR gates).
@@ -117,7 +117,7 @@ transient.
   average 15 to 25 on 8 cores), against <= 20 s. Most of it is the delay chain's slow edges.
 - Offset sigma was run at tt only; slow_cold and fast_hot were run without mismatch.
 - No layout; the wire loads are estimates. The noise is an estimate at one bias (above), at tt only.
-- Crossings of the corners (docs/crossings.md; `bash benches/crossings.sh`, schematic): two of the
+- Crossings of the corners (doc/crossings.md; `bash benches/crossings.sh`, schematic): two of the
   project's own rows miss outside the specification's corners. update_window (CLKU - CLKD, at least
   4 ns) reads 3.92 ns at ff, -40 C, 1.3 V; update_by (CLKU, at most 16 ns) reads 17.5 ns at ss,
   105 C, 1.1 V. Both are set by the long-PMOS stages of the delay chain, whose delay spreads 2.8x
@@ -132,7 +132,7 @@ transient.
   (CLKD samples it 5.2 ns after the edge). The losing X node dips to 0.46 to 0.61 V there, and the
   inverters' threshold cannot go below about 0.49 V at ss, -40 C (the NMOS threshold): an output
   stage whose set and reset exclude each other (each side's detector enabled by the other X node) is
-  the change to make. Tried (22 Dec 2026, runs R3-B and R3-C of docs/failures/ip_timestep_newton.md):
+  the change to make. Tried (22 Dec 2026, runs R3-B and R3-C of doc/failures/ip_timestep_newton.md):
   each X-node inverter's PMOS source on the other X node, so its output can rise only when the X
   nodes differ by more than |Vtp|. It met this cell's rows at tt, slow_cold and fast_hot (capture
   margin 2.06 / 2.51 / 1.45 ns, update window 6.32 / 8.34 / 4.83 ns), but the whole-IP runs with it

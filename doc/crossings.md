@@ -9,7 +9,7 @@ not part of CI (the configuration, `benches/crossings.toml`, lives outside signo
 thread each, 22 Dec 2026, 16:01 to 16:23 UTC) in a scratch clone holding the sources of commit efec715: sa_comp from its
 **schematic**, array_core **extracted** by Magic from its drawn layout (as in the sign-off run), the
 controller of that commit (the bracket search) through d_cosim, CLK with breakpoints inside its
-edges (run R3-A of docs/failures/ip_timestep_newton.md), options `method=trap reltol=1e-3
+edges (run R3-A of doc/failures/ip_timestep_newton.md), options `method=trap reltol=1e-3
 rshunt=1e12` as in the sign-off configuration. Its start-up at fs stopped (below); that one deck
 comes again from run R3-E (`signoff sim benches/crossings.toml startup --corner fs`, commit
 fb04311 with the CLK breakpoints through the decision window, array_core less its shorted
@@ -45,7 +45,7 @@ figures are in the last section.
 Two of the project's own rows miss (bold): **update_window** at ff, -40 C, 1.3 V (3.92 ns against
 at least 4) and **update_by** at ss, 105 C, 1.1 V (CLKU 17.51 ns against at most 16). Both come from
 the delay chain's long-PMOS stages, whose delay spreads 2.8x between those two crossings; no sizing
-of the two stages meets both (docs/blocks/sa_comp.md, "Not done or not met"). Not mended here: it
+of the two stages meets both (doc/blocks/sa_comp.md, "Not done or not met"). Not mended here: it
 needs a delay element that spreads less, a change of the cell larger than this round allowed. The
 offsets differ by the 0.6 mV ramp grid (0.3 mV steps of the two grids), not by the corner.
 
@@ -85,7 +85,7 @@ machine.
 - **ss, 105 C, 1.1 V: the search cycles in steady state.** VOUT's mean holds (14.2 mV from 0.9 V)
   but 11 searches in the last 4 us give 40.5 mV of ripple, and VOUT never stays within 20 mV long
   enough to count as started. It is the steady-state searching of Design review R-1 (the bracket
-  search ends slowly while VOUT hovers near VREF; docs/controller.md) at the crossing with the
+  search ends slowly while VOUT hovers near VREF; doc/controller.md) at the crossing with the
   weakest array at low VIN (LSB 5.41 uA, code about 87 for 0.5 mA). In XR1, with the controller
   before the bracket search, this crossing settled (3.58 us, 1.74 mV ripple). Listed in
   signoff/pending (crossing_startup_cycles).
@@ -93,7 +93,7 @@ machine.
   settled, 148.5 mV ripple; 10.97 us, 72.4 mV at fs); the bracket search settles both within 2 us.
 - **No run stops** once the CLK breakpoints cover the decision window (R3-E); with breakpoints inside
   the edges only (XR2), fs stopped at 11.8121 us, 2.1 ns after a rising edge, a comparator
-  regenerating (docs/failures/ip_timestep_newton.md).
+  regenerating (doc/failures/ip_timestep_newton.md).
 
 XR1's start-up figures (commit 2b7b6b7, schematics, pulse CLK): ss_hot_low 3.58 us, 0.26 mV, 1.74 mV
 ripple; ff_cold_high not settled (29.3 mV, 148.5 mV ripple, 33 searches); ff_hot_low stopped at

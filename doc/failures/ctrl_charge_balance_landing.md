@@ -1,6 +1,6 @@
 # Controller: searches that land at the mean code between two VREF crossings (round 6, not kept)
 
-Design review, R-1. Follows docs/failures/ctrl_rounds_1_to_4.md and ctrl_bracket_first_cut.md.
+Design review, R-1. Follows doc/failures/ctrl_rounds_1_to_4.md and ctrl_bracket_first_cut.md.
 Status: **not kept**; rtl/elbow_rail_ctrl.sv is unchanged by this round.
 
 **Runs.** Loop model only: the `limit` record at nominal offsets (nine cases: each corner at VIN 1.1

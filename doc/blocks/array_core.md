@@ -14,7 +14,7 @@ says whether it comes from the **schematic** or the **extracted** layout, and wh
 | spice/array_core.spice | the level above the leaves (the first cut's estimated wire loads are gone: the drawn wires are extracted) |
 | layout/array_core.tcl | the layout: Magic Tcl, the kit's device generator; `make layout` writes build/layout/array_core.gds |
 | layout/strap_ir.py | the IR-drop part of the DNL from the drawn straps (R-13, below) |
-| layout/render_png.py | docs/plots/array_core_layout.png from the GDS (`klayout -zz -r layout/render_png.py`) |
+| layout/render_png.py | doc/plots/array_core_layout.png from the GDS (`klayout -zz -r layout/render_png.py`) |
 | signoff/array_core.toml | the block's own sign-off: DRC, LVS, extraction, the locked dnl row, the layout fault |
 | cells/gate_drv.sch/.sym | xschem leaf `gate_drv D7..D0 G7..G0 VDD VSS`: an inverter chain per bit from VIN, G = not D |
 | cells/pmos_array.sch/.sym | xschem leaf `pmos_array G7..G0 VOUT VDD`: 255 units + 69 dummies, each its own instance |
@@ -45,7 +45,7 @@ Single-device runs (scratch, kit models, VOUT 0.9 V):
   0.33 % um, and absolute dW and dL) gives sigma(I)/I = 0.50 % at WL 1.8. DR-8 asks for at most 0.75 %,
   so the 1.8x area of DR-8 (about 5.4 um2) is not needed: that figure assumed 1 % at 3 um2, and the kit
   gives 0.4 % there. A larger WL would add gate charge, and gate charge counts in the quiescent current
-  (docs/failures/array_driver_energy.md). A first cut at WL 2.2 (W 1.1, L 2.0) gave 0.42 to 0.46 %.
+  (doc/failures/array_driver_energy.md). A first cut at WL 2.2 (W 1.1, L 2.0) gave 0.42 to 0.46 %.
 - Expected sigma of the 127-to-128 DNL is sqrt(255) x 0.50 % = 0.080 LSB, so 3 sigma is 0.24 LSB
   against the 0.36 LSB budget. Measured over 20 seeds: sd 0.075 to 0.078 LSB (below).
 - **Dummies:** 69 of them. 68 form a ring round the 16 x 16 grid, and 1 fills the grid's spare slot
@@ -111,7 +111,7 @@ its trunks and rings about 66 x 56 um, the drivers and their gate channel (29 um
   trunk, VDD on the left Metal5 trunk, VSS on the Metal2 spine.
 
 Checks (run L1): KLayout DRC of the kit, no violation; LVS, 360 devices and 11 ports match; the fault
-below caught. Failures met while drawing: docs/failures/array_layout_first_draw.md.
+below caught. Failures met while drawing: doc/failures/array_layout_first_draw.md.
 
 ## Wiring: the first cut's estimates against extraction
 
@@ -136,7 +136,7 @@ build/signoff/array_core/netlists/array_core.spice):
 The gate lines of the small bits carry 2 to 3 times their estimate: they share the two centre
 columns at minimum Metal3 spacing, and each runs over the gate bus and the channel to the drivers.
 The extra charge per cycle (about 20 to 30 fF x 1.2 V on each of G0 to G2, 25 to 35 fC) adds to the
-driver energy of the limit cycle (docs/failures/array_driver_energy.md): the whole-IP iq row shows it.
+driver energy of the limit cycle (doc/failures/array_driver_energy.md): the whole-IP iq row shows it.
 VOUT's 325 fF to VDD is a capacitance across the array, harmless next to the 1 nF load.
 
 ## Strap resistance and the IR part of the DNL (Design review, R-13)
@@ -226,7 +226,7 @@ core-minutes (fast_hot, `-j 2`).
 Since commit 14d93e2 the whole-IP configuration gives array_core as Magic's extraction less the 69
 dummies whose four terminals are one net (layout/pex_drop_shorted.py, `make pex`; signoff/elbow_rail.toml
 names it as the cell's extracted netlist): such a device carries nothing, and the whole-IP runs are
-about 13 % faster without it (docs/failures/ip_run_time.md). Run S5 (the sign-off runs of a
+about 13 % faster without it (doc/failures/ip_run_time.md). Run S5 (the sign-off runs of a
 fresh-clone CI at commit 3e87603), **extracted**: signoff/array_core.toml on Magic's extraction as
 written, dnl 0.034..0.169 / 0.037..0.177 / 0.030..0.162 LSB (tt / slow_cold / fast_hot, the figures
 of L2); signoff/elbow_rail.toml on the netlist less the dummies, full_scale 2.021 mA at slow_cold
@@ -282,7 +282,7 @@ straight line.
 ## Not met, or not done
 
 - Driver energy: a limit cycle across the 7/8 carry every period draws 1.14 uA, against a budget of
-  1 uA (see docs/failures/array_driver_energy.md). Lower patterns draw 0.3 to 0.55 uA. The loop
+  1 uA (see doc/failures/array_driver_energy.md). Lower patterns draw 0.3 to 0.55 uA. The loop
   model's record decides whether this is reached.
 - The extraction is capacitance only: the strap resistance enters by calculation (above), not in the
   extracted runs.

@@ -16,7 +16,7 @@ choice that keeps SG13G2 runs from stopping on "timestep too small").
 **Fix, so far.** The decks' output step went from 0.5 ns to 5 ns, so the maximum internal step is no
 longer the binding limit (about 20 % fewer points); `rshunt=1e12` on every run. Later the maximum
 step was set back to 1 ns (`tran 5n T 0 1n`) to keep runs from stopping on "timestep too small"
-(docs/failures/ip_timestep_mismatch.md), which costs some of that gain back. The run time stays
+(doc/failures/ip_timestep_mismatch.md), which costs some of that gain back. The run time stays
 above the plan's 4 minutes for the 18 us loadreg bench; the measured times are in the review table
 (DR-9) and the item stays open there.
 
@@ -34,7 +34,7 @@ against 2.67: a fifth of the time for a visible change in the figures, so not ta
 searches of R-1 are the first thing to remove (pending ci_time then; met in run S5, below).
 
 **22 Dec 2026: the CLK breakpoints halve the runs; the shorted dummies go.** With CLK written as a
-PWL with breakpoints inside each edge (the R-3 fix, docs/failures/ip_timestep_newton.md), the hand
+PWL with breakpoints inside each edge (the R-3 fix, doc/failures/ip_timestep_newton.md), the hand
 runs of the sign-off decks took 4.1 to 7.9 minutes (loadreg 7.0 to 7.9, startup 5.3 to 5.7, step at
 fast_hot 6.6, iq 4.6), against 13.6 to 16.0 minutes for loadreg in S4: the steps that failed Newton
 and were cut again and again on the clock edges are gone (eight to ten runs sharing the 8 cores;
@@ -60,7 +60,7 @@ units: about 0.4 % of the MSB's current at sigma, which the 128 separate units a
 0.035 %, and the dnl and regulation_mismatch samples would be wrong.
 
 **The maximum step back to 2 ns.** The 1 ns maximum step was set against stops at the clock edges
-(docs/failures/ip_timestep_mismatch.md); the CLK breakpoints now bound the step through each edge
+(doc/failures/ip_timestep_mismatch.md); the CLK breakpoints now bound the step through each edge
 and the decision window, so between them the step is set by the circuit. With `tran 5n T 0 2n` in
 the five whole-IP decks (hand runs T, commit dcbc24f with that change, five runs sharing the
 machine) against the sign-off run CI1 at 1 ns (commit dcbc24f, eight runs and the flow sharing it):

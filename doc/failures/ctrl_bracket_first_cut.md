@@ -2,7 +2,7 @@
 
 **Seen** (model, `python3 model/run.py loadreg step --cross --phases 5`, nine corner/VIN cases,
 scratch output folders; each variant an edit of rtl/elbow_rail_ctrl.sv before the committed one;
-figures are the worst over the cases unless said). The kept rules are in docs/controller.md.
+figures are the worst over the cases unless said). The kept rules are in doc/controller.md.
 
 | variant | what failed | cause | kept? |
 |---|---|---|---|
@@ -19,10 +19,10 @@ figures are the worst over the cases unless said). The kept rules are in docs/co
 **Cause (common).** The comparators give the side of VOUT, and only a crossing gives the side of
 the current; between crossings every rule is a guess that stored charge can mislead. The kept rules
 take bounds only from crossings and move on persistence without crediting a bound, which ends a
-search slowly when VOUT hovers near VREF: searches go on at the load walk's levels (docs/controller.md,
+search slowly when VOUT hovers near VREF: searches go on at the load walk's levels (doc/controller.md,
 Open items).
 
-**Fix:** open (docs/controller.md, Open items).
+**Fix:** open (doc/controller.md, Open items).
 
 **A steady-state cycle read from the model's trace** (`limit` case tt 1.3 V, 100 uA, nominal
 offsets, RTL of commit 81d6d9e; the load's code is about 6.8): the search stays in SAR with the

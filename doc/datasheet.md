@@ -12,7 +12,7 @@ inside `.ci/run` on a fresh clone of commit 3e87603 (ngspice 45, the kit's corne
 1.1 V, -40 C; fast_hot = ff, 1.3 V, 105 C; mismatch with fixed seeds where a row asks; array_core
 from its extraction less the 69 dummies whose four terminals are one net); the same .ci/run signed
 off the drawn array alone (`signoff run signoff/array_core.toml`, SIGNOFF PASS). Model figures
-come from the loop model (`make model`; docs/controller.md), marked model.
+come from the loop model (`make model`; doc/controller.md), marked model.
 
 ## Pins
 
@@ -54,11 +54,11 @@ from default activity, 103 uW, not yet from the activity of steady regulation); 
 123 to 134 mV for the 450 uA step into 1 nF, against 450 uA x 100 ns / 1 nF = 45 mV from sensing
 alone (Huang and Lu, "An Overview of Digital Low Drop-out Regulator Design", section III.A); the
 comparator's input-referred noise 0.42 mV rms, an estimate from .noise at an integration-phase bias
-(docs/blocks/sa_comp.md), beside its offset sigma of 4.74 mV (20 seeds, comp bench, S3).
+(doc/blocks/sa_comp.md), beside its offset sigma of 4.74 mV (20 seeds, comp bench, S3).
 
 ## Every row, corner and sample of run S5
 
-The table generated from S5's values (docs/make_datasheet.py) is in
+The table generated from S5's values (doc/make_datasheet.py) is in
 [datasheet_figures.md](datasheet_figures.md).
 
 ## Curves
@@ -67,4 +67,4 @@ The table generated from S5's values (docs/make_datasheet.py) is in
 - Load step 50 -> 500 uA and release at tt (S5): ![step](plots/ip_step_tt.png)
 - Load walk at tt, VIN 1.3 V (S5; the searches of R-1 show in the code): ![loadreg](plots/ip_loadreg_tt_1v3.png)
 - The drawn array_core (layout/array_core.tcl): ![layout](plots/array_core_layout.png)
-- Loop model records: limit cycle and ten step phases (model): docs/controller.md.
+- Loop model records: limit cycle and ten step phases (model): doc/controller.md.

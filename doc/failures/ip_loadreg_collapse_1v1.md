@@ -10,6 +10,6 @@ controller was in another mode (after the 250 uA level's search), DROOP was igno
 1 LSB a period answered. After a release, no fast downward path existed, so VOUT came back only as the
 load drained the 1 nF.
 
-**Fix.** The controller's second and third rounds (docs/controller.md): a droop answered in every mode,
+**Fix.** The controller's second and third rounds (doc/controller.md): a droop answered in every mode,
 a release search that cuts the code within a few periods, and the loop model fitted to the block
 benches at each corner and supply, so that these cases are found on the model first.

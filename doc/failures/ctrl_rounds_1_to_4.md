@@ -3,7 +3,7 @@
 One note for the four rounds of the first search (rules tuned without a bracket). Their figures were
 made on the loop model (`python3 model/run.py`, the RTL of each round) and, where said, on the
 schematic with the controller through d_cosim. All of it is replaced by the bracket search in
-docs/controller.md (Design review, R-1, R-5). Each entry: what failed, its cause, what was done.
+doc/controller.md (Design review, R-1, R-5). Each entry: what failed, its cause, what was done.
 
 | # | what failed (where seen) | cause | fix then (kept now?) |
 |---|---|---|---|
