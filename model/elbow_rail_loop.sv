@@ -1,75 +1,43 @@
-// elbow-rail loop model: real-number SystemVerilog around the controller RTL (rtl/elbow_rail_ctrl.sv,
-// unchanged). Runs in Icarus (iverilog -g2012). Time unit 1 ns.
-//
-// The loop's equations, per fixed step DT (forward Euler on the capacitor voltage vc):
-//   I_unit(v)  = K * (Vov - v/2) * v        for v = VIN - VOUT < Vov (triode; long-channel unit)
-//              = K * Vov^2 / 2              for v >= Vov
-//                K and Vov per corner, fitted to the array bench's I(code 128, VOUT 0.6..1.1 V)
-//                (model/run.py CORNERS); the LSB at VOUT 0.9 V follows from them
-//   I_array    = code * I_unit(VIN - VOUT) + (255 - code) * I_leak
-//   I_load     = VOUT / 18 kohm + I_sink(t) * tanh(VOUT / 0.1 V)   (DR-4)
-//   i_c        = I_array - I_load,   VOUT = vc + R_esr * i_c,   vc += DT * i_c / C
-// Comparators sample VOUT at each rising CLK edge while cmp_en is high, through their input filter
-// (9.9 kohm rppd onto 0.5 pF: vs += DT * (VOUT - vs) / TAU_S):
-//   UP = (vs < VREF + off_reg), DROOP = (vs < VDROOP + off_droop), valid t_dec later.
-// The controller captures at clk_cap = CLK + t_cap and updates at clk_upd = CLK + t_upd; the code
-// reaches the array t_drv after clk_upd (d_cosim 0.3 ns, output RC, gate drivers <= 0.65 ns).
-// Timing per corner from the sa_comp bench (model/run.py CORNERS).
-//
-// Plusargs (reals unless said): k_ua_v2 vov vin leak_na t_dec t_cap t_upd t_drv off_reg_mv off_droop_mv phase_ns t_rst_ns t_en_ns
-//   t_end_ns i0_ua (sink before the first step), tK_ns iK_ua for K = 1..7 (step K: time, new sink)
-//   trace=<file> (written every TRACE_NS: t_ns vout_v code mode lo hi)
+// elbow-rail loop model
 
 `timescale 1ns / 1ps
 
-module elbow_rail_loop #(
-    parameter int W_HOLD  = 16,
-    parameter int W_DROOP = 2,
-    parameter int S0_LOG2 = 6,
-    parameter int R_LOG2  = 5,
-    parameter int NP      = 2,
-    parameter int NR      = 2,
-    parameter int NRUN    = 4,
-    parameter int END_W   = 8
-);
-  // ---- fixed constants of the loop ----
+// The trace's mode column: 0 while the controller tracks, non-zero while it searches.
+`ifndef MODE_PATH
+`define MODE_PATH dut.s.mode
+`endif
+
+module elbow_rail_loop;
+  // loop constants
   localparam real DT = 0.5;  // ns, integration step
-  localparam real TCLK = 100.0;  // ns, 10 MHz
-  localparam real TAU_S = 4.95;  // ns, comparator input filter, 9.9 kohm x 0.5 pF
-  localparam real C_OUT = 1.0e-9;  // F
-  localparam real R_ESR = 0.1;  // ohm
-  localparam real R_LOAD = 18.0e3;  // ohm
+  localparam real TCLK = 100.0;
+  localparam real TAU_S = 4.95;  // comparator input filter, 9.9 kohm onto 0.5 pF
+  localparam real C_OUT = 1.0e-9;
+  localparam real R_ESR = 0.1;
+  localparam real R_LOAD = 18.0e3;
   localparam real V_REF = 0.9;
   localparam real V_DROOP = 0.87;
-  localparam real T_EDGE = 10.0;  // ns, load step edge
+  localparam real T_EDGE = 10.0;  // load step edge
   localparam real TRACE_NS = 2.0;
+  localparam int NSTEP = 9;
 
-  // ---- run parameters ----
-  real k_ua_v2 = 61.5, vov = 0.732, vin = 1.2, leak_na = 0.01,
-      t_dec = 1.8, t_cap = 3.9, t_upd = 10.3, t_drv = 1.5, off_reg_mv = 0.0, off_droop_mv = 0.0;
+  // run parameters (plusargs)
+  real k_ua_v2 = 61.5, vov = 0.732, vin = 1.2, leak_na = 0.01;
+  real t_dec = 1.8, t_cap = 3.9, t_upd = 10.3, t_drv = 1.5, off_reg_mv = 0.0, off_droop_mv = 0.0;
   real phase_ns = 0.0, t_rst_ns = 200.0, t_en_ns = 500.0, t_end_ns = 20000.0;
   real i0_ua = 0.0;
-  real ts_ns[1:7], is_ua[0:7];  // load steps: at ts_ns[k] the sink ramps to is_ua[k] over T_EDGE
+  real ts_ns[1:NSTEP], is_ua[0:NSTEP];
   string trace = "loop_trace.txt";
   integer fd;
 
-  // ---- controller and its clocks ----
+  // controller and its clocks
   logic clk = 1'b0, clk_cap = 1'b0, clk_upd = 1'b0, rst_n = 1'b0, en = 1'b0;
   logic up = 1'b0, droop = 1'b0;
   logic [7:0] d;
   logic cmp_en;
-  logic [7:0] d_arr = 8'd0;  // the code as the array sees it
+  logic [7:0] d_arr = 8'd0;
 
-  elbow_rail_ctrl #(
-      .W_HOLD(W_HOLD),
-      .W_DROOP(W_DROOP),
-      .S0_LOG2(S0_LOG2),
-      .R_LOG2(R_LOG2),
-      .NP(NP),
-      .NR(NR),
-      .NRUN(NRUN),
-      .END_W(END_W)
-  ) dut (
+  elbow_rail_ctrl dut (
       .clk_cap(clk_cap),
       .clk_upd(clk_upd),
       .rst_n(rst_n),
@@ -84,13 +52,14 @@ module elbow_rail_loop #(
   always @(clk) clk_upd <= #(t_upd) clk;
   always @(d) d_arr <= #(t_drv) d;
 
-  // ---- analog state ----
+  // analog state
   real vc = 0.0, vout = 0.0, vs = 0.0, i_arr = 0.0, i_ld = 0.0, i_c = 0.0, t = 0.0;
 
+  // unit current: square law in triode, flat in saturation
   function automatic real i_unit(input real vds);
     if (vds <= 0.0) return 0.0;
     if (vds >= vov) return k_ua_v2 * 1.0e-6 * vov * vov / 2.0;
-    else return k_ua_v2 * 1.0e-6 * (vov - vds / 2.0) * vds;
+    return k_ua_v2 * 1.0e-6 * (vov - vds / 2.0) * vds;
   endfunction
 
   function automatic real tanh_r(input real x);
@@ -101,12 +70,14 @@ module elbow_rail_loop #(
     return (e - 1.0) / (e + 1.0);
   endfunction
 
+  // sink: piecewise constant with linear edges
   function automatic real i_sink(input real tn);
     real i;
     i = is_ua[0];
-    for (int k = 1; k <= 7; k++)
+    for (int k = 1; k <= NSTEP; k++)
       if (tn >= ts_ns[k])
-        i = (tn >= ts_ns[k] + T_EDGE) ? is_ua[k] : is_ua[k-1] + (is_ua[k] - is_ua[k-1]) * (tn - ts_ns[k]) / T_EDGE;
+        i = (tn >= ts_ns[k] + T_EDGE) ? is_ua[k]
+            : is_ua[k-1] + (is_ua[k] - is_ua[k-1]) * (tn - ts_ns[k]) / T_EDGE;
     return i * 1.0e-6;
   endfunction
 
@@ -114,11 +85,12 @@ module elbow_rail_loop #(
     return d_arr * i_unit(vin - v) + (255 - d_arr) * leak_na * 1.0e-9;
   endfunction
 
+  // the tanh keeps an idle array from driving VOUT negative
   function automatic real i_load(input real v, input real tn);
     return v / R_LOAD + i_sink(tn) * tanh_r(v / 0.1);
   endfunction
 
-  // ---- comparators: decide at each rising CLK edge when their clock is enabled ----
+  // comparators decide t_dec after each rising CLK edge while enabled
   always @(posedge clk) begin
     if (cmp_en) begin
       up    <= #(t_dec) (vs < V_REF + off_reg_mv * 1.0e-3);
@@ -143,7 +115,7 @@ module elbow_rail_loop #(
     void'($value$plusargs("t_end_ns=%f", t_end_ns));
     void'($value$plusargs("i0_ua=%f", i0_ua));
     is_ua[0] = i0_ua;
-    for (int k = 1; k <= 7; k++) begin
+    for (int k = 1; k <= NSTEP; k++) begin
       string a;
       real x;
       x = 1.0e12;
@@ -163,10 +135,10 @@ module elbow_rail_loop #(
     end
     $fwrite(fd, "# k_ua_v2=%g vov=%g vin=%g leak_na=%g off_reg_mv=%g off_droop_mv=%g phase_ns=%g\n",
             k_ua_v2, vov, vin, leak_na, off_reg_mv, off_droop_mv, phase_ns);
-    $fwrite(fd, "# t_ns vout_v code mode lo hi\n");
+    $fwrite(fd, "# t_ns vout_v code mode load_code\n");
   end
 
-  // CLK: first rising edge at phase_ns, then every TCLK.
+  // CLK, first rising edge at phase_ns
   initial begin
     #(phase_ns);
     forever begin
@@ -177,25 +149,22 @@ module elbow_rail_loop #(
     end
   end
 
-  initial begin
-    #(t_rst_ns) rst_n = 1'b1;
-  end
-  initial begin
-    #(t_en_ns) en = 1'b1;
-  end
+  initial #(t_rst_ns) rst_n = 1'b1;
+  initial #(t_en_ns) en = 1'b1;
 
-  // ---- fixed-step integration (forward Euler) ----
+  // forward Euler on the capacitor voltage
   initial begin : integrate
-    real next_trace;
+    real next_trace, lsb;
     next_trace = 0.0;
+    lsb = i_unit(vin - V_REF);
     while (t < t_end_ns) begin
-      // VOUT = vc + R_esr * i_c; one fixed-point pass (R_esr * g_out ~ 1e-3).
+      // R_esr g_out is about 1e-3, so one fixed-point pass is enough
       vout  = vc + R_ESR * (i_array(vout) - i_load(vout, t));
       i_arr = i_array(vout);
       i_ld  = i_load(vout, t);
       i_c   = i_arr - i_ld;
       if (t >= next_trace) begin
-        $fwrite(fd, "%0.1f %0.6f %0d %0d %0d %0d\n", t, vout, d_arr, dut.s.mode, dut.s.lo, dut.s.hi);
+        $fwrite(fd, "%0.1f %0.6f %0d %0d %0.3f\n", t, vout, d_arr, `MODE_PATH, i_load(V_REF, t) / lsb);
         next_trace = next_trace + TRACE_NS;
       end
       vc = vc + DT * 1.0e-9 * i_c / C_OUT;

@@ -1,27 +1,20 @@
-"""Measurements on loop-model traces (t in ns, VOUT in V, code, mode, bracket lo and hi).
-
-Every function raises ValueError on an empty or garbled input or an empty window, so a figure is
-printed only from a measurement that ran.
-"""
+"""Loop-model measurements"""
 import numpy as np
 
-TRACK, SAR, HOLD = 0, 1, 2  # controller modes (rtl/elbow_rail_ctrl.sv)
-KICK = 3  # the track's largest move, 1 + 2 kp with kp = 1
+KICK = 3  # the track's largest move
 
 
 def read_trace(path):
-    """Read a trace written by model/elbow_rail_loop.sv: columns t_ns vout_v code mode lo hi.
-
-    Returns t, vout, code, mode, lo, hi as numpy arrays."""
+    """Columns t_ns, vout_v, code, mode and load_code of a trace from model/elbow_rail_loop.sv."""
     rows = []
     with open(path) as f:
         for line in f:
             if line.startswith("#") or not line.strip():
                 continue
             parts = line.split()
-            if len(parts) != 6:
+            if len(parts) != 5:
                 raise ValueError(f"{path}: garbled line: {line!r}")
-            # before the first clk_upd edge the state is unknown (x): count it as -1
+            # the state is unknown (x) before the first update edge
             parts = ["-1" if ("x" in p or "z" in p) else p for p in parts]
             rows.append([float(p) for p in parts])
     if len(rows) < 2:
@@ -29,8 +22,7 @@ def read_trace(path):
     a = np.asarray(rows)
     if not np.all(np.diff(a[:, 0]) > 0):
         raise ValueError(f"{path}: time not increasing")
-    return (a[:, 0], a[:, 1], a[:, 2].astype(int), a[:, 3].astype(int), a[:, 4].astype(int),
-            a[:, 5].astype(int))
+    return a[:, 0], a[:, 1], a[:, 2].astype(int), a[:, 3].astype(int), a[:, 4]
 
 
 def window(t, t0, t1):
@@ -41,7 +33,6 @@ def window(t, t0, t1):
 
 
 def ripple_pp(t, v, t0, t1):
-    """Peak-to-peak of v over [t0, t1]."""
     m = window(t, t0, t1)
     return float(np.max(v[m]) - np.min(v[m]))
 
@@ -59,10 +50,8 @@ def mean(t, v, t0, t1):
 
 
 def settle_time(t, v, t_start, target, band, t_end):
-    """Time from t_start until v stays within target +- band up to t_end (ns).
-
-    0 if it never leaves the band; inf if it is still outside at t_end.
-    """
+    """Time from t_start until v stays within target +- band up to t_end: 0 if it never leaves
+    the band, inf if it is still outside at t_end."""
     m = window(t, t_start, t_end)
     tt, out = t[m], np.abs(v[m] - target) > band
     if not np.any(out):
@@ -73,16 +62,8 @@ def settle_time(t, v, t_start, target, band, t_end):
     return float(tt[last + 1] - t_start)
 
 
-def search_entries(t, mode, t0, t1):
-    """Number of search entries in [t0, t1]: the mode leaving TRACK (a droop jump into HOLD or a
-    release search into SAR)."""
-    m = window(t, t0, t1)
-    md = mode[m]
-    return int(np.sum((md[:-1] == TRACK) & (md[1:] != TRACK)))
-
-
 def code_at(t, code, when):
-    """The code at each time in `when` (the last sample at or before it)."""
+    """The code at each time in `when`, from the last sample at or before it."""
     when = np.asarray(when, dtype=float)
     if len(t) < 2 or np.any(when < t[0]) or np.any(when > t[-1]):
         raise ValueError("sample time outside the trace")
@@ -90,26 +71,39 @@ def code_at(t, code, when):
 
 
 def searches_in(t, code, edges, kick=KICK):
-    """Periods between consecutive rising CLK edges (`edges`, ns) whose code moved by more than
-    the track's largest move (the project's definition of a search in a code trace)."""
+    """Periods between rising CLK edges whose code moved by more than the track's largest move."""
     if len(edges) < 3:
         raise ValueError("fewer than three clock edges")
     c = code_at(t, code, edges)
     return int(np.sum(np.abs(np.diff(c)) > kick))
 
 
+def handovers(t, mode, code, load_code, t0, t1):
+    """Each search's end in [t0, t1]: (time, code - load code) where the mode returns to 0."""
+    m = window(t, t0, t1)
+    tt, md, c, lc = t[m], mode[m], code[m], load_code[m]
+    idx = np.nonzero((md[:-1] != 0) & (md[1:] == 0))[0] + 1
+    return [(float(tt[i]), float(c[i] - lc[i])) for i in idx]
+
+
+def first_after(t, cond, t0):
+    """First time at or after t0 where cond holds, inf if never."""
+    idx = np.nonzero((t >= t0) & cond)[0]
+    return float(t[idx[0]]) if len(idx) else float("inf")
+
+
 def undershoot(t, v, t_step, pre_ns=1000.0, post_ns=2000.0):
-    """Mean of v over pre_ns before t_step minus its minimum over post_ns after it (V)."""
+    """Mean over pre_ns before t_step less the minimum over post_ns after it (V)."""
     return mean(t, v, t_step - pre_ns, t_step) - vmin(t, v, t_step, t_step + post_ns)
 
 
 def overshoot(t, v, t_step, pre_ns=1000.0, post_ns=2000.0):
-    """Maximum of v over post_ns after t_step minus its mean over pre_ns before it (V)."""
+    """Maximum over post_ns after t_step less the mean over pre_ns before it (V)."""
     return vmax(t, v, t_step, t_step + post_ns) - mean(t, v, t_step - pre_ns, t_step)
 
 
 def worst(pairs, pick=max):
-    """The worst of a list of (value, label) pairs, pick = max or min; raises on an empty list."""
+    """The worst (value, label) pair, pick = max or min."""
     if not pairs:
         raise ValueError("no values")
     return pick(pairs, key=lambda p: p[0])

@@ -1,28 +1,11 @@
 #!/usr/bin/env python3
-"""Run the elbow-rail loop model (model/elbow_rail_loop.sv around rtl/elbow_rail_ctrl.sv) in Icarus.
-
-    python3 model/run.py [limit] [step] [startup] [loadreg] [second] [bench] [--cross] [--phases N]
-                         [--jobs N] [--out build/model] [-P NAME=VALUE]...
-
-Records (each writes build/model/<record>.csv and prints `name = value` figures, marked model):
-  loadreg  benches/loadreg.sp's profile (50u, 250u, 1m, 500u, 100u, 50u) at three clock phases
-  bench    the transistor startup and step benches as run (for the model-schematic comparison)
-  limit    limit cycle at loads 50 uA..1 mA, three LSBs, comparator offsets 0 and +-3 sigma (15 mV)
-  step     50 -> 500 uA step (10 ns edge) at ten phases within the clock period, then the release
-  startup  reset, enable at 1 us, 0.5 mA and 1 mA, each LSB (the review case is LSB 7.92 uA)
-  second   a second step inside a search (Design review, R-9): 50 -> 500 uA then 1 mA, and
-           1 mA -> 500 uA then 50 uA, the second 200, 300 and 500 ns after the first
-No record named: all six. -P overrides a controller parameter (any of rtl/elbow_rail_ctrl.sv's,
-e.g. NP, END_W, W_DROOP) for exploration; the figures of record use the RTL defaults.
-Searches are counted as in benches/ipmeas.py: periods whose code, sampled at each rising CLK
-edge, moves by more than 3 (the track's largest move).
---cross adds the ff / -40 C / 1.3 V crossing to every record.
-Exit status non-zero when a compile, a run or a measurement fails.
-"""
+"""Loop-model records and the controller's score table"""
 import argparse
 import concurrent.futures as cf
 import csv
+import math
 import os
+import re
 import subprocess
 import sys
 
@@ -32,25 +15,21 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure as ms  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-SOURCES = [os.path.join(ROOT, "model", "elbow_rail_loop.sv"), os.path.join(ROOT, "rtl", "elbow_rail_ctrl.sv")]
+MODEL = os.path.join(ROOT, "model", "elbow_rail_loop.sv")
+RTL = os.path.join(ROOT, "rtl", "elbow_rail_ctrl.sv")
 
-# Corner parameters from the block benches (schematic):
-# - array bench (benches/array.sp, code 128, VOUT 0.6..1.1 V): least-squares fit of
-#   I_unit = K (Vov v - v^2/2), v = VIN - VOUT, made at each (corner, VIN): the round-2 fits at the
-#   corner's own VIN (array_iv.csv), and round 3's runs of the same deck with `.param vdd=1.1` or 1.3
-#   at its end (residual <= 0.09 uA a unit in every fit). Moving only Vov one for one with VIN
-#   (the unit's VSG is VIN) is 5 to 12 % off the bench at the other VIN, so each VIN has its fit.
-#   Leakage 0.06 uA for all 255 units at fast_hot (0.25 nA a unit), 0 at slow_cold;
-# - sa_comp bench: decision t_dec after CLK, CLKD (t_cap) and CLKU (t_upd) after CLK, at the
-#   corner's own VIN (used at both VIN); t_drv is d_cosim's 0.3 ns, the 2.5 kohm output into the
-#   driver's input, and the drivers' <= 0.65 ns.
+# Block figures at each corner (schematic): the comparator's decision and the CLKD and CLKU taps
+# after CLK from the comp bench at the corner's own VIN; t_drv is d_cosim's 0.3 ns, the buffer's
+# drive into the drivers and the drivers' 0.65 ns; leakage a unit from the array bench.
 TIMING = {
     "slow_cold": dict(leak_na=0.01, t_dec=2.3, t_cap=5.2, t_upd=13.5, t_drv=1.5),
     "tt": dict(leak_na=0.05, t_dec=1.8, t_cap=3.9, t_upd=10.3, t_drv=1.5),
     "fast_hot": dict(leak_na=0.25, t_dec=1.3, t_cap=3.0, t_upd=7.9, t_drv=1.5),
-    "ff_cold": dict(leak_na=0.05, t_dec=1.3, t_cap=3.0, t_upd=7.9, t_drv=1.5),  # the crossing, --cross
+    "ff_cold": dict(leak_na=0.05, t_dec=1.3, t_cap=3.0, t_upd=7.9, t_drv=1.5),
 }
-# (corner, VIN): (K uA/V^2, Vov V)
+# Unit fit I = K (Vov v - v^2 / 2), v = VIN - VOUT, to the array bench's I(code 128, VOUT 0.6 to
+# 1.1 V) at each (corner, VIN): (K uA/V^2, Vov V). Each VIN has its own fit because shifting Vov
+# with VIN alone is 5 to 12 % off the bench.
 FITS = {
     ("slow_cold", 1.1): (88.1, 0.552), ("slow_cold", 1.3): (83.5, 0.720),
     ("tt", 1.1): (64.7, 0.637), ("tt", 1.2): (61.5, 0.732), ("tt", 1.3): (60.0, 0.818),
@@ -62,31 +41,248 @@ FITS = {
 def make_case(corner, vin):
     k, vov = FITS[(corner, vin)]
     c = dict(corner=corner, vin=vin, k_ua_v2=k, vov=vov, **TIMING[corner])
-    v = vin - 0.9  # VDS at VOUT 0.9 V
+    v = vin - 0.9
     c["lsb_ua"] = k * ((vov - v / 2) * v if v < vov else vov * vov / 2)
     return c
 
 
-# The sign-off cases: each corner at VIN 1.1 and 1.3 V (the regulation rows), and tt at 1.2 V.
+# every corner at both ends of VIN, tt at 1.2 V, and the ff / -40 C crossing
 CASES = {f"{c}_{v:g}": make_case(c, v) for c, v in
          [("slow_cold", 1.1), ("slow_cold", 1.3), ("tt", 1.1), ("tt", 1.2), ("tt", 1.3),
-          ("fast_hot", 1.1), ("fast_hot", 1.3)]}
-CROSS = {f"ff_cold_{v:g}": make_case("ff_cold", v) for v in (1.1, 1.3)}
-# the corner's own supply (the startup, step and ripple rows' `at`)
-NATIVE = ["slow_cold_1.1", "tt_1.2", "fast_hot_1.3"]
-LOADS_UA = [50, 100, 250, 500, 750, 1000]  # total load; 18 kohm gives 50 uA at 0.9 V
-SIGMA_MV = 5.0
-OFFSETS = [(0.0, 0.0), (-3 * SIGMA_MV, 3 * SIGMA_MV), (3 * SIGMA_MV, -3 * SIGMA_MV),
-           (-3 * SIGMA_MV, -3 * SIGMA_MV), (3 * SIGMA_MV, 3 * SIGMA_MV)]
-V_DROOP = 0.87
-TAGS = list(CASES)  # main() adds the crossing with --cross
-R_LOAD_UA = 50.0  # the 18 kohm part of every load at 0.9 V
+          ("fast_hot", 1.1), ("fast_hot", 1.3), ("ff_cold", 1.1), ("ff_cold", 1.3)]}
+R_LOAD_UA = 50.0  # the 18 kohm's share of every load at 0.9 V
+V_REF, V_DROOP = 0.9, 0.87
+BAND_MV, RIPPLE_MV = 20.0, 10.0
+
+# Offsets (VREF comparator, VDROOP comparator) in mV: 3 sigma of the pair's difference at 5 mV
+# each (10.6) in all four signs, and the VREF comparator alone at its own 3 sigma (14.2).
+PAIR, ALONE = 10.6, 14.2
+OFFSETS = ([("nominal", 0.0, 0.0)] + [("pair", a, b) for a in (-PAIR, PAIR) for b in (-PAIR, PAIR)]
+           + [("alone", a, 0.0) for a in (-ALONE, ALONE)])
+LOADS_UA = [50, 100, 250, 500, 750, 1000]
+PHASES = [10.0 * k for k in range(10)]
 
 
-def compile_model(out, params):
-    tag = "_".join(f"{k}{v}" for k, v in sorted(params.items())) or "default"
-    vvp = os.path.join(out, f"loop_{tag}.vvp")
-    cmd = ["iverilog", "-g2012", "-o", vvp] + [f"-Pelbow_rail_loop.{k}={v}" for k, v in params.items()] + SOURCES
+def lsb_of(tag):
+    return round(CASES[tag]["lsb_ua"], 2)
+
+
+def corner_args(tag):
+    return {k: v for k, v in CASES[tag].items() if k not in ("corner", "lsb_ua")}
+
+
+def steps_args(steps):
+    """Plusargs of a load profile: [(t_ns, total load uA), ...] after the first level."""
+    args = {}
+    for k, (ts, load) in enumerate(steps, start=1):
+        args[f"t{k}_ns"], args[f"i{k}_ua"] = ts, load - R_LOAD_UA
+    return args
+
+
+def handover_errors(tr, t0, t1):
+    t, v, code, mode, lcode = tr
+    return [e for _, e in ms.handovers(t, mode, code, lcode, t0, t1)]
+
+
+def edges_in(phase, t0, t1):
+    """Rising CLK edges in [t0, t1] for a clock whose first edge is at phase."""
+    e0 = t0 + (phase - t0) % 100.0
+    return np.arange(e0, t1, 100.0)
+
+
+# ---------------------------------------------------------------- records
+# limit: a constant load from start-up, steady state judged from 10 to 20 us
+T_SS0, T_SS1 = 10000.0, 20000.0
+
+
+def limit_cases():
+    for tag in CASES:
+        for load in LOADS_UA:
+            for kind, off_reg, off_droop in OFFSETS:
+                name = f"limit_{tag}_load{load}_off{off_reg:+g}{off_droop:+g}"
+                yield name, dict(case=tag, lsb=lsb_of(tag), load=load, kind=kind, off_reg=off_reg,
+                                 off_droop=off_droop), dict(
+                    corner_args(tag), i0_ua=load - R_LOAD_UA, off_reg_mv=off_reg, off_droop_mv=off_droop,
+                    t_end_ns=T_SS1)
+
+
+def limit_measure(meta, tr):
+    t, v, code, mode, lcode = tr
+    vlow = ms.vmin(t, v, T_SS0, T_SS1)
+    r = dict(meta, ripple_mv=1e3 * ms.ripple_pp(t, v, T_SS0, T_SS1),
+             own_err_mv=1e3 * (ms.mean(t, v, T_SS0, T_SS1) - V_REF) - meta["off_reg"],
+             droop_margin_mv=1e3 * (vlow - V_DROOP) - meta["off_droop"],
+             searches=ms.searches_in(t, code, edges_in(0.0, T_SS0, T_SS1)),
+             handover=handover_errors(tr, 1000.0, T_SS1))
+    r["fail"] = int(r["searches"] > 0 or r["ripple_mv"] > RIPPLE_MV)
+    return r
+
+
+# walk: start-up into 50 uA, then levels of 4 us; each level judged over its last 1.5 us, from
+# 2.5 us after its step
+WALK = [(0.0, 50), (6000.0, 250), (10000.0, 1000), (14000.0, 500), (18000.0, 100), (22000.0, 50),
+        (26000.0, 1000)]
+WALK_END = 30000.0
+JUDGE_NS = 1500.0
+
+
+def walk_cases():
+    for tag in CASES:
+        for ph in PHASES:
+            yield f"walk_{tag}_ph{ph:g}", dict(case=tag, lsb=lsb_of(tag), phase_ns=ph), dict(
+                corner_args(tag), phase_ns=ph, i0_ua=WALK[0][1] - R_LOAD_UA, t_end_ns=WALK_END,
+                **steps_args(WALK[1:]))
+
+
+def walk_levels(t, v, code, phase, levels, t_end):
+    """Per level: (load, mean error mV, ripple mV, searches) over its judged window."""
+    out = []
+    ends = [ts for ts, _ in levels[1:]] + [t_end]
+    for (ts, load), b in zip(levels, ends):
+        a = b - JUDGE_NS
+        out.append((load, 1e3 * (ms.mean(t, v, a, b) - V_REF), 1e3 * ms.ripple_pp(t, v, a, b),
+                    ms.searches_in(t, code, edges_in(phase, a, b))))
+    return out
+
+
+def walk_measure(meta, tr):
+    t, v, code, mode, lcode = tr
+    r = dict(meta, handover=handover_errors(tr, 1000.0, WALK_END))
+    fails = 0
+    for k, (load, err, rip, srch) in enumerate(walk_levels(t, v, code, meta["phase_ns"], WALK, WALK_END), 1):
+        bad = abs(err) > BAND_MV or rip > RIPPLE_MV or srch > 0
+        r.update({f"level{k}_load_ua": load, f"level{k}_err_mv": err, f"level{k}_ripple_mv": rip,
+                  f"level{k}_searches": srch, f"level{k}_fail": int(bad)})
+        fails += bad
+    r["fail"] = fails
+    return r
+
+
+# step: 50 -> 500 uA at ten phases after 12 us at 50 uA; the release 5 us later is recorded
+T_STEP, T_REL = 12000.0, 5000.0
+
+
+def step_cases():
+    for tag in CASES:
+        for ph in PHASES:
+            t1 = T_STEP + ph
+            yield f"step_{tag}_ph{ph:g}", dict(case=tag, lsb=lsb_of(tag), phase_ns=ph, t_step=t1), dict(
+                corner_args(tag), i0_ua=0.0, t_end_ns=t1 + 2 * T_REL,
+                **steps_args([(t1, 500), (t1 + T_REL, 50)]))
+
+
+def step_parts(tr, t1, t_rec):
+    """Recovery's parts (ns): sensing (step to the first move up by more than the track's),
+    refill (to VOUT back at VREF), search (to the hand-over) and settling (the rest)."""
+    t, v, code, mode, lcode = tr
+    dc = np.diff(code, prepend=code[0])
+    t_jump = ms.first_after(t, dc > ms.KICK, t1)
+    t_ref = ms.first_after(t, v >= V_REF, t_jump)
+    hand = [h for h, _ in ms.handovers(t, mode, code, lcode, t1, t1 + T_REL)]
+    t_hand = hand[-1] if hand else t_jump
+    return dict(sensing_ns=t_jump - t1, refill_ns=t_ref - t_jump, search_ns=t_hand - t_jump,
+                settling_ns=max(0.0, t1 + t_rec - max(t_hand, t_ref)))
+
+
+def step_measure(meta, tr):
+    t, v, code, mode, lcode = tr
+    t1 = meta["t_step"]
+    t2 = t1 + T_REL
+    fin = ms.mean(t, v, t2 - 2000, t2)
+    rec = ms.settle_time(t, v, t1, fin, BAND_MV * 1e-3, t2)
+    r = dict(meta, undershoot_mv=1e3 * ms.undershoot(t, v, t1), recovery_us=rec / 1e3, final_mv=1e3 * fin,
+             rel_overshoot_mv=1e3 * ms.overshoot(t, v, t2),
+             rel_recovery_us=ms.settle_time(t, v, t2, ms.mean(t, v, t[-1] - 2000, t[-1]), BAND_MV * 1e-3,
+                                            t[-1]) / 1e3,
+             handover=handover_errors(tr, t1, t[-1]), **step_parts(tr, t1, rec))
+    r["fail"] = int(r["undershoot_mv"] > 120.0 or r["recovery_us"] > 2.0)
+    return r
+
+
+# start-up: reset, enable at 1 us, into 0.5 and 1 mA
+T_EN = 1000.0
+
+
+def startup_cases():
+    for tag in CASES:
+        for load in (500, 1000):
+            yield f"startup_{tag}_load{load}", dict(case=tag, lsb=lsb_of(tag), load=load), dict(
+                corner_args(tag), i0_ua=load - R_LOAD_UA, t_rst_ns=200, t_en_ns=T_EN, t_end_ns=12000)
+
+
+def startup_measure(meta, tr):
+    t, v, code, mode, lcode = tr
+    r = dict(meta, startup_us=ms.settle_time(t, v, T_EN, V_REF, BAND_MV * 1e-3, t[-1]) / 1e3,
+             overshoot_mv=1e3 * (ms.vmax(t, v, T_EN, t[-1]) - V_REF),
+             final_mv=1e3 * ms.mean(t, v, t[-1] - 2000, t[-1]), vout_t0_mv=1e3 * v[0],
+             handover=handover_errors(tr, T_EN, t[-1]))
+    r["fail"] = int(r["startup_us"] > 10.0 or r["overshoot_mv"] > 50.0)
+    return r
+
+
+# second: a second step inside a search, both directions, 200, 300 and 500 ns after the first
+DT2_NS = [200.0, 300.0, 500.0]
+T2_END = 8000.0
+
+
+def second_cases():
+    for tag in CASES:
+        for kind, (i0, i1, i2) in (("up", (50, 500, 1000)), ("down", (1000, 500, 50))):
+            for dt in DT2_NS:
+                yield f"second_{tag}_{kind}_dt{dt:g}", dict(case=tag, lsb=lsb_of(tag), kind=kind, dt_ns=dt,
+                                                           t_step=T_STEP, t_second=T_STEP + dt), dict(
+                    corner_args(tag), i0_ua=i0 - R_LOAD_UA, t_end_ns=T_STEP + dt + T2_END,
+                    **steps_args([(T_STEP, i1), (T_STEP + dt, i2)]))
+
+
+def second_measure(meta, tr):
+    t, v, code, mode, lcode = tr
+    t2 = meta["t_second"]
+    fin = ms.mean(t, v, t[-1] - 2000, t[-1])
+    r = dict(meta, vmin_mv=1e3 * ms.vmin(t, v, meta["t_step"], t[-1]),
+             vmax_mv=1e3 * ms.vmax(t, v, meta["t_step"], t[-1]),
+             recovery_us=ms.settle_time(t, v, t2, fin, BAND_MV * 1e-3, t[-1]) / 1e3,
+             final_err_mv=1e3 * (fin - V_REF), ripple_end_mv=1e3 * ms.ripple_pp(t, v, t[-1] - 2000, t[-1]),
+             searches_end=ms.searches_in(t, code, edges_in(0.0, t[-1] - 2000, t[-1] - 50)),
+             handover=handover_errors(tr, meta["t_step"], t[-1]))
+    r["fail"] = int(not math.isfinite(r["recovery_us"]) or abs(r["final_err_mv"]) > BAND_MV
+                    or r["searches_end"] > 0)
+    return r
+
+
+# walk25: the 2.5 us walk, a record of transients (not scored)
+WALK25 = [(0.0, 50), (5500.0, 250), (8000.0, 1000), (10500.0, 500), (13000.0, 100), (15500.0, 50)]
+
+
+def walk25_cases():
+    for tag in CASES:
+        for ph in PHASES:
+            yield f"walk25_{tag}_ph{ph:g}", dict(case=tag, lsb=lsb_of(tag), phase_ns=ph), dict(
+                corner_args(tag), phase_ns=ph, i0_ua=0.0, t_end_ns=18000.0, **steps_args(WALK25[1:]))
+
+
+def walk25_measure(meta, tr):
+    t, v, code, mode, lcode = tr
+    r = dict(meta)
+    ends = [ts for ts, _ in WALK25[1:]] + [18000.0]
+    for k, ((ts, load), b) in enumerate(zip(WALK25, ends), 1):
+        a = max(ts, 1000.0)
+        r[f"level{k}_vmin_mv"] = 1e3 * ms.vmin(t, v, a, b)
+        r[f"level{k}_vmax_mv"] = 1e3 * ms.vmax(t, v, a, b)
+        r[f"level{k}_err_mv"] = 1e3 * (ms.mean(t, v, 0.5 * (a + b), b) - V_REF)
+    return r
+
+
+RECORDS = {"limit": (limit_cases, limit_measure), "walk": (walk_cases, walk_measure),
+           "step": (step_cases, step_measure), "startup": (startup_cases, startup_measure),
+           "second": (second_cases, second_measure), "walk25": (walk25_cases, walk25_measure)}
+SCORED = ["limit", "walk", "step", "startup", "second"]
+
+
+# ---------------------------------------------------------------- running
+def compile_model(out, rtl=RTL, defines=()):
+    vvp = os.path.join(out, "loop.vvp")
+    cmd = ["iverilog", "-g2012", "-o", vvp] + [f"-D{d}" for d in defines] + [MODEL, rtl]
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode != 0 or not os.path.exists(vvp):
         sys.exit(f"compile failed: {' '.join(cmd)}\n{r.stdout}{r.stderr}")
@@ -101,276 +297,151 @@ def run_case(vvp, trace, **args):
     return ms.read_trace(trace)
 
 
-def lsb_of(tag):
-    return round({**CASES, **CROSS}[tag]["lsb_ua"], 2)
+def run_record(rec, vvp, out, jobs, keep, only=None):
+    cases, meas = RECORDS[rec]
+    todo = [c for c in cases() if only is None or re.search(only, c[0])]
+
+    def one(name, meta, args):
+        trace = os.path.join(out, "traces", name + ".txt")
+        row = meas(dict(meta, name=name), run_case(vvp, trace, **args))
+        if not keep:
+            os.remove(trace)
+        return row
+
+    with cf.ThreadPoolExecutor(max_workers=jobs) as ex:
+        rows = list(ex.map(lambda j: one(*j), todo))
+    with open(os.path.join(out, f"{rec}.csv"), "w", newline="") as f:
+        fields = list(dict.fromkeys(k for r in rows for k in r))
+        w = csv.DictWriter(f, fieldnames=fields)
+        w.writeheader()
+        w.writerows(rows)
+    return rows
 
 
-def corner_args(tag):
-    c = {**CASES, **CROSS}[tag]
-    return {k: v for k, v in c.items() if k not in ("corner", "lsb_ua")}
+def count_flops(rtl):
+    """Flip-flops of the RTL after Yosys's generic synthesis."""
+    r = subprocess.run(["yosys", "-q", "-p", f"read_slang {rtl}; synth -top elbow_rail_ctrl -flatten; tee -o /dev/stdout stat"],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise RuntimeError(f"yosys failed:\n{r.stdout}{r.stderr}")
+    counts = re.findall(r"^\s*(\d+)\s+\$_(?:S?DFF|DFFE|SDFFE|SDFFCE|DLATCH)\w*", r.stdout, re.M)
+    if not counts:
+        raise RuntimeError("yosys printed no flip-flop count")
+    return sum(int(n) for n in counts)
 
 
-# ---------------- records ----------------
-def limit_cases():
-    for tag in TAGS:
-        for load in LOADS_UA:
-            for off_reg, off_droop in OFFSETS:
-                name = f"limit_{tag}_load{load}_off{off_reg:+g}{off_droop:+g}"
-                yield name, dict(case=tag, lsb=lsb_of(tag), load=load, off_reg=off_reg, off_droop=off_droop), dict(
-                    corner_args(tag), i0_ua=load - R_LOAD_UA, off_reg_mv=off_reg, off_droop_mv=off_droop,
-                    t_end_ns=20000)
+# ---------------------------------------------------------------- score table
+def score(res, p):
+    """The score table: failing points of each scored record, and the figures behind them."""
+    lim = res["limit"]
+    for kind, n in (("nominal", 54), ("pair", 216), ("alone", 108)):
+        rl = [r for r in lim if r["kind"] == kind]
+        assert len(rl) == n, (kind, len(rl))
+        p(f"score_limit_{kind}_fail", sum(r["fail"] for r in rl), f"of {n}")
+    w = ms.worst([(abs(r["own_err_mv"]), f"{r['case']} {r['load']} uA {r['kind']}") for r in lim])
+    p("score_limit_own_err_mv", w[0], f"worst |mean - (VREF + offset)|, {w[1]}")
+    w = ms.worst([(r["droop_margin_mv"], f"{r['case']} {r['load']} uA") for r in lim if r["kind"] == "nominal"], min)
+    p("score_limit_droop_margin_mv", w[0], f"VOUT min - VDROOP, nominal, {w[1]}")
 
+    walk = res["walk"]
+    nlev = sum(1 for k in walk[0] if k.endswith("_fail") and k.startswith("level"))
+    p("score_walk_fail", sum(r["fail"] for r in walk), f"of {len(walk) * nlev} levels")
+    for k in range(1, nlev + 1):
+        p(f"score_walk_level{k}_fail", sum(r[f"level{k}_fail"] for r in walk),
+          f"{walk[0][f'level{k}_load_ua']} uA, of {len(walk)}")
+    w = ms.worst([(abs(r[f"level{k}_err_mv"]), f"{r['case']} level {k} ph {r['phase_ns']:g}")
+                  for r in walk for k in range(1, nlev + 1)])
+    p("score_walk_err_mv_worst", w[0], w[1])
 
-def limit_measure(meta, tr):
-    t, v, code, mode, lo, hi = tr
-    t0, t1 = 10000.0, 20000.0  # steady state: 9 us after enable
-    vmin = ms.vmin(t, v, t0, t1)
-    return dict(meta, ripple_mv=1e3 * ms.ripple_pp(t, v, t0, t1), mean_mv=1e3 * ms.mean(t, v, t0, t1),
-                vmin_mv=1e3 * vmin, droop_margin_mv=1e3 * (vmin - (V_DROOP + meta["off_droop"] * 1e-3)),
-                code_min=int(code[ms.window(t, t0, t1)].min()), code_max=int(code[ms.window(t, t0, t1)].max()),
-                searches=ms.search_entries(t, mode, t0, t1),
-                searches_code=ms.searches_in(t, code, np.arange(t0, t1, 100.0)))
+    st = res["step"]
+    p("score_step_fail", sum(r["fail"] for r in st), f"of {len(st)} phases")
+    p("score_step_over_120mv", sum(r["undershoot_mv"] > 120.0 for r in st))
+    p("score_step_over_2us", sum(r["recovery_us"] > 2.0 for r in st))
+    w = ms.worst([(r["undershoot_mv"], f"{r['case']} ph {r['phase_ns']:g}") for r in st])
+    p("score_step_undershoot_mv_worst", w[0], w[1])
+    w = ms.worst([(r["recovery_us"], f"{r['case']} ph {r['phase_ns']:g}") for r in st])
+    p("score_step_recovery_us_worst", w[0], w[1])
+    for part in ("sensing_ns", "refill_ns", "search_ns", "settling_ns"):
+        p(f"score_step_{part}_worst", max(r[part] for r in st))
 
+    su = res["startup"]
+    p("score_startup_fail", sum(r["fail"] for r in su), f"of {len(su)}")
+    p("score_startup_us_worst", max(r["startup_us"] for r in su))
+    p("score_startup_overshoot_mv_worst", max(r["overshoot_mv"] for r in su))
 
-T_STEP = 12000.0
-T_REL = 6000.0  # release this long after the step
+    se = res["second"]
+    p("score_second_fail", sum(r["fail"] for r in se), f"of {len(se)}")
 
-
-def step_cases():
-    for tag in TAGS:
-        for k in range(10):
-            t1 = T_STEP + 10.0 * k  # the clock's rising edges are at multiples of 100 ns
-            yield f"step_{tag}_ph{k}", dict(case=tag, lsb=lsb_of(tag), phase_ns=10.0 * k, t_step=t1), dict(
-                corner_args(tag), i0_ua=0.0, t1_ns=t1, i1_ua=450.0, t2_ns=t1 + T_REL, i2_ua=0.0,
-                t_end_ns=t1 + 2 * T_REL)
-
-
-def step_measure(meta, tr):
-    t, v, code, mode, lo, hi = tr
-    t1 = meta["t_step"]
-    t2 = t1 + T_REL
-    fin1 = ms.mean(t, v, t2 - 2000, t2)
-    fin2 = ms.mean(t, v, t2 + T_REL - 2000, t2 + T_REL)
-    return dict(meta, undershoot_mv=1e3 * ms.undershoot(t, v, t1), vmin_mv=1e3 * ms.vmin(t, v, t1, t2),
-                recovery_us=ms.settle_time(t, v, t1, fin1, 0.020, t2) / 1e3, final_mv=1e3 * fin1,
-                rel_overshoot_mv=1e3 * ms.overshoot(t, v, t2), rel_vmax_mv=1e3 * ms.vmax(t, v, t2, t2 + T_REL),
-                rel_recovery_us=ms.settle_time(t, v, t2, fin2, 0.020, t2 + T_REL) / 1e3, rel_final_mv=1e3 * fin2,
-                searches_step=ms.search_entries(t, mode, t1, t2), searches_rel=ms.search_entries(t, mode, t2, t2 + T_REL))
-
-
-# A second step inside a search (Design review, R-9), both directions, at every case: up,
-# 50 -> 500 uA, then 1 mA DT2 later (inside the droop search); down, 1 mA -> 500 uA, then 50 uA
-# DT2 later (inside the release search). Loads are totals (the 18 kohm's 50 uA included).
-DT2_NS = [200.0, 300.0, 500.0]
-T2_END = 8000.0  # after the second step
-
-
-def second_cases():
-    for tag in TAGS:
-        for kind, (i0, i1, i2) in (("up", (50, 500, 1000)), ("down", (1000, 500, 50))):
-            for dt in DT2_NS:
-                t1 = T_STEP
-                yield f"second_{tag}_{kind}_dt{dt:g}", dict(case=tag, lsb=lsb_of(tag), kind=kind, dt_ns=dt,
-                                                           t_step=t1, t_second=t1 + dt), dict(
-                    corner_args(tag), phase_ns=0.0, i0_ua=i0 - R_LOAD_UA, t1_ns=t1, i1_ua=i1 - R_LOAD_UA,
-                    t2_ns=t1 + dt, i2_ua=i2 - R_LOAD_UA, t_end_ns=t1 + dt + T2_END)
-
-
-def second_measure(meta, tr):
-    t, v, code, mode, lo, hi = tr
-    t2 = meta["t_second"]
-    fin = ms.mean(t, v, t[-1] - 2000, t[-1])
-    return dict(meta, vmin_mv=1e3 * ms.vmin(t, v, meta["t_step"], t[-1]),
-                vmax_mv=1e3 * ms.vmax(t, v, meta["t_step"], t[-1]),
-                recovery_us=ms.settle_time(t, v, t2, fin, 0.020, t[-1]) / 1e3, final_mv=1e3 * fin,
-                final_err_mv=1e3 * (fin - 0.9), ripple_end_mv=1e3 * ms.ripple_pp(t, v, t[-1] - 2000, t[-1]),
-                searches_end=ms.searches_in(t, code, np.arange(t[-1] - 2000, t[-1] - 50, 100.0)))
-
-
-T_EN = 1000.0
-
-
-def startup_cases():
-    for tag in TAGS:
-        for load in (500, 1000):
-            yield f"startup_{tag}_load{load}", dict(case=tag, lsb=lsb_of(tag), load=load), dict(
-                corner_args(tag), i0_ua=load - R_LOAD_UA, t_rst_ns=200, t_en_ns=T_EN, t_end_ns=12000)
-
-
-def startup_measure(meta, tr):
-    t, v, code, mode, lo, hi = tr
-    su = ms.settle_time(t, v, T_EN, 0.9, 0.020, t[-1])
-    return dict(meta, startup_us=su / 1e3, overshoot_mv=1e3 * (ms.vmax(t, v, T_EN, t[-1]) - 0.9),
-                final_mv=1e3 * ms.mean(t, v, t[-1] - 2000, t[-1]), vout_t0_mv=1e3 * v[0],
-                searches=ms.search_entries(t, mode, T_EN, t[-1]))
-
-
-# loadreg as benches/loadreg.sp: reset 0.2 us, enable 0.5 us, sink (beyond the 18 kohm's 50 uA)
-# 0 until 5.5 us, then 200, 950, 450, 50, 0 uA, 2.5 us each, 10 ns edges; each level's mean over
-# its last half. Clock phases: the bench's first edge at 10 ns, and 40 and 70 ns.
-LOADREG_STEPS = [(5500.0, 200.0), (8000.0, 950.0), (10500.0, 450.0), (13000.0, 50.0), (15500.0, 0.0)]
-LOADREG_LEVELS = [(3000.0, 5500.0, 50), (5500.0, 8000.0, 250), (8000.0, 10500.0, 1000),
-                  (10500.0, 13000.0, 500), (13000.0, 15500.0, 100), (15500.0, 18000.0, 50)]
-
-
-LOADREG_PHASES = [10.0, 40.0, 70.0]  # --phases N: N phases 0, 100/N, ... ns
-
-
-def loadreg_cases():
-    for tag in TAGS:
-        for ph in LOADREG_PHASES:
-            args = dict(corner_args(tag), phase_ns=ph, i0_ua=0.0, t_rst_ns=200, t_en_ns=500, t_end_ns=18000)
-            for k, (ts, i) in enumerate(LOADREG_STEPS, start=1):
-                args[f"t{k}_ns"], args[f"i{k}_ua"] = ts, i
-            yield f"loadreg_{tag}_ph{ph:g}", dict(case=tag, lsb=lsb_of(tag), phase_ns=ph), args
-
-
-def loadreg_measure(meta, tr):
-    t, v, code, mode, lo, hi = tr
-    out = dict(meta)
-    worst = 0.0
-    for k, (a, b, load) in enumerate(LOADREG_LEVELS, start=1):
-        m = ms.mean(t, v, 0.5 * (a + b), b)
-        out[f"level{k}_err_mv"] = 1e3 * (m - 0.9)
-        out[f"level{k}_ripple_mv"] = 1e3 * ms.ripple_pp(t, v, 0.5 * (a + b), b)
-        out[f"level{k}_vmax_mv"] = 1e3 * ms.vmax(t, v, a, b)
-        e0 = 0.5 * (a + b) + (meta["phase_ns"] - 0.5 * (a + b)) % 100.0  # first rising CLK edge
-        edges = np.arange(e0, min(b, t[-1]) - 1.0, 100.0)
-        out[f"level{k}_searches"] = ms.searches_in(t, code, edges)
-        worst = max(worst, abs(m - 0.9))
-    out["vout_err_mv"] = 1e3 * worst
-    return out
-
-
-# The two transistor benches that were run at tt (benches/startup.sp, benches/step.sp), for the
-# model-against-schematic comparison: first CLK edge at 10 ns, reset released at 0.2 us.
-def bench_cases():
-    for tag in TAGS:
-        yield f"bench_startup_{tag}", dict(case=tag, lsb=lsb_of(tag), bench="startup"), dict(
-            corner_args(tag), phase_ns=10.0, i0_ua=450.0, t_rst_ns=200, t_en_ns=1000, t_end_ns=12000)
-        yield f"bench_step_{tag}", dict(case=tag, lsb=lsb_of(tag), bench="step"), dict(
-            corner_args(tag), phase_ns=10.0, i0_ua=0.0, t_rst_ns=200, t_en_ns=500, t1_ns=4968.0, i1_ua=450.0,
-            t2_ns=8500.0, i2_ua=0.0, t_end_ns=12000)
-
-
-def bench_measure(meta, tr):
-    t, v, code, mode, lo, hi = tr
-    if meta["bench"] == "startup":
-        su = ms.settle_time(t, v, 1000.0, 0.9, 0.020, t[-1])
-        return dict(meta, startup_us=su / 1e3, overshoot_mv=1e3 * (ms.vmax(t, v, 1000.0, t[-1]) - 0.9),
-                    ripple_mv=1e3 * ms.ripple_pp(t, v, t[-1] - 4000, t[-1]),
-                    err_mv=1e3 * (ms.mean(t, v, t[-1] - 4000, t[-1]) - 0.9))
-    t1, t2 = 4968.0, 8500.0
-    fin1 = ms.mean(t, v, t2 - 1000, t2)
-    fin2 = ms.mean(t, v, t[-1] - 1000, t[-1])
-    return dict(meta, mean_before_mv=1e3 * ms.mean(t, v, t1 - 1000, t1),
-                undershoot_mv=1e3 * (ms.mean(t, v, t1 - 1000, t1) - ms.vmin(t, v, t1, t2)),
-                recovery_us=ms.settle_time(t, v, t1, fin1, 0.020, t2) / 1e3,
-                rel_overshoot_mv=1e3 * (ms.vmax(t, v, t2, t[-1]) - fin1),
-                rel_recovery_us=ms.settle_time(t, v, t2, fin2, 0.020, t[-1]) / 1e3)
-
-
-RECORDS = {"limit": (limit_cases, limit_measure), "step": (step_cases, step_measure),
-           "startup": (startup_cases, startup_measure), "loadreg": (loadreg_cases, loadreg_measure),
-           "bench": (bench_cases, bench_measure), "second": (second_cases, second_measure)}
+    hand = [(e, r["case"]) for rec in SCORED for r in res[rec] for e in r["handover"]]
+    if hand:
+        p("score_handover_min", min(hand)[0], f"codes, {min(hand)[1]}")
+        p("score_handover_max", max(hand)[0], f"codes, {max(hand)[1]}")
+    p("score_handovers", len(hand))
 
 
 def summarize(rec, rows, p):
-    """Print the record's figures as name = value (all from the model)."""
-    if rec == "limit":
-        for tag in TAGS:
-            rl = [r for r in rows if r["case"] == tag]
-            nom = [r for r in rl if r["off_reg"] == 0 and r["off_droop"] == 0]
-            r500 = [r for r in nom if r["load"] == 500]
-            p(f"limit_{tag}_ripple_mv_500ua", r500[0]["ripple_mv"])
+    """Per case figures of one record."""
+    for tag in CASES:
+        rl = [r for r in rows if r["case"] == tag]
+        if rec == "limit":
+            nom = [r for r in rl if r["kind"] == "nominal"]
+            p(f"limit_{tag}_ripple_mv_500ua", [r for r in nom if r["load"] == 500][0]["ripple_mv"])
             w = ms.worst([(r["ripple_mv"], r["load"]) for r in nom])
             p(f"limit_{tag}_ripple_mv_worst", w[0], f"at {w[1]} uA")
-            w = ms.worst([(r["droop_margin_mv"], r["load"]) for r in nom], min)
-            p(f"limit_{tag}_droop_margin_mv_nominal", w[0], f"VOUT min - VDROOP, at {w[1]} uA")
-            w = ms.worst([(r["droop_margin_mv"], f"{r['load']} uA off {r['off_reg']:+g}/{r['off_droop']:+g} mV")
-                          for r in rl], min)
-            p(f"limit_{tag}_droop_margin_mv_3sigma", w[0], w[1])
-            p(f"limit_{tag}_searches_nominal", sum(r["searches"] for r in nom))
-            p(f"limit_{tag}_searches_3sigma", sum(r["searches"] for r in rl if r not in nom))
-            w = ms.worst([(abs(r["mean_mv"] - 900.0 - r["off_reg"]), r["load"]) for r in nom])
-            p(f"limit_{tag}_mean_err_mv_worst", w[0], f"|mean - (VREF + offset)|, at {w[1]} uA")
-    elif rec == "step":
-        for tag in TAGS:
-            rl = [r for r in rows if r["case"] == tag]
-            for key, pick in (("undershoot_mv", max), ("recovery_us", max), ("rel_overshoot_mv", max),
-                              ("rel_recovery_us", max)):
-                w = ms.worst([(r[key], r["phase_ns"]) for r in rl], pick)
+            p(f"limit_{tag}_fail", sum(r["fail"] for r in rl), f"of {len(rl)} (load, offset) points")
+        elif rec == "walk":
+            w = ms.worst([(abs(r[k]), r[k]) for r in rl for k in r if re.fullmatch(r"level\d+_err_mv", k)])
+            p(f"walk_{tag}_err_mv_worst", w[1])
+            p(f"walk_{tag}_fail", sum(r["fail"] for r in rl), "levels")
+        elif rec == "step":
+            for key in ("undershoot_mv", "recovery_us", "rel_overshoot_mv", "rel_recovery_us"):
+                w = ms.worst([(r[key], r["phase_ns"]) for r in rl])
                 p(f"step_{tag}_{key}_worst", w[0], f"phase {w[1]:g} ns")
-            p(f"step_{tag}_undershoot_mv_best", min(r["undershoot_mv"] for r in rl))
-    elif rec == "loadreg":
-        for tag in TAGS:
-            rl = [r for r in rows if r["case"] == tag]
-            w = ms.worst([(r["vout_err_mv"], r["phase_ns"]) for r in rl])
-            p(f"loadreg_{tag}_vout_err_mv_worst", w[0], f"worst level, phase {w[1]:g} ns")
-            for k in range(1, len(LOADREG_LEVELS) + 1):
-                w = ms.worst([(abs(r[f"level{k}_err_mv"]), r[f"level{k}_err_mv"]) for r in rl])
-                p(f"loadreg_{tag}_level{k}_err_mv", w[1], f"{LOADREG_LEVELS[k - 1][2]} uA, worst phase")
-    elif rec == "second":
-        for tag in TAGS:
-            for kind in ("up", "down"):
-                rl = [r for r in rows if r["case"] == tag and r["kind"] == kind]
-                w = ms.worst([(r["recovery_us"], r["dt_ns"]) for r in rl])
-                p(f"second_{tag}_{kind}_recovery_us_worst", w[0], f"second step {w[1]:g} ns after the first")
-                w = ms.worst([(abs(r["final_err_mv"]), r["final_err_mv"]) for r in rl])
-                p(f"second_{tag}_{kind}_final_err_mv_worst", w[1], "mean of the last 2 us - 0.9 V")
-                p(f"second_{tag}_{kind}_vmin_mv", min(r["vmin_mv"] for r in rl))
-                p(f"second_{tag}_{kind}_vmax_mv", max(r["vmax_mv"] for r in rl))
-    elif rec == "bench":
-        for r in rows:
-            base = f"bench_{r['bench']}_{r['case']}"
-            for key in [k for k in r if k not in ("case", "lsb", "bench", "name")]:
-                p(f"{base}_{key}", r[key])
-    elif rec == "startup":
-        for r in rows:
-            base = f"startup_{r['case']}_load{r['load']}"
-            p(f"{base}_us", r["startup_us"])
-            p(f"{base}_overshoot_mv", r["overshoot_mv"])
-            p(f"{base}_final_mv", r["final_mv"])
+        elif rec == "startup":
+            for r in rl:
+                p(f"startup_{tag}_load{r['load']}_us", r["startup_us"])
+                p(f"startup_{tag}_load{r['load']}_overshoot_mv", r["overshoot_mv"])
+        elif rec == "second":
+            p(f"second_{tag}_fail", sum(r["fail"] for r in rl), f"of {len(rl)}")
+        if rec in SCORED:
+            hand = [e for r in rl for e in r["handover"]]
+            if hand:
+                p(f"{rec}_{tag}_handover_range", min(hand), f"to {max(hand):+.1f} codes, {len(hand)} searches")
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("records", nargs="*", default=[], help="limit, step, startup, loadreg, second, bench (default: all)")
+    ap = argparse.ArgumentParser(description="Loop-model records; `score` runs the scored ones and "
+                                 "prints the score table.")
+    ap.add_argument("records", nargs="*", default=["score"],
+                    help=f"{', '.join(RECORDS)} or score (default)")
+    ap.add_argument("--rtl", default=RTL, help="controller RTL (default: the product's)")
+    ap.add_argument("-D", dest="defines", action="append", default=[], metavar="NAME=VALUE",
+                    help="a define for the model, e.g. MODE_PATH=dut.mode")
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--out", default=os.path.join(ROOT, "build", "model"))
-    ap.add_argument("--cross", action="store_true", help="also the ff / -40 C / 1.3 V crossing")
-    ap.add_argument("--phases", type=int, default=0, help="loadreg: N clock phases instead of 10, 40, 70 ns")
-    ap.add_argument("-P", dest="params", action="append", default=[], metavar="NAME=VALUE")
+    ap.add_argument("--keep", action="store_true", help="keep every trace")
+    ap.add_argument("--only", metavar="REGEX", help="only the cases whose name matches (traces kept)")
     a = ap.parse_args(argv)
-    records = a.records or list(RECORDS)
+    records = SCORED if a.records == ["score"] else a.records
     bad = [r for r in records if r not in RECORDS]
     if bad:
         ap.error(f"unknown record(s): {bad}")
-    params = dict(x.split("=", 1) for x in a.params)
-    if a.phases:
-        LOADREG_PHASES[:] = [100.0 * k / a.phases for k in range(a.phases)]
-    if a.cross:
-        TAGS.extend(CROSS)
     os.makedirs(os.path.join(a.out, "traces"), exist_ok=True)
-    vvp = compile_model(a.out, params)
+    vvp = compile_model(a.out, a.rtl, a.defines)
 
     def p(name, value, note=""):
-        print(f"{name} = {value:.4g}" + (f"   # model; {note}" if note else "   # model"))
+        print(f"{name} = {value:.4g}   # model" + (f"; {note}" if note else ""), flush=True)
 
-    print(f"# loop model, Icarus; controller parameters: {params or 'RTL defaults'}")
+    print(f"# loop model, Icarus; {os.path.relpath(a.rtl, ROOT)}", flush=True)
+    res = {}
     for rec in records:
-        cases, meas = RECORDS[rec]
-        jobs = list(cases())
-        with cf.ThreadPoolExecutor(max_workers=a.jobs) as ex:
-            futs = [ex.submit(run_case, vvp, os.path.join(a.out, "traces", n + ".txt"), **args)
-                    for n, meta, args in jobs]
-            rows = [meas(dict(meta, name=n), f.result()) for (n, meta, args), f in zip(jobs, futs)]
-        with open(os.path.join(a.out, f"{rec}.csv"), "w", newline="") as f:
-            fields = list(dict.fromkeys(k for r in rows for k in r))
-            w = csv.DictWriter(f, fieldnames=fields)
-            w.writeheader()
-            w.writerows(rows)
-        summarize(rec, rows, p)
+        print(f"# running {rec}", flush=True)
+        res[rec] = run_record(rec, vvp, a.out, a.jobs, a.keep or a.only is not None, a.only)
+        if a.only is None:
+            summarize(rec, res[rec], p)
+    if a.records == ["score"] and a.only is None:
+        score(res, p)
+        print(f"score_flops = {count_flops(a.rtl)}   # yosys synth of the RTL", flush=True)
     return 0
 
 
