@@ -26,7 +26,7 @@ def main():
     for case in CASES:
         rl = [r for r in rows if r["case"] == case]
         w = max(rl, key=lambda r: float(r["undershoot_mv"]))
-        t, v, code, _, _, _ = ms.read_trace(os.path.join(OUT, "traces", w["name"] + ".txt"))
+        t, v, code, _, _ = ms.read_trace(os.path.join(OUT, "traces", w["name"] + ".txt"))
         t1 = float(w["t_step"])
         m = ms.window(t, t1 - 500, t1 + 3000)
         ax[0].plot((t[m] - t1) / 1e3, v[m] * 1e3, label=f"{case} V, LSB {w['lsb']} uA, phase {float(w['phase_ns']):g} ns")
@@ -43,7 +43,7 @@ def main():
 
     fig, ax = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
     for case in CASES:
-        t, v, code, _, _, _ = ms.read_trace(os.path.join(OUT, "traces", f"limit_{case}_load500_off+0+0.txt"))
+        t, v, code, _, _ = ms.read_trace(os.path.join(OUT, "traces", f"limit_{case}_load500_off+0+0.txt"))
         m = ms.window(t, 15000, 16500)
         ax[0].plot((t[m] - 15000) / 1e3, v[m] * 1e3, label=f"{case} V")
         ax[1].step((t[m] - 15000) / 1e3, code[m], where="post")

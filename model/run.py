@@ -138,8 +138,9 @@ def walk_levels(t, v, code, phase, levels, t_end):
     """Per level: (load, mean error mV, ripple mV, searches) over its judged window."""
     out = []
     ends = [ts for ts, _ in levels[1:]] + [t_end]
-    for (ts, load), b in zip(levels, ends):
-        a = b - JUDGE_NS
+    for (ts, load), end in zip(levels, ends):
+        # stop short of the next step's own instant
+        a, b = end - JUDGE_NS, end - 1.0
         out.append((load, 1e3 * (ms.mean(t, v, a, b) - V_REF), 1e3 * ms.ripple_pp(t, v, a, b),
                     ms.searches_in(t, code, edges_in(phase, a, b))))
     return out

@@ -46,16 +46,27 @@ def test_settle_time_known_exponential():
     assert ms.settle_time(T, v + 0.05, t0, 0.9, 0.020, T[-1]) == float("inf")
 
 
-def test_search_entries():
-    # TRACK 0, SAR 1, HOLD 2: a droop search (TRACK, HOLD, SAR, TRACK), then a release search
-    mode = np.array([0, 0, 2, 2, 1, 0, 0, 1, 1, 0, 0, 0])
-    t = np.arange(len(mode)) * 50.0
-    assert ms.search_entries(t, mode, 0, t[-1]) == 2  # the jump and the release (not SAR after HOLD)
-    assert ms.search_entries(t, mode, 150, t[-1]) == 1
-    # the other order: a release, then a droop search
-    mode2 = np.array([0, 1, 1, 0, 0, 0, 2, 1, 0, 0, 0, 0])
-    assert ms.search_entries(t, mode2, 0, t[-1]) == 2
-    assert ms.search_entries(t, mode2, 200, t[-1]) == 1
+def test_handovers_known_errors():
+    # two searches end, one 2 codes above a 40-code load and one 3 below a 20-code load
+    t = np.arange(12) * 50.0
+    mode = np.array([0, 2, 2, 1, 0, 0, 0, 1, 1, 0, 0, 0])
+    code = np.array([40, 72, 72, 56, 42, 42, 43, 30, 25, 17, 17, 18])
+    load = np.array([40.0] * 7 + [20.0] * 5)
+    assert ms.handovers(t, mode, code, load, 0, t[-1]) == [(200.0, 2.0), (450.0, -3.0)]
+    assert ms.handovers(t, mode, code, load, 250, t[-1]) == [(450.0, -3.0)]
+    # reversed in time the searches end at other samples: 43 over 40, then 40 on 40
+    rev = ms.handovers(t, mode[::-1], code[::-1], load[::-1], 0, t[-1])
+    assert rev == [(250.0, 3.0), (550.0, 0.0)]
+    with pytest.raises(ValueError):
+        ms.handovers(t, mode, code, load, 1000, 2000)
+
+
+def test_first_after():
+    t = np.arange(10) * 100.0
+    v = np.array([0.9, 0.85, 0.86, 0.88, 0.91, 0.89, 0.92, 0.9, 0.9, 0.9])
+    assert ms.first_after(t, v >= 0.9, 100) == 400.0
+    assert ms.first_after(t, v >= 0.9, 500) == 600.0
+    assert ms.first_after(t, v > 1.0, 0) == float("inf")
 
 
 def test_searches_in_code_trace():
@@ -88,7 +99,7 @@ def test_bad_input_fails(tmp_path):
     with pytest.raises(OSError):
         ms.read_trace(str(tmp_path / "missing.txt"))
     p = tmp_path / "garbled.txt"
-    p.write_text("# t v code mode lo hi\n0 0.9 3 0 0 255\n2 0.9 3\n")
+    p.write_text("# t v code mode load_code\n0 0.9 3 0 2.5\n2 0.9 3\n")
     with pytest.raises(ValueError):
         ms.read_trace(str(p))
     p.write_text("# header only\n")
@@ -100,8 +111,11 @@ def test_bad_input_fails(tmp_path):
 
 def test_read_trace_roundtrip(tmp_path):
     p = tmp_path / "tr.txt"
-    p.write_text("# t v code mode lo hi\n0.0 0.000000 0 x x x\n2.0 0.100000 128 2 0 255\n4.0 0.2 64 0 60 66\n")
-    t, v, code, mode, lo, hi = ms.read_trace(str(p))
+    p.write_text("# t v code mode load_code\n0.0 0.000000 0 x 0.0\n2.0 0.100000 128 2 4.5\n4.0 0.2 64 0 47.25\n")
+    t, v, code, mode, load = ms.read_trace(str(p))
     assert list(code) == [0, 128, 64] and list(mode) == [-1, 2, 0]
-    assert list(lo) == [-1, 0, 60] and list(hi) == [-1, 255, 66]
+    assert list(load) == [0.0, 4.5, 47.25]
     assert v[1] == pytest.approx(0.1)
+    p.write_text("# t v code mode load_code\n0.0 0.1 0 0 1.0\n0.0 0.1 0 0 1.0\n")
+    with pytest.raises(ValueError):
+        ms.read_trace(str(p))  # time not increasing

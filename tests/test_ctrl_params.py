@@ -11,7 +11,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "elbow_rail_ctrl.sv"
-MODEL = ROOT / "model" / "elbow_rail_loop.sv"
 EXPECTED = ["W_HOLD", "W_DROOP", "S0_LOG2", "R_LOG2", "NP", "NR", "NRUN", "END_W"]
 
 
@@ -29,13 +28,6 @@ def test_parameters_are_the_rules_in_use():
     text = RTL.read_text()
     assert params(text) == EXPECTED
     assert unused(text) == []
-
-
-def test_model_passes_exactly_the_rtl_parameters():
-    m = MODEL.read_text()
-    assert params(m) == EXPECTED
-    passed = re.findall(r"\.(\w+)\((\w+)\)", m[m.index("elbow_rail_ctrl #("):m.index(") dut (")])
-    assert [a for a, b in passed] == EXPECTED and all(a == b for a, b in passed)
 
 
 def test_unused_parameter_is_caught():
