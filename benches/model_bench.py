@@ -1,0 +1,203 @@
+#!/usr/bin/env python3
+"""Model bench"""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import array_meas  # noqa: E402
+import comp_meas  # noqa: E402
+import ipmeas  # noqa: E402
+import run as loop  # noqa: E402
+
+FIT_CODE = 128
+T_DRV_NS = 1.5  # d_cosim's 0.3 ns, the buffer's drive into the drivers, the drivers' 0.65 ns
+# the step deck's stimulus: first CLK edge, reset release, enable
+TCLK0_NS, TRST_NS, TEN_NS = 10.0, 200.0, 500.0
+PRE_NS = 1000.0
+
+
+class BenchError(Exception):
+    """A simulation, a fit or a figure that failed."""
+
+
+# ---------------------------------------------------------------- decks
+def inline(path, root=ROOT):
+    """A deck's lines with every relative .include read in place and $ROOT put in."""
+    out = []
+    folder = os.path.dirname(path)
+    with open(path) as f:
+        for line in f:
+            m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+            if m and not os.path.isabs(m.group(1)):
+                out.extend(inline(os.path.normpath(os.path.join(folder, m.group(1))), root))
+            else:
+                out.append(line.replace("$ROOT", root))
+    return out
+
+
+def make_run(deck, header, netlist, vdd, title):
+    """One run.sp: title, the corner's header with VIN set, the cells, the deck's body."""
+    head = open(header).read()
+    if not re.search(r"^\.param vdd=", head, re.M):
+        raise BenchError(f"{header}: no '.param vdd=' line")
+    head = re.sub(r"^\.param vdd=\S+", f".param vdd={vdd:g}", head, flags=re.M)
+    body = inline(deck)[1:]
+    return "".join([f"* {title}\n", head, "\n", open(netlist).read(), "\n"] + body)
+
+
+def simulate(name, deck, post, vdd, env, work):
+    """Run one deck in its own folder under work, then its post script; return its figures."""
+    folder = os.path.join(work, name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "run.sp"), "w") as f:
+        f.write(make_run(deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, name))
+    shutil.copy(os.path.join(env["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), folder)
+    print(f"model bench: {name} (VIN {vdd:g} V)", file=sys.stderr, flush=True)
+    sim = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                         env=dict(env, PDK="ihp-sg13g2"))
+    with open(os.path.join(folder, "run.log"), "w") as f:
+        f.write(sim.stdout + sim.stderr)
+    if sim.returncode != 0 or re.search(r"^(Error|.*simulation\(s\) aborted|.*timestep too small)", sim.stdout + sim.stderr, re.M | re.I):
+        raise BenchError(f"{name}: ngspice failed (see {folder}/run.log)")
+    figs = subprocess.run([sys.executable] + post, cwd=ROOT, capture_output=True, text=True,
+                          env=dict(env, SIGNOFF_DIR=folder, SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_SEED=""))
+    if figs.returncode != 0:
+        raise BenchError(f"{name}: {' '.join(post)} failed: {figs.stderr.strip()}")
+    return parse_figures(figs.stdout), folder
+
+
+def parse_figures(text):
+    """name = value lines; anything else is an error."""
+    out = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        m = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if not m:
+            raise BenchError(f"unparsed line: {line!r}")
+        out[m.group(1)] = float(m.group(2))
+    if not out:
+        raise BenchError("no figures")
+    return out
+
+
+# ---------------------------------------------------------------- fits
+def unit_current(v, k, vov):
+    """A unit's current (A) at VDS v (V): K in uA/V^2, square law up to Vov and flat above."""
+    v = np.asarray(v, dtype=float)
+    tri = k * 1e-6 * (vov - v / 2) * v
+    sat = k * 1e-6 * vov * vov / 2
+    return np.where(v <= 0, 0.0, np.where(v < vov, tri, sat))
+
+
+def fit_unit(vds, i_unit):
+    """Least-squares K (uA/V^2) and Vov (V) of unit_current to a unit's I(VDS); the worst residual (A)."""
+    vds, i_unit = np.asarray(vds, dtype=float), np.asarray(i_unit, dtype=float)
+    keep = vds > 0.02
+    if keep.sum() < 10 or not np.all(np.isfinite(i_unit)):
+        raise BenchError("too few points to fit a unit")
+    # fit in uA: the solver's tolerances would stop early on amperes
+    try:
+        (k, vov), _ = curve_fit(lambda v, k, vov: 1e6 * unit_current(v, k, vov), vds[keep], 1e6 * i_unit[keep],
+                                p0=(60.0, 0.7), bounds=([1.0, 0.1], [1000.0, 2.0]))
+    except RuntimeError as e:
+        raise BenchError(f"unit fit failed: {e}") from None
+    resid = float(np.max(np.abs(unit_current(vds[keep], k, vov) - i_unit[keep])))
+    return float(k), float(vov), resid
+
+
+def array_fit(folder):
+    """K, Vov and residual from the array deck's code-128 sweep; leakage a unit (nA) at code 0."""
+    code_tab, iv_tabs = array_meas.load(folder)
+    tab = iv_tabs[FIT_CODE]
+    vds = tab["v(vin_src)"] - tab["v-sweep"]
+    k, vov, resid = fit_unit(vds, tab["i(vout)"] / FIT_CODE)
+    leak = array_meas.code_currents(code_tab)[0] / 255 * 1e9
+    return dict(k_ua_v2=k, vov=vov, fit_resid_ua=resid * 1e6, leak_na=max(leak, 0.0))
+
+
+# ---------------------------------------------------------------- the step, both ways
+def undershoot_mv(t, v, t_step, t_end):
+    """Mean over 1 us before the step less the minimum from the step to t_end (mV)."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    before = (t >= t_step - PRE_NS) & (t < t_step)
+    after = (t >= t_step) & (t <= t_end)
+    if before.sum() < 2 or after.sum() < 2:
+        raise BenchError("the step lies outside the waveform")
+    tb, vb = t[before], v[before]
+    mean = np.sum(0.5 * (vb[1:] + vb[:-1]) * np.diff(tb)) / (tb[-1] - tb[0])
+    return 1e3 * (mean - v[after].min())
+
+
+def transistor_step(folder, vdd):
+    """The transistor step's start (ns), end (ns), step size (uA) and undershoot (mV)."""
+    d = ipmeas.load(os.path.join(folder, "ip.txt"))
+    t = d["time"] * 1e9
+    prof = ipmeas.vec(d, "iprof")
+    ups = ipmeas.rising_edges(t, prof, 0.5 * (prof.max() + prof.min()))
+    if len(ups) != 1:
+        raise BenchError(f"expected one load step, found {len(ups)}")
+    t_step = float(ups[0]) - 5.0
+    before = float(np.interp(t_step - 10.0, t, prof))
+    after = float(prof.max())
+    return dict(t_step=t_step, t_end=float(t[-1]), i0_ua=1e3 * before, i1_ua=1e3 * after,
+                undershoot_mv=undershoot_mv(t, ipmeas.vec(d, "vout"), t_step, float(t[-1])))
+
+
+def model_step(params, step, work):
+    """The loop model with the bench's parameters, the same stimulus and the same step."""
+    vvp = loop.compile_model(work)
+    args = dict(params, phase_ns=TCLK0_NS, t_rst_ns=TRST_NS, t_en_ns=TEN_NS, i0_ua=step["i0_ua"],
+                t1_ns=step["t_step"], i1_ua=step["i1_ua"], t_end_ns=step["t_end"])
+    t, v, code, mode, load = loop.run_case(vvp, os.path.join(work, "model_trace.txt"), **args)
+    return undershoot_mv(t, v, step["t_step"], step["t_end"])
+
+
+def main():
+    env = dict(os.environ)
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
+        if not env.get(key):
+            raise BenchError(f"{key} is not set")
+    work, vdd = env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"])
+
+    # fit the array at the corner's VIN
+    _, folder = simulate("array", os.path.join(HERE, "array.sp"), ["benches/array_meas.py"], vdd, env, work)
+    params = dict(array_fit(folder), vin=vdd)
+
+    # take the comparator's timing
+    comp, _ = simulate("comp", os.path.join(HERE, "comp.sp"), ["benches/comp_meas.py"], vdd, env, work)
+    for key in ("tdec_ns", "clkd_margin_ns", "update_window_ns"):
+        if key not in comp:
+            raise BenchError(f"comp bench printed no {key}")
+    params.update(t_dec=comp["tdec_ns"], t_cap=comp["tdec_ns"] + comp["clkd_margin_ns"],
+                  t_upd=comp["tdec_ns"] + comp["clkd_margin_ns"] + comp["update_window_ns"], t_drv=T_DRV_NS)
+
+    # the step on transistors, then in the model
+    _, folder = simulate("step", os.path.join(HERE, "step.sp"), ["benches/ipmeas.py", "step"], vdd, env, work)
+    step = transistor_step(folder, vdd)
+    model = model_step(params, step, work)
+
+    figures = dict(params, lsb_ua=1e6 * float(unit_current(vdd - 0.9, params["k_ua_v2"], params["vov"])),
+                   undershoot_tr_mv=step["undershoot_mv"], undershoot_model_mv=model,
+                   undershoot_error_pct=100.0 * abs(model - step["undershoot_mv"]) / step["undershoot_mv"])
+    with open(os.path.join(work, "model_params.txt"), "w") as f:
+        f.write("".join(f"{k} = {v:.6g}\n" for k, v in params.items()))
+    for k, v in figures.items():
+        print(f"{k} = {v:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, array_meas.MeasError, comp_meas.MeasError, ipmeas.MeasureError, OSError, ValueError,
+            RuntimeError) as e:
+        sys.exit(f"model bench: {e}")

@@ -1,0 +1,5 @@
+* outer deck
+V1 a 0 1
+.include sub/inner.spice
+.include /abs/path/models.lib
+.end

@@ -1,0 +1,2 @@
+* inner
+.model m d_cosim(simulation="$ROOT/build/x.so")

@@ -1,0 +1,2 @@
+* corner without vdd
+.temp 27
