@@ -220,20 +220,24 @@ def startup(d, vdd, window=4e-6):
     return out
 
 
-def loadreg(d, vdd):
+def loadreg(d, vdd, levels=5, window=1.5e-6, after=2.5e-6):
     t, v = d["time"], vec(d, "vout")
     ten = enable_time(d, vdd)
     segs = level_segments(t, vec(d, "iprof"), ten)
-    if len(segs) < 2:
-        raise MeasureError("no load levels found")
+    if len(segs) != levels:
+        raise MeasureError(f"{len(segs)} load levels found, the walk has {levels}")
     out = common(d)
     worst, worst_ripple, worst_searches = 0.0, 0.0, 0
+    start = ten
     for k, (a, b, i_ma) in enumerate(segs, start=1):
-        # each level is judged over its last half, when the search that its step started is over
-        h = 0.5 * (a + b)
-        m = mean(t, v, h, b)
-        ripple = peak_to_peak(t, v, h, b)
-        n_search = searches_in(d, vdd, h, b)
+        # Judge each level over its last 1.5 us, at least 2.5 us after its step (or after enable
+        # for the start-up level), so the step's recovery allowance is over.
+        w0 = b - window
+        if w0 < start + after - 1e-9:
+            raise MeasureError(f"level {k} ends {(b - start) * 1e6:.3g} us after its step, too soon to be judged")
+        m = mean(t, v, w0, b)
+        ripple = peak_to_peak(t, v, w0, b)
+        n_search = searches_in(d, vdd, w0, b)
         load_ua = i_ma * 1e3 + VREF / 18e3 * 1e6
         out[f"level{k}_load_ua"] = load_ua
         out[f"level{k}_err_mv"] = (m - VREF) * 1e3
@@ -242,6 +246,7 @@ def loadreg(d, vdd):
         worst = max(worst, abs(m - VREF))
         worst_ripple = max(worst_ripple, ripple)
         worst_searches = max(worst_searches, n_search)
+        start = b
     out["vout_err_mv"] = worst * 1e3
     out["ripple_max_mv"] = worst_ripple * 1e3
     out["searches_max"] = worst_searches

@@ -121,58 +121,114 @@ def test_startup_error_sign_below(tmp_path):
     assert f["vout_mean_mv"] == pytest.approx(888.0, abs=0.1)
 
 
-def loadreg_wave(tmp_path, errs, ripples=None, jumps=None):
-    """Levels from 0, 5.5, 8, ... us, each with its error; optionally a triangle ripple (p-p) and a
-    number of code jumps of 8 (searches) in the last half of each level."""
-    t = tgrid(3e-6 + 2.5e-6 * len(errs))
+# The settled walk: start-up into 50 uA until 6 us, then 1 mA, 500 uA, 100 uA, 50 uA, 4 us each
+WALK_STEPS = (6e-6, 10e-6, 14e-6, 18e-6)
+WALK_SINK_MA = (0.0, 0.95, 0.45, 0.05, 0.0)
+WALK_LOAD_UA = (50.0, 1000.0, 500.0, 100.0, 50.0)
+
+
+def loadreg_wave(tmp_path, errs, ripples=None, jumps=None, steps=WALK_STEPS, t_end=22e-6,
+                 early=0.0, bumps=()):
+    """A walk whose levels hold 0.9 V + errs[k], with an optional triangle ripple (p-p) and
+    jumps[k] code jumps of 8, 200 ns apart, from 0.3 us into each level's last 1.5 us.
+    early: a dip of that many volts with a code jump every period over the 2.4 us after each step.
+    bumps: (time, volts) spikes 20 ns wide."""
+    t = tgrid(t_end, dt=1e-9)
     en = np.where(t >= 0.5e-6, VDD, 0.0)
     prof = np.zeros_like(t)
     v = np.full_like(t, 0.9)
     word = np.full(len(t), 40)
+    starts = (0.0,) + tuple(steps)
+    ends = tuple(steps) + (t_end,)
     for k, e in enumerate(errs):
-        a = 3e-6 + 2.5e-6 * k if k else 0.0
-        b = 3e-6 + 2.5e-6 * (k + 1)
+        a, b = starts[k], ends[k]
         sel = t >= a
-        prof[sel] = 0.1 * (k + 1) if k else 0.0
+        prof[sel] = WALK_SINK_MA[k]
         v[sel] = 0.9 + e
         if ripples:
             tri = ripples[k] * (np.abs(((t / 200e-9) % 1.0) - 0.5) * 2 - 0.5)
             v[sel] += tri[sel]
         if jumps:
-            # jumps[k] code jumps of 8, 200 ns apart, starting 0.3 us into the level's last half
             for j in range(jumps[k]):
-                tj = 0.5 * (a + b) + 0.3e-6 + 200e-9 * j
+                tj = b - 1.5e-6 + 0.3e-6 + 200e-9 * j
                 word = np.where(t >= tj, word + (8 if j % 2 == 0 else -8), word)
+        if early and k:
+            inside = (t >= a) & (t < a + 2.4e-6)
+            v[inside] -= early
+            word = np.where(inside & (((t - a) // 100e-9) % 2 == 1), word + 20, word)
+    for tb, dv in bumps:
+        v[(t >= tb) & (t < tb + 20e-9)] += dv
     return write(tmp_path / "ip.txt", {"time": t, "v(vout)": v, "v(en)": en, "v(iprof)": prof,
                                        "v(clk)": clock(t), **bits(word, t)})
 
 
-@pytest.mark.parametrize("errs", [(0.002, -0.012, 0.005), (0.005, -0.012, 0.002), (-0.012, 0.005, 0.002)])
+@pytest.mark.parametrize("errs", [(0.002, -0.012, 0.005, 0.001, 0.0),
+                                  (0.005, 0.001, 0.0, -0.012, 0.002),
+                                  (-0.012, 0.005, 0.002, 0.0, 0.001)])
 def test_loadreg_worst_level_in_any_order(tmp_path, errs):
     f = ipmeas.loadreg(ipmeas.load(loadreg_wave(tmp_path, errs)), VDD)
     assert f["vout_err_mv"] == pytest.approx(12.0, abs=0.05)
-    assert f["level1_err_mv"] == pytest.approx(errs[0] * 1e3, abs=0.05)
-    # level 2 sinks 0.2 mA on top of the 18 kohm's 50 uA
-    assert f["level2_load_ua"] == pytest.approx(250.0, abs=0.1)
+    for k in range(5):
+        assert f[f"level{k + 1}_err_mv"] == pytest.approx(errs[k] * 1e3, abs=0.05)
+        assert f[f"level{k + 1}_load_ua"] == pytest.approx(WALK_LOAD_UA[k], abs=0.1)
 
 
-@pytest.mark.parametrize("ripples,jumps", [((0.004, 0.009, 0.002), (0, 3, 1)), ((0.002, 0.004, 0.009), (3, 1, 0))])
+@pytest.mark.parametrize("ripples,jumps", [((0.004, 0.009, 0.002, 0.001, 0.003), (0, 3, 1, 0, 2)),
+                                           ((0.002, 0.001, 0.003, 0.004, 0.009), (3, 1, 0, 2, 0))])
 def test_loadreg_worst_ripple_and_searches_in_any_order(tmp_path, ripples, jumps):
-    f = ipmeas.loadreg(ipmeas.load(loadreg_wave(tmp_path, (0.0, 0.0, 0.0), ripples, jumps)), VDD)
+    f = ipmeas.loadreg(ipmeas.load(loadreg_wave(tmp_path, (0.0,) * 5, ripples, jumps)), VDD)
     assert f["ripple_max_mv"] == pytest.approx(9.0, abs=0.2)
     assert f["searches_max"] == 3
-    assert [f[f"level{k}_searches"] for k in (1, 2, 3)] == list(jumps)
-    assert f["level1_ripple_mv"] == pytest.approx(ripples[0] * 1e3, abs=0.2)
+    assert [f[f"level{k}_searches"] for k in range(1, 6)] == list(jumps)
+    for k in range(5):
+        assert f[f"level{k + 1}_ripple_mv"] == pytest.approx(ripples[k] * 1e3, abs=0.2)
+
+
+def test_loadreg_recovery_is_not_judged(tmp_path):
+    # a 100 mV dip and a code jump every other period for 2.4 us after each step stay unseen
+    f = ipmeas.loadreg(ipmeas.load(loadreg_wave(tmp_path, (0.003,) * 5, early=0.1)), VDD)
+    assert f["vout_err_mv"] == pytest.approx(3.0, abs=0.05)
+    assert f["ripple_max_mv"] == pytest.approx(0.0, abs=0.01)
+    assert f["searches_max"] == 0
+
+
+def test_loadreg_window_is_the_last_1p5_us(tmp_path):
+    # a 30 mV spike 1.8 us before a level's end lies in its last half, not in its last 1.5 us;
+    # one 1.45 us before the end lies inside
+    f = ipmeas.loadreg(ipmeas.load(loadreg_wave(tmp_path, (0.0,) * 5, bumps=[(14e-6 - 1.8e-6, 0.03)])), VDD)
+    assert f["ripple_max_mv"] == pytest.approx(0.0, abs=0.01)
+    f = ipmeas.loadreg(ipmeas.load(loadreg_wave(tmp_path, (0.0,) * 5, bumps=[(14e-6 - 1.45e-6, 0.03)])), VDD)
+    assert f["ripple_max_mv"] == pytest.approx(30.0, abs=0.01)
+    assert f["level3_ripple_mv"] == pytest.approx(30.0, abs=0.01)
+    # the start-up level likewise: its last 1.5 us end at 6 us
+    f = ipmeas.loadreg(ipmeas.load(loadreg_wave(tmp_path, (0.0,) * 5, bumps=[(6e-6 - 1.45e-6, -0.02)])), VDD)
+    assert f["level1_ripple_mv"] == pytest.approx(20.0, abs=0.01)
+    assert f["level2_ripple_mv"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_loadreg_track_moves_are_no_search(tmp_path):
     # the track's one-LSB steps and its reversal kick (3) are not searches
-    path = loadreg_wave(tmp_path, (0.0, 0.0))
+    path = loadreg_wave(tmp_path, (0.0,) * 5)
     d = ipmeas.load(path)
     t = d["time"]
     word = np.full(len(t), 40) + np.where(((t // 100e-9) % 4) < 2, 0, 3)
     d.update(bits(word, t))
     assert ipmeas.loadreg(d, VDD)["searches_max"] == 0
+
+
+@pytest.mark.parametrize("t_end", [20e-6, 16e-6])
+def test_loadreg_cut_short_fails(tmp_path, t_end):
+    # 20 us: the last level holds 2 us; 16 us: a level is missing
+    path = loadreg_wave(tmp_path, (0.0,) * 5, t_end=t_end)
+    with pytest.raises(ipmeas.MeasureError):
+        ipmeas.loadreg(ipmeas.load(path), VDD)
+
+
+def test_loadreg_levels_too_short_fail(tmp_path):
+    # the earlier walk's 2.5 us levels leave only 1 us between a step and its last 1.5 us
+    path = loadreg_wave(tmp_path, (0.0,) * 5, steps=(5.5e-6, 8e-6, 10.5e-6, 13e-6), t_end=15.5e-6)
+    with pytest.raises(ipmeas.MeasureError):
+        ipmeas.loadreg(ipmeas.load(path), VDD)
 
 
 def step_wave(tmp_path, dip=0.1, tau=0.3e-6):
@@ -244,10 +300,12 @@ def test_missing_vector_fails(tmp_path):
         ipmeas.startup(ipmeas.load(path), VDD)
 
 
-def test_cli_fails_on_garbled_file_and_prints_nothing():
+@pytest.mark.parametrize("bench", ["startup", "loadreg"])
+@pytest.mark.parametrize("case", ["ip_garbled.txt", "ip_short_row.txt"])
+def test_cli_fails_on_bad_file_and_prints_nothing(bench, case):
     env = dict(os.environ, SIGNOFF_VDD="1.2")
-    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "ipmeas.py"), "startup",
-                        os.path.join(HERE, "cases", "ip_garbled.txt")], capture_output=True, text=True, env=env)
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "ipmeas.py"), bench,
+                        os.path.join(HERE, "cases", case)], capture_output=True, text=True, env=env)
     assert r.returncode != 0 and r.stdout == ""
 
 
