@@ -253,25 +253,25 @@ def loadreg(d, vdd, levels=5, window=1.5e-6, after=2.5e-6):
     return out
 
 
-def step(d, vdd, before=1e-6, final=1e-6):
+def step(d, vdd, before=1e-6, final=1e-6, allowance=2e-6):
     t, v = d["time"], vec(d, "vout")
     prof = vec(d, "iprof")
     half = 0.5 * (prof.max() + prof.min())
     ups, downs = rising_edges(t, prof, half), falling_edges(t, prof, half)
-    if len(ups) != 1 or len(downs) != 1 or downs[0] <= ups[0]:
-        raise MeasureError("expected one load step up and one release after it")
+    if len(ups) != 1 or len(downs) != 0:
+        raise MeasureError("expected one load step up and nothing else")
     # the edge starts 5 ns before its midpoint (10 ns edges)
-    ts, tr = float(ups[0]) - 5e-9, float(downs[0]) - 5e-9
+    ts, te = float(ups[0]) - 5e-9, float(t[-1])
+    # the final mean's window must begin after the recovery allowance
+    if te - final < ts + allowance:
+        raise MeasureError(f"the run ends {(te - ts) * 1e6:.3g} us after the step, too soon for the final mean")
     m0 = mean(t, v, ts - before, ts)
-    mf = mean(t, v, tr - final, tr)
-    vmin, _ = extremes(t, v, ts, tr)
-    rec, ok = settle_time(t, v, mf, BAND, ts, tr)
-    mr = mean(t, v, t[-1] - final, t[-1])
-    _, vmax_r = extremes(t, v, tr, t[-1])
-    rrec, rok = settle_time(t, v, mr, BAND, tr, t[-1])
+    mf = mean(t, v, te - final, te)
+    vmin, _ = extremes(t, v, ts, te)
+    rec, ok = settle_time(t, v, mf, BAND, ts, te)
     # the crossing of VDROOP after the step, against the rising CLK edge before it (DR-6)
     cross = falling_edges(t, v, VDROOP)
-    cross = cross[(cross > ts) & (cross < tr)]
+    cross = cross[cross > ts]
     out = common(d)
     if len(cross):
         edges = rising_edges(t, vec(d, "clk"), vdd / 2)
@@ -284,9 +284,6 @@ def step(d, vdd, before=1e-6, final=1e-6):
         "recovered": int(ok),
         "mean_before_mv": m0 * 1e3,
         "mean_after_mv": mf * 1e3,
-        "release_overshoot_mv": (vmax_r - mf) * 1e3,
-        "release_recovery_us": rrec * 1e6,
-        "release_recovered": int(rok),
     })
     return out
 

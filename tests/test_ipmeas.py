@@ -231,18 +231,20 @@ def test_loadreg_levels_too_short_fail(tmp_path):
         ipmeas.loadreg(ipmeas.load(path), VDD)
 
 
-def step_wave(tmp_path, dip=0.1, tau=0.3e-6):
-    t = tgrid(12e-6)
-    ts, tr = 5e-6, 8.5e-6
-    prof = np.interp(t, [0, ts, ts + 10e-9, tr, tr + 10e-9, 12e-6], [0, 0, 0.45, 0.45, 0, 0])
+def step_wave(tmp_path, dip=0.1, tau=0.3e-6, final=0.89, t_end=9e-6, release=False):
+    """50 -> 500 uA at 5 us; VOUT falls by dip over 100 ns, then returns exponentially to final."""
+    t = tgrid(t_end)
+    ts = 5e-6
+    if release:
+        prof = np.interp(t, [0, ts, ts + 10e-9, 7e-6, 7e-6 + 10e-9, t_end], [0, 0, 0.45, 0.45, 0, 0])
+    else:
+        prof = np.interp(t, [0, ts, ts + 10e-9, t_end], [0, 0, 0.45, 0.45])
     v = np.full_like(t, 0.9)
-    after = (t > ts) & (t < tr)
-    # a dip of `dip` volts reached 100 ns after the step, then an exponential return
+    after = t > ts
     x = t[after] - ts
-    v[after] = 0.9 - dip * np.where(x < 100e-9, x / 100e-9, np.exp(-(x - 100e-9) / tau))
-    rel = t >= tr
-    x = t[rel] - tr
-    v[rel] = 0.9 + 0.05 * np.where(x < 50e-9, x / 50e-9, np.exp(-(x - 50e-9) / tau))
+    low = 0.9 - dip
+    v[after] = np.where(x < 100e-9, 0.9 - dip * x / 100e-9,
+                        final - (final - low) * np.exp(-(x - 100e-9) / tau))
     en = np.where(t >= 0.5e-6, VDD, 0.0)
     return write(tmp_path / "ip.txt", {"time": t, "v(vout)": v, "v(en)": en, "v(iprof)": prof,
                                        "v(clk)": clock(t), **bits(np.zeros(len(t), int), t)}), tau
@@ -252,12 +254,28 @@ def test_step_figures(tmp_path):
     path, tau = step_wave(tmp_path)
     f = ipmeas.step(ipmeas.load(path), VDD)
     assert f["undershoot_mv"] == pytest.approx(100.0, abs=0.5)
-    # back within 20 mV of 0.9 V once 0.1 exp(-x / tau) < 0.02
-    assert f["recovery_us"] == pytest.approx((100e-9 + tau * np.log(5)) * 1e6, abs=0.01)
-    assert f["release_overshoot_mv"] == pytest.approx(50.0, abs=0.5)
-    assert f["release_recovery_us"] == pytest.approx((50e-9 + tau * np.log(2.5)) * 1e6, abs=0.01)
+    assert f["mean_before_mv"] == pytest.approx(900.0, abs=0.01)
+    assert f["mean_after_mv"] == pytest.approx(890.0, abs=0.05)
+    # within 20 mV of the final mean (0.89 V), not of 0.9 V, once 0.09 exp(-x / tau) < 0.02
+    assert f["recovery_us"] == pytest.approx((100e-9 + tau * np.log(4.5)) * 1e6, abs=0.01)
+    assert f["recovered"] == 1
     # VOUT crosses 0.87 V 30 ns after the step at 5.000 us; the rising edge before is at 5.010 us
     assert f["droop_cross_phase_ns"] == pytest.approx(20.0, abs=1.0)
+    assert not any(k.startswith("release") for k in f)
+
+
+def test_step_not_recovered_is_the_whole_span(tmp_path):
+    # a slow return is still 20 mV from its final mean 2 us after the step
+    path, _ = step_wave(tmp_path, tau=2e-6, final=0.9)
+    f = ipmeas.step(ipmeas.load(path), VDD)
+    assert f["recovery_us"] > 2.0
+
+
+@pytest.mark.parametrize("kwargs", [{"t_end": 7.5e-6}, {"release": True}])
+def test_step_short_run_or_release_fails(tmp_path, kwargs):
+    path, _ = step_wave(tmp_path, **kwargs)
+    with pytest.raises(ipmeas.MeasureError):
+        ipmeas.step(ipmeas.load(path), VDD)
 
 
 def test_iq_sign_and_scale(tmp_path):
@@ -300,7 +318,7 @@ def test_missing_vector_fails(tmp_path):
         ipmeas.startup(ipmeas.load(path), VDD)
 
 
-@pytest.mark.parametrize("bench", ["startup", "loadreg"])
+@pytest.mark.parametrize("bench", ["startup", "loadreg", "step"])
 @pytest.mark.parametrize("case", ["ip_garbled.txt", "ip_short_row.txt"])
 def test_cli_fails_on_bad_file_and_prints_nothing(bench, case):
     env = dict(os.environ, SIGNOFF_VDD="1.2")
