@@ -75,7 +75,7 @@ CLKD running (20 edges in 2 us) at every corner; the step's VDROOP crossing 30.5
 the rising edge (rows 20 to 40); CLKD 1.70 to 2.88 ns after the slowest 1 mV decision; CLKU - CLKD
 4.83 to 8.34 ns; CLKU 7.85 to 13.50 ns after CLK; kick shift 0.75 mV. Every row, corner and sample
 of S5: [doc/datasheet_figures.md](doc/datasheet_figures.md); the review table:
-[doc/review.md](doc/review.md); the crossings of the corners (outside CI):
+[doc/design_review.rst](doc/design_review.rst); the crossings of the corners (outside CI):
 [doc/crossings.md](doc/crossings.md).
 
 Curves (S4): start-up at tt, 0.5 mA:
@@ -114,4 +114,4 @@ Tcl) and its strap calculation · `rtl/` the controller and its
 d_cosim wrapper · `model/` the loop model · `benches/` ngspice decks and their measurement scripts ·
 `flow/` the controller's OpenROAD configuration, constraints and script · `signoff/` configuration,
 locked limits, pending list · `tests/` unit tests, cases, the logic's reset test · `doc/` block notes,
-the review table (`doc/review.md`), failure notes (`doc/failures/`), plots.
+the design review table (`doc/design_review.rst`), failure notes (`doc/failures/`), plots.
