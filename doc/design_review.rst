@@ -1,108 +1,586 @@
-# elbow-rail: review table
+Design review
+=============
 
-The findings of the design review of the plan (DR-1 to DR-10), of its second review (cases 1 to
-3), of the review of the first landing (R-1 to R-8) and of the revised plan (R-9 to R-13), each
-with the test or run that shows it, the figure that run gave and whether it is closed. A finding
-is closed only where its run was made and met at every corner the finding names; "open" says what
-is missing. Figures name their run and their source (model, schematic or extracted layout).
+The plan of elbow-rail and each landing were reviewed by working concrete cases through them:
+headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time
+of the longest runs. Each finding below is kept with its failing case, its severity, the fix or the
+reason for none, the test or run that covers it, the figure that run gave and its status.
 
-Runs named below:
-- **S5**: `signoff run signoff/elbow_rail.toml` inside `.ci/run` on a fresh clone of commit 3e87603
-  (empty HOME), 22 Dec 2026 17:27 to 17:48 UTC: the comparators from their schematics, array_core
-  from its **extracted** layout (Magic's extraction less the 69 dummies whose four terminals are one
-  net, layout/pex_drop_shorted.py), the controller of the bracket search through d_cosim, CLK with
-  breakpoints through its edges and the comparators' decision window (R-3); all three corners;
-  mismatch seeds as the rows ask. The same .ci/run signed off array_core alone (signoff/array_core.toml,
-  Magic's extraction as written): SIGNOFF PASS. Each figure is in its run folder's post.log;
-  doc/datasheet_figures.md holds them all.
-- **S4**: `signoff run signoff/elbow_rail.toml` at commit ceba419: the comparators from their
-  schematics, array_core from its **extracted** layout (capacitance only), the controller of the
-  bracket search through d_cosim; all three corners; mismatch seeds as the rows ask. Started
-  03:45 UTC; its simulations ran until about 04:31 and the flow after them; five of its 31 whole-IP
-  runs stopped (R-3).
-- **L2**: `signoff run signoff/array_core.toml` at commit 4fa4566 (the drawn array alone: DRC, LVS,
-  extraction, 20 DNL seeds at each corner on the extracted netlist): SIGNOFF PASS
-  (doc/blocks/array_core.md).
-- **M4**: the loop model, `python3 model/run.py limit step startup loadreg second bench --cross
-  --phases 10` on the RTL of commit 81d6d9e, from the **model**; tables in doc/controller.md.
-- **H**: hand reruns of stopped whole-IP decks and the crossings (schematic), named in
-  doc/failures/ip_timestep_newton.md and doc/crossings.md; R3-A to R3-E and T are hand runs of
-  the sign-off decks named there and in doc/failures/ip_run_time.md; XR2 is the second run of the
-  crossings (doc/crossings.md).
-- **S3**: the previous landing's sign-off run (commit 6f11cd8, schematic, the controller before the
-  bracket search), kept where a figure of it is compared.
+A finding is closed only where its run was made and met at every corner that the finding names.
+Figures name their run (see `Runs named`_) and their source, which is the model, the schematic or the
+extracted layout. A finding is serious where a binding row or a project row would fail, or could be
+signed off on a false figure, and minor where it costs time, margin or clarity. A note records a
+measured option that was not adopted.
 
-## Design review of the plan
+The controller is being rebuilt on the loop model (Architecture, "controller"). Where a finding
+waits for it, the status says so and the test or run names what will show it: the model matrix
+(steady state at six loads and every case with offsets, the settled load walk at ten clock phases,
+the step at ten phases, start-up at 0.5 and 1 mA, and a second step inside a search), and on
+transistors the settled load walk (benches/loadreg.sp), the step (benches/step.sp) and the startup
+bench.
 
-| finding | test or run | figure | status |
-|---|---|---|---|
-| DR-1 track loop under-damped; limit cycle fails ripple | startup.ripple_mv (row ripple) in S5; controller clocked by CLKU (row update_by); M4's limit record over 50 uA..1 mA | S5: ripple at 0.5 mA 5.36 / 2.79 / 5.05 mV (tt / slow_cold / fast_hot); CLKU 7.85 / 10.25 / 13.50 ns (fast_hot / tt / slow_cold); M4: 2.6 / 1.6 / 4.4 mV at 0.5 mA at each corner's own supply; searches and over 10 mV at 9 of 54 (case, load) points, and at every loadreg level on transistors (R-1) | open: ripple at 0.5 mA met at every corner; steady-state searches at other loads (R-1) |
-| DR-2 search double-steps and rings | step.undershoot_mv, step.recovery_us, startup overshoot in S5 | S5: undershoot 123.2 / 134.1 / 127.3 mV, recovery 0.72 / 1.98 / 2.21 us (tt / slow_cold / fast_hot); start-up overshoot 19.7 / 12.1 / 10.2 mV | open: recovery 2.21 us at fast_hot (limit 2); M4: over 2 us at 1 to 4 of 10 phases at five cases |
-| DR-3 no downward path after a release | loadreg levels after 1 mA and the step's release in S5 | S5: regulation's worst level 4.7 to 14.5 mV at five cases, 38.6 mV at slow_cold 1.3 V; release overshoot 74.9 / 114.9 / 109.2 mV, back in 1.42 / 2.32 / 1.96 us (tt / slow_cold / fast_hot) | open: slow_cold 1.3 V misses; the release still goes through searches (R-1) |
-| DR-4 ideal sink drives VOUT negative while the array is off | tanh load in every whole-IP deck; VOUT at t = 0, minimum and peak printed (S5) | S5: VOUT minimum -0.40 to +0.90 mV over all 27 whole-IP runs; EN toggled under 1 mA: not built | open: the make target for EN toggled under 1 mA (pending en_toggle_1ma) |
-| DR-5 a flat-LSB model cannot agree | array bench sweeps VOUT 0.6..1.1 V at a few codes at nominal (array_iv); the model takes I(code, VIN - VOUT) fitted per corner and supply; model bench | no CI figure: the model bench is not built  | open (pending model_bench) |
-| DR-6 undershoot depends on the step's phase | step deck places the step from VOUT at the target instant of a first pass (R-6); droop_phase rows in S5; ten phases in M4 | S5: crossing 30.5 / 31.7 / 36.6 ns after the edge (tt / slow_cold / fast_hot; rows ask 20..40); M4: worst of ten phases 71 to 156 mV | placement closed at every corner; the transistor ten-phase sweep is not built (pending step_phase_sweep) |
-| DR-7 kickback becomes offset | comp bench: offset with 10 kohm against 0 ohm, same sample (row kickback), every corner; regulation_mismatch | S5: kick shift 0.75 mV at all three corners (limit 2); offset sigma 4.74 mV (20 seeds, tt, comp bench, S3); regulation_mismatch at VIN 1.3 V 12.0 to 45.7 mV | kick closed; regulation_mismatch open (R-1) |
-| DR-8 DNL budget over its limit | array bench, 20 seeds at tt, slow_cold, fast_hot (row dnl) on the extracted layout, in S5 (both configurations) | S5: worst 0.177 LSB over 60 runs on Magic's extraction (signoff/array_core.toml), 0.186 LSB over 60 on it less the shorted dummies (signoff/elbow_rail.toml: ngspice draws each device's mismatch in netlist order, so the same seeds give other draws; limit 0.5); unit sigma(I)/I 0.50 % (doc/blocks/array_core.md) | closed on the extracted layout |
-| DR-9 CI would overrun 30 minutes | run folders of the fresh-clone CI (minutes from each run.sp to its last run.log write) | S5: .ci/run 20.6 minutes on 8 cores; simulations 145 core-minutes (loadreg 89.5, whole-IP runs 2.7 to 6.0 min each); the table "CI time" below; S4 took 78 minutes and about 387 core-minutes | closed |
-| DR-10 droop window margin thin | startup.ss_searches (row ss_no_search) in S5; loadreg searches rows; M4's record with 3-sigma offsets | S5: 0 searches in the last 4 us at 0.5 mA at every corner; searches in every loadreg level (R-1); M4: searches at most offset points | open |
+Design review of the plan
+-------------------------
 
-## Second review of the plan (cases from reading the plan)
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 7 20 17 20 10
 
-| case | what was done | test or run | figure | status |
-|---|---|---|---|---|
-| 1. search holds the code while DROOP is set: start-up into 1 mA sticks below 0.87 V | bounded wait: while DROOP stays set the code is raised again every W_HOLD = 16 periods at start-up and every 2 periods after a droop, up to 255 | row startup_1ma (startup bench, slow_cold, 1 mA) | S3: 9.36 us (limit 10); S4: no figure, the run stopped at 6.66 us (R-3); S5: 4.90 us; M4: 4.34 us | fixed |
-| 2. EN low stops the controller's only clock, array stays on | CLKD and CLKU keep running; the controller's synchronised enable cmp_en gates only the StrongARM core's clock, after the CLKD tap (new sa_comp port EN); EN low gives code 0 | rows disabled_code and disabled_clkd (enable bench: regulate at 0.5 mA, EN low, load to 50 uA, EN high) | code 0 and 20 CLKD edges in 2 us at every corner, S5 | fixed |
-| 3. CLKD leaves no time for the logic; wrong codes latched | UP and DROOP captured in one flop each on CLKD; code and state updated on CLKU, a later tap of the comparator's chain; the flow constrains both paths (clk_upd 4 ns after clk_cap, UP/DROOP steady 1 ns before CLKD) | rows capture_margin, update_window, update_by (comp bench); flow rows slack_slow and slack_fast | S5: CLKD 1.70 ns after the slowest 1 mV decision (fast_hot); CLKU - CLKD 4.83..8.34 ns; slack +0.271 / +0.114 ns | fixed at the three corners; at the crossings CLKU - CLKD is 3.92 ns at ff / -40 C / 1.3 V and CLKU 17.51 ns at ss / 105 C / 1.1 V (doc/crossings.md; pending) |
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - figure
+     - status
+   * - DR-1
+     - Track loop under-damped. Startup bench at fast_hot, 0.5 mA: 14 to 31 mV p-p, and 30 to
+       70 mV at 50 to 250 uA, reaching the droop window.
+     - serious
+     - Controller clocked by CLKD and CLKU, within 20 ns of the sampling edge. The track adds a
+       proportional kick at each reversal.
+     - Row ripple (startup.ripple_mv) and row update_by in S5. M4 limit record over 50 uA to 1 mA.
+     - S5: ripple at 0.5 mA 5.36 / 2.79 / 5.05 mV (tt / slow_cold / fast_hot), CLKU 10.25 /
+       13.50 / 7.85 ns. M4: searches and over 10 mV at 9 of 54 points.
+     - Open: the controller is being rebuilt. Ripple at 0.5 mA is met at every corner, the
+       steady state at other loads is R-1.
+   * - DR-2
+     - The search double-steps and rings. Step at tt and fast_hot: code 7, 71, 135, overshoot
+       +110 to +400 mV, recovery over 2 us.
+     - serious
+     - The search is a state machine started by DROOP. It holds while DROOP is set and narrows
+       with UP after it. Rules chosen on the loop model at every corner and ten phases.
+     - Rows undershoot and recovery (step bench), start-up overshoot. The model's step at ten
+       phases.
+     - S5: undershoot 123.2 / 134.1 / 127.3 mV, recovery 0.72 / 1.98 / 2.21 us, start-up
+       overshoot 19.7 / 12.1 / 10.2 mV. M4: over 2 us at 1 to 4 of 10 phases at five cases.
+     - Open: the controller is being rebuilt (recovery 2.21 us at fast_hot, R-16, R-22).
+   * - DR-3
+     - No downward path. 500 to 50 uA at fast_hot leaves VOUT near 1.28 V for microseconds.
+     - serious
+     - A release search started by a run of equal UP decisions. The load walk steps up and back
+       down, so the regulation rows judge the release.
+     - The settled walk's 100 uA and 50 uA levels after 1 mA (rows regulation and loadreg_*), at
+       every corner, VIN and sample.
+     - S5 (earlier 2.5 us walk): worst level 4.7 to 14.5 mV at five cases, 38.6 mV at slow_cold
+       1.3 V. Release of the earlier step deck 74.9 / 114.9 / 109.2 mV.
+     - Open: the controller is being rebuilt. The release is now judged in the settled walk
+       (R-23).
+   * - DR-4
+     - The bench's ideal sink drives VOUT to about -8 V (-0.45 V with uic) while the array is off.
+     - serious
+     - The sink is I_load(t) tanh(VOUT / 0.1 V). Every whole-IP deck prints VOUT at t = 0, its
+       minimum and its peak.
+     - Every whole-IP run of S5. EN toggled under 1 mA as a make target.
+     - S5: VOUT minimum -0.40 to +0.90 mV over the 27 whole-IP runs. The EN make target is not
+       built.
+     - Open (pending en_toggle_1ma).
+   * - DR-5
+     - A flat-LSB model overstates the slow_cold undershoot by 34 to 80 %.
+     - serious
+     - The array bench sweeps VOUT 0.6 to 1.1 V at a few codes, and the model uses I(code,
+       VIN - VOUT) for each corner and supply.
+     - The model bench (row model_agreement).
+     - None. The model bench is not built.
+     - Open (pending model_bench).
+   * - DR-6
+     - The undershoot depends on the step's clock phase (55 to 100 mV), and a model a few ns off
+       differs by 45 to 80 %.
+     - serious
+     - The step is placed so that VOUT crosses VDROOP 20 to 40 ns after a rising edge. A ten-phase
+       sweep is a make target.
+     - Rows droop_phase_low and droop_phase_high in S5. M4 at ten phases.
+     - S5: crossing 30.5 / 31.7 / 36.6 ns after the edge. M4: worst of ten phases 71 to 156 mV.
+     - Placement closed at every corner. The transistor sweep is not built (pending
+       step_phase_sweep).
+   * - DR-7
+     - Kickback becomes offset. With VREF through 10 kohm the pair's gate charge moves VREF 7 to
+       9 mV at decision time.
+     - serious
+     - The same kit resistor and MIM capacitor on the VOUT input, so the kick is common-mode.
+     - Row kickback (comp bench, every corner). Row regulation_mismatch.
+     - S5: kick shift 0.75 mV at all three corners. Offset sigma 4.74 mV (20 seeds, tt, S3).
+       regulation_mismatch at VIN 1.3 V 12.0 to 45.7 mV.
+     - Kick closed. regulation_mismatch open: the controller is being rebuilt.
+   * - DR-8
+     - The DNL budget summed to 0.53 LSB (3 sigma random 0.48 and systematic 0.05).
+     - serious
+     - Unit sized for sigma(I)/I at most 0.75 % at the worst corner.
+     - Row dnl, 20 seeds at each corner on the extracted layout, in S5 (both configurations).
+     - S5: worst 0.177 LSB over 60 runs (signoff/array_core.toml) and 0.186 LSB over 60
+       (signoff/elbow_rail.toml). Unit sigma(I)/I 0.50 %.
+     - Closed on the extracted layout.
+   * - DR-9
+     - CI would overrun 30 minutes: about 230 core-minutes with loadreg at 30 us.
+     - minor
+     - A shorter loadreg, a 20 s array bench, circuit faults on one-run rows, and the measured
+       run times kept (see `CI time`_).
+     - Run folders of the fresh-clone CI.
+     - S5: 20.6 minutes on 8 cores, 145 core-minutes of simulation.
+     - Closed at S5. The settled walk's cost is R-23.
+   * - DR-10
+     - The droop window's margin is thin. Offsets at 3 sigma leave 9 mV before the ripple, and
+       false searches follow.
+     - serious
+     - Ripple held to 5 mV. The model's record prints VOUT's minimum against VDROOP with 3 sigma
+       offsets.
+     - Row ss_no_search in S5. Rows loadreg_no_search on the settled walk. The model matrix
+       with offsets.
+     - S5: no search in the last 4 us at 0.5 mA at every corner, searches in every level of the
+       earlier walk. M4: searches at most offset points.
+     - Open: the controller is being rebuilt.
 
-## Review of the first landing and of the revised plan (R-1 to R-13)
+Second review of the plan
+-------------------------
 
-| finding | what was done | test or run | figure | status |
-|---|---|---|---|---|
-| R-1 the search cycles in steady state at mid loads | the search keeps a bracket [lo, hi] credited from crossings, each search opening its own (doc/controller.md); rows loadreg_no_search, loadreg_no_search_mismatch, loadreg_ripple, loadreg_ripple_mismatch judge the last half of every loadreg level on transistors | M4 limit record (54 nominal points); S5 loadreg at every corner, VIN and sample | M4: searches and over 10 mV at 9 of 54 points (97 to 151 mV at 250 uA, VIN 1.3 V); S5: searches in the last half of the worst loadreg level 7 to 10 at every nominal case and 4 to 11 in every sample, ripple there 55.1 to 143.6 mV p-p (limits 0 and 10 mV); at the crossing ss / 105 C / 1.1 V the start-up at 0.5 mA does not settle (XR2) | open after six recorded rounds (doc/failures/ctrl_rounds_1_to_4.md, ctrl_bracket_first_cut.md, ctrl_charge_balance_landing.md): searches go on while VOUT hovers near VREF; round 6's landing at the mean code between VREF crossings leaves 1 of 54 limit points searching (model) but lands up to 10 codes off after a large excursion (the unit current falls with VDS), worsening the regulation row's levels, so not kept; analysis in round 6's note: the 100 uA level after 500 uA cannot hold 10 mV p-p in its last half with two comparators and a pull-up array (the excess drains at 100 uA) |
-| R-2 regulation at VIN 1.3 V misses | the bracket search; the release starts when the track moves below lo with VOUT above VREF (NR = 2), or after NRUN = 4 periods above VREF | row regulation at VIN 1.3 V, regulation_mismatch; M4 load walk | S5: regulation at VIN 1.3 V 8.8 mV (fast_hot), 14.5 mV (tt), 38.6 mV (slow_cold); regulation_mismatch at 1.3 V 21.7, 33.6, 45.7, 26.1, 12.0 mV (samples 1 to 5); M4: worst level 72.3 mV (slow_cold 1.3 V), 43.3 mV (tt 1.2 V), 56.1 mV (ff -40 C 1.3 V), 8.9 to 12.3 mV at the other six cases | open: slow_cold 1.3 V and four mismatch samples miss (R-1) |
-| R-3 whole-IP runs stop on "timestep too small" | cause found on the stopped decks: trap grows its step across a CLK edge and the comparators' clock cascade, or across a regeneration, and that Newton solve never recovers; fixed in the stimulus: CLK as a PWL with a breakpoint every 0.25 ns through each edge and the 3 ns decision window, the same waveform (doc/failures/ip_timestep_newton.md); iq moves by -0.3 % | hand runs R3-A to R3-E of the five decks that stopped in S4, iq both ways, the fs crossing; S5 | S4: 5 of 31 whole-IP runs stopped; R3-E: all five, iq and the fs crossing ran to their ends (iq 3.299 uA with the pulse, 3.290 with the breakpoints); S5: none of the 27 whole-IP runs stopped; the set/reset-exclusive comparator output stage tried alongside made the runs stop sooner, not taken | closed |
-| R-4 model and transistors disagree after the step at fast_hot | not yet: the model bench and the transistor ten-phase sweep are not built | M4 step record; S5 step | M4: fast_hot 1.3 V recovery up to 2.85 us at 2 of 10 phases; S5 (one phase): recovery 2.21 us at fast_hot (over the 2 us limit), 0.72 us at tt | open (pending model_bench, step_phase_sweep) |
-| R-5 23 parameters, eight options off | one rule set with eight parameters, all used; tests/test_ctrl_params.py checks each is read and passed; rounds 1 to 4 in one failure note (doc/failures/ctrl_rounds_1_to_4.md); state diagram and equations in doc/controller.md | tests/test_ctrl_params.py (make check); Verilator -Wall | 8 parameters, no option switch; lint clean | closed |
-| R-6 step placement misses at tt | the step is placed from VOUT at the target instant of a first pass (benches/step.sp), so the limit cycle's own phase is included | rows droop_phase_low and droop_phase_high, S5 | S5: 30.5 / 31.7 / 36.6 ns after the rising edge (tt / slow_cold / fast_hot), rows 20..40 ns | closed |
-| R-7 logic power dwarfs the analog Iq | not yet: power from a steady-state VCD and clock gating are not built | flow bench, S5 | logic_power_uw 103 uW (the flow's default activity) against the 10 uW budget | open |
-| R-8 start-up into 1 mA at slow_cold near its limit, ends in the cycle | the bracket search (start-up is the droop search from code 0) | row startup_1ma, S5; M4 start-up record | S5: 4.90 us (limit 10; S4 stopped at 6.66 us, R-3); M4: 4.34 us; the steady-state searching at other loads is R-1 | closed |
-| R-9 a bracket widened only by crossings loses a moving load | each search opens its own bracket at [0, 255] with its entry code as one bound; a bound is dropped by persistence or by a crossing that contradicts it; crossings credited to min or max of the two codes that could have caused them | M4 record "second" (a second step 200, 300, 500 ns inside a search, up and down, nine cases) | the load found again in 17 of 18 case-directions (final mean within 4.1 mV; VOUT 609 mV to 1.15 V); ff -40 C 1.3 V upward still searching at the end (-16.7 mV) | open at that one case |
-| R-10 the bracket logic does not fit 4 ns | the next state is formed for each (up, droop) pair from registered state; the captured decisions drive a 4:1 select | flow bench (slack_slow, slack_fast), S5 | slack_slow +0.271 ns, slack_fast +0.114 ns, route violations 0 (S5; +0.288 / +0.122 ns in S4, before the routing settings of doc/failures/flow_route_time.md) | closed |
-| R-11 the clock alone exceeds 10 uW | not yet: clock gates, a smaller clock tree, power from activity | flow bench | as R-7 | open |
-| R-12 the CI budget does not add up | the array deck skips its VOUT sweeps in a mismatch sample; the CLK breakpoints (R-3) end the Newton failures that cost time before each stop; the whole-IP benches see array_core less its 69 shorted dummies; the whole-IP decks' maximum step back to 2 ns; the flow's tracks and global routing set for the kit's pin grid (doc/failures/ip_run_time.md, flow_route_time.md) | run folders of the fresh-clone CI, S5 | S5: .ci/run 20.6 minutes on 8 cores, simulations 145 core-minutes (table below); S4: 78 minutes, about 387 | closed: within 30 minutes and 180 core-minutes; on 2 cores the simulations alone would take about 73 minutes, within CI's 120 |
-| R-13 capacitance-only extraction cannot see strap resistance | straps drawn on Metal4 (VOUT, 1.725 um) and Metal5 (VIN, 2.39 um), fed from both sides; the calculation from the drawn widths and the kit's sheet resistance (layout/strap_ir.py, tested) in doc/blocks/array_core.md | layout/strap_ir.py; array_core.toml in S5; S5 dnl on the extracted layout | IR part of the DNL +0.0039 LSB at 127 -> 128, at most 0.0077 LSB at the high sheet resistance (budget 0.05); extracted DNL worst 0.177 LSB over 60 runs (signoff/array_core.toml, S5) and 0.186 LSB (signoff/elbow_rail.toml, S5) | closed |
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 7 20 17 20 10
 
-## CI time (DR-9, R-12)
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - figure
+     - status
+   * - 1
+     - The search holds the code while DROOP is set, so start-up into 1 mA sticks below 0.87 V.
+     - serious
+     - A bounded wait. While DROOP stays set the code is raised again every 16 periods at
+       start-up and every 2 periods after a droop, up to 255.
+     - Row startup_1ma (startup bench, slow_cold, 1 mA).
+     - S3: 9.36 us. S5: 4.90 us. M4: 4.34 us.
+     - Closed.
+   * - 2
+     - EN low stops the controller's only clock and leaves the array on.
+     - serious
+     - CLKD and CLKU keep running. The synchronised enable gates only the StrongARM clock after
+       the CLKD tap, and EN low gives code 0.
+     - Rows disabled_code and disabled_clkd (enable bench).
+     - S5: code 0 and 20 CLKD edges in 2 us at every corner.
+     - Closed.
+   * - 3
+     - CLKD leaves the logic no time, and wrong codes are latched.
+     - serious
+     - UP and DROOP captured on CLKD, code and state updated on CLKU, a later tap. The flow
+       constrains both paths.
+     - Rows capture_margin, update_window, update_by (comp bench). Rows slack_slow and
+       slack_fast.
+     - S5: CLKD 1.70 ns after the slowest 1 mV decision, CLKU - CLKD 4.83 to 8.34 ns, slack
+       +0.271 / +0.114 ns.
+     - Closed at the three corners. At the crossings CLKU - CLKD is 3.92 ns (ff, -40 C, 1.3 V)
+       and CLKU comes at 17.51 ns (ss, 105 C, 1.1 V), both pending (doc/crossings.md).
 
-Run S5: `.ci/run` on a fresh clone of commit 3e87603, with an empty HOME and shared/ beside it, on
-this 8-core machine with nothing else running, 22 Dec 2026 17:27:02 to 17:47:39 UTC: exit 0, **20.6
-minutes**; 105 tests passed, 1 listed miss (xfail); `signoff run signoff/array_core.toml` SIGNOFF
-PASS; `signoff run signoff/elbow_rail.toml` SIGNOFF OPEN (everything that failed is on
-signoff/pending; no whole-IP run stopped). Simulation time from the run folders (each run.sp to its
-last run.log write, one ngspice thread a run, eight runs sharing the cores):
+Review of the first landing
+---------------------------
 
-| configuration, bench | runs | core-minutes | minutes a run |
-|---|---|---|---|
-| elbow_rail, loadreg | 16 | 89.5 | 4.9 to 6.0 |
-| elbow_rail, step | 3 | 16.1 | 5.1 to 5.6 |
-| elbow_rail, startup | 4 | 15.4 | 3.6 to 4.1 |
-| elbow_rail, enable | 3 | 8.4 | 2.7 to 2.9 |
-| elbow_rail, iq | 1 | 3.0 | 3.0 |
-| elbow_rail, array (extracted) | 61 | 5.3 | 0.07 to 0.15 |
-| elbow_rail, comp | 3 | 0.6 | 0.2 |
-| elbow_rail, fault comp_clkd_stage_short (comp bench) | 3 | 0.5 | 0.2 |
-| array_core, array (extracted, 60 DNL seeds) | 60 | 6.6 | 0.08 to 0.21 |
-| all | | **145.4** | |
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 7 20 17 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - figure
+     - status
+   * - R-1
+     - The search cycles in steady state at mid loads. Model at 250 uA: 60 to 175 mV p-p at every
+       corner and VIN. Transistors: every loadreg level.
+     - serious
+     - The bracket search of the second landing did not end it. The controller is rebuilt on the
+       model matrix (R-17).
+     - The model matrix. Rows loadreg_no_search, loadreg_ripple and their mismatch rows on the
+       settled walk.
+     - S5 (earlier walk): 7 to 10 searches and 55.1 to 143.6 mV p-p in the worst level's last
+       half. M4: 9 of 54 points.
+     - Open: the controller is being rebuilt.
+   * - R-2
+     - Regulation at VIN 1.3 V misses: 33.0 mV (tt), 27.0 mV (fast_hot), 53.0 mV (slow_cold, a
+       hand run).
+     - serious
+     - A release recognised from the comparator history, in the rebuilt controller.
+     - Rows regulation and regulation_mismatch on the settled walk. The model's settled walk.
+     - S5 (earlier walk) at VIN 1.3 V: 14.5 / 38.6 / 8.8 mV (tt / slow_cold / fast_hot), samples
+       12.0 to 45.7 mV. M4: worst level 72.3 mV.
+     - Open: the controller is being rebuilt.
+   * - R-3
+     - Whole-IP runs stop on "timestep too small" (5 of 28 in CI).
+     - serious
+     - CLK as a PWL with a breakpoint every 0.25 ns through each edge and the 3 ns decision
+       window, the same waveform (doc/failures/ip_timestep_newton.md).
+     - Hand runs R3-A to R3-E. S5.
+     - S5: none of the 27 whole-IP runs stopped. iq moves by -0.3 %.
+     - Closed.
+   * - R-4
+     - The model and the transistors disagree after the step at fast_hot.
+     - serious
+     - The rebuilt controller, then the model bench and the transistor ten-phase sweep at the same
+       phases.
+     - Row model_agreement. The step sweep on transistors (make target).
+     - M4: recovery up to 2.85 us at 2 of 10 phases at fast_hot 1.3 V. S5 (one phase): 2.21 us.
+     - Open: the controller is being rebuilt (pending model_bench, step_phase_sweep).
+   * - R-5
+     - The controller carries 23 parameters, eight of them options that are off.
+     - minor
+     - One rule set whose parameters are all used.
+     - tests/test_ctrl_params.py. Verilator -Wall.
+     - 8 parameters, lint clean.
+     - Closed on the bracket search.
+   * - R-6
+     - The step's placement misses at tt (17.6 ns after the edge).
+     - minor
+     - The step is placed from VOUT at the target instant of a first pass.
+     - Rows droop_phase_low and droop_phase_high in S5.
+     - S5: 30.5 / 31.7 / 36.6 ns.
+     - Closed.
+   * - R-7
+     - The logic's power (52.6 uW at the flow's default activity) dwarfs the 3.0 uA analog Iq.
+     - serious
+     - Power from the activity of steady regulation, and little toggling in steady state. Budget
+       10 uW.
+     - Flow bench (logic_power_uw).
+     - S5: 103 uW at the default activity.
+     - Open: the controller is being rebuilt (R-18).
+   * - R-8
+     - Start-up into 1 mA at slow_cold takes 9.36 of 10 us and ends in the R-1 cycle.
+     - minor
+     - R-1.
+     - Row startup_1ma. M4 start-up record.
+     - S5: 4.90 us. M4: 4.34 us.
+     - Closed. The cycle at other loads is R-1.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 7 20 17 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - figure
+     - status
+   * - R-9
+     - A bracket that only crossings can widen loses a load that moves during a search. VOUT
+       settles near 0.17 V.
+     - serious
+     - Each search opens its own bracket. A bound is dropped by persistence or by a crossing that
+       contradicts it.
+     - The model's second step inside a search, both directions, every case.
+     - M4: the load found again in 17 of 18 case-directions. ff, -40 C, 1.3 V upward still
+       searching (-16.7 mV).
+     - Open: the controller is being rebuilt.
+   * - R-10
+     - The bracket logic does not fit the 4 ns between CLKD and CLKU (slack about -1 ns).
+     - serious
+     - The next state is formed for each (up, droop) pair from registered state, and the decisions
+       drive a 4:1 select.
+     - Rows slack_slow and slack_fast, route.
+     - S5: +0.271 / +0.114 ns, no route violation.
+     - Closed on the bracket search.
+   * - R-11
+     - The clock alone takes 25.7 uW, over the 10 uW logic budget.
+     - serious
+     - Clock gates on registers that hold, smaller clock-tree buffers, power from a steady-state
+       VCD.
+     - Flow bench (logic_power_uw).
+     - As R-7.
+     - Open: the controller is being rebuilt.
+   * - R-12
+     - The CI budget does not add up: 55 to 84 core-minutes more, CI 31 to 37 minutes.
+     - minor
+     - No VOUT sweeps in a mismatch sample, the CLK breakpoints of R-3, array_core less its
+       shorted dummies, a 2 ns maximum step, the flow's tracks on the kit's pitches.
+     - Run folders of the fresh-clone CI.
+     - S5: 20.6 minutes, 145 core-minutes.
+     - Closed at S5. The settled walk's cost is R-23.
+   * - R-13
+     - Capacitance-only extraction cannot see the straps' resistance (0.009 LSB per ohm at 127 to
+       128).
+     - serious
+     - Straps on Metal4 and Metal5 fed from both sides, with the IR calculation from the drawn
+       widths (doc/blocks/array_core.md).
+     - layout/strap_ir.py. Row dnl on the extracted layout in S5.
+     - IR part +0.0039 LSB (0.0077 at the high sheet resistance, budget 0.05). DNL 0.177 and
+       0.186 LSB.
+     - Closed.
+
+Review of the second landing
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 7 20 17 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - figure
+     - status
+   * - R-14
+     - 2.5 us levels judged over their last half fall inside the 2 us recovery allowance. The
+       100 uA level after 500 uA cannot settle in time with any controller.
+     - serious
+     - Levels of 4 us, each judged over its last 1.5 us from 2.5 us after its step. The
+       out-of-reach claim of loadreg_ripple is withdrawn.
+     - Rows regulation, loadreg_no_search and loadreg_ripple (and their mismatch rows) on the
+       settled walk, every corner, VIN and sample.
+     - None yet.
+     - Open: the controller is being rebuilt. The walk and its measurement are in place
+       (benches/loadreg.sp, benches/ipmeas.py).
+   * - R-15
+     - A fixed 64-code jump overshoots. slow_cold 1.3 V at 250 uA: 150 mV p-p. Start-up into
+       50 uA peaks at 1.02 V.
+     - serious
+     - Upward moves approach the load from below, and the start-up charges the 1 nF with no more
+       than it needs.
+     - Row startup_overshoot (50 mV, every corner). The model's start-up at every case.
+     - None yet.
+     - Open: the controller is being rebuilt.
+   * - R-16
+     - Wrong successive decisions swing the code after a step. fast_hot recovery 2.21 us.
+     - serious
+     - At a crossing the code moves back by the excursion it caused.
+     - The model's step at ten phases. Row recovery at every corner.
+     - None yet.
+     - Open: the controller is being rebuilt.
+   * - R-17
+     - The steady-state searching is the controller's. Model settled walk: worst level 34.6 mV
+       (slow_cold 1.3 V), 44.3 mV (ff, -40 C, 1.3 V).
+     - serious
+     - The controller is rebuilt on the model matrix before transistor runs.
+     - The matrix's table for each rule set tried. The kept set's rows on transistors.
+     - None yet.
+     - Open: the controller is being rebuilt.
+   * - R-18
+     - The logic draws 26 times the analog current (103 uW against 3.3 uA).
+     - serious
+     - At most 45 flops, clock gates on registers that hold, power from steady regulation.
+     - Flow bench (logic_power_uw) against 10 uW.
+     - None yet.
+     - Open: the controller is being rebuilt.
+   * - R-19
+     - The review table and the files' openings are not where and how the specification asks.
+     - minor
+     - This table in doc/design_review.rst. Each source file opens with a title line. The
+       controller's page becomes a user guide, its rounds failure notes.
+     - Reading (style is not checked in CI).
+     - None.
+     - Open: the controller is being rebuilt (its RTL, model and page). This table and the other
+       files' openings are done.
+
+The rebuilt controller's plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 7 20 17 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - figure
+     - status
+   * - R-20
+     - A hand-over 4 codes off fails at the largest LSB (18.5 uA) with the offsets at 3 sigma.
+       Low reaches VDROOP, high starts a release.
+     - serious
+     - Hand-over within +1 / -2 codes at the largest LSB, or a later release with its cost
+       budgeted. A release cuts to the highest code known to be below the load.
+     - The model matrix prints every search's hand-over error.
+     - None yet.
+     - Open: the controller is being rebuilt.
+   * - R-21
+     - A 3 us start-up cannot keep the overshoot within 50 mV (54 to 93 mV at VIN 1.3 V).
+     - serious
+     - A climb of about 30 uA a period at the largest LSB, 6.6 to 8.3 us to 1 mA.
+     - The model's start-up at 0.5 and 1 mA, overshoot as pass or fail. Row startup_overshoot.
+     - None yet.
+     - Open: the controller is being rebuilt.
+   * - R-22
+     - The recovery budget assumed a halving every period. About 1.5 us goes before settling.
+     - serious
+     - Recovery budgeted as sensing, refill, 2 periods a bit and settling. The model prints each
+       part at each phase.
+     - The model's step at ten phases, every case.
+     - None yet.
+     - Open: the controller is being rebuilt.
+   * - R-23
+     - A start-up level judged 2.5 us after enable is still climbing, and CI reaches 191
+       core-minutes.
+     - minor
+     - The walk 50 uA (6 us), 1 mA, 500 uA, 100 uA, 50 uA (4 us each), 22 us. The step deck
+       loses its release, about 176 core-minutes.
+     - The CI time table from the run folders.
+     - None yet.
+     - Open: the controller is being rebuilt. The walk and the step deck are changed.
+   * - R-24
+     - The CLKD bound of 20 ns contradicted CLKU at most 16 ns with 4 ns between them.
+     - minor
+     - CLKD at most 12 ns, as the rows already hold.
+     - Rows capture_margin, update_window and update_by.
+     - S5: CLKU 7.85 to 13.50 ns, CLKU - CLKD 4.83 to 8.34 ns.
+     - Open: the controller is being rebuilt. The three rows were met in S5.
+   * - R-25
+     - The matrix never set the VREF comparator at its own 3 sigma (14.2 mV).
+     - minor
+     - A matrix case with the VREF comparator alone at +-14.2 mV. The controller's own mean
+       error held to about 1 mV.
+     - The model matrix.
+     - None yet.
+     - Open: the controller is being rebuilt.
+   * - R-26
+     - Sampling on both CLK edges closes the transients that no rule set closed (model: worst
+       settled level 5.0 mV, recovery 0.67 us, undershoot 83 mV).
+     - note
+     - Not adopted (R-27). The rules at 100 ns must buy back what the faster loop bought.
+     - These figures in the controller's failure note.
+     - None yet.
+     - Open: the controller is being rebuilt.
+   * - R-27
+     - Both-edge sampling multiplies the whole-IP cost by about 2 where CI allows 1.025, and
+       doubles the comparators' dynamic current (Iq 6.5 to 7.2 uA against the 6 uA stretch).
+     - note
+     - Not adopted. The rules are chosen at 100 ns, and the faster loop stays a recorded mode.
+     - The model figures of R-26 in the controller's failure note.
+     - None yet.
+     - Open: the controller is being rebuilt.
+   * - R-28
+     - A release cuts a search that is still landing (set E4). VOUT falls through VDROOP and the
+       cycle repeats.
+     - serious
+     - While a search is landing, a release cuts by a few codes, never by half.
+     - The limit record with offsets in the model's score table.
+     - None yet.
+     - Open: the controller is being rebuilt.
+   * - R-29
+     - A fixed start-up cut is wrong at one end of the LSB range (set E7 starts in 9.92 us, set E6
+       leaves 44.7 mV at the walk's first level).
+     - serious
+     - The cut follows the excess that the climb implies, or the code halves when DROOP first
+       clears.
+     - The model's start-up at 0.5 and 1 mA and the settled walk's first level, every case.
+     - None yet.
+     - Open: the controller is being rebuilt.
+
+Runs named
+----------
+
+S5
+   ``signoff run signoff/elbow_rail.toml`` inside ``.ci/run`` on a fresh clone of commit 3e87603
+   with an empty HOME, 22 Dec 2026, 17:27 to 17:48 UTC. The comparators come from their
+   schematics, array_core from its extracted layout less the 69 dummies whose four terminals are
+   one net (layout/pex_drop_shorted.py), and the controller of the bracket search acts through
+   d_cosim with CLK breakpoints through its edges and the decision window (R-3). All three corners
+   and the rows' mismatch seeds were run. The same ``.ci/run`` signed off array_core alone
+   (signoff/array_core.toml, Magic's extraction as written) with SIGNOFF PASS. Each figure is in
+   its run folder's post.log, and doc/datasheet_figures.md holds them all.
+
+S4
+   ``signoff run signoff/elbow_rail.toml`` at commit ceba419, with the same sources as S5. Its
+   simulations ran from 03:45 to about 04:31 UTC and the flow after them. Five of its 31 whole-IP
+   runs stopped (R-3).
+
+L2
+   ``signoff run signoff/array_core.toml`` at commit 4fa4566: the drawn array alone, with DRC,
+   LVS, extraction and 20 DNL seeds at each corner on the extracted netlist. SIGNOFF PASS
+   (doc/blocks/array_core.md).
+
+M4
+   The loop model, ``python3 model/run.py limit step startup loadreg second bench --cross
+   --phases 10`` on the RTL of commit 81d6d9e. Its tables are in doc/controller.md.
+
+H
+   Hand reruns of stopped whole-IP decks and of the crossings, on the schematic, named in
+   doc/failures/ip_timestep_newton.md and doc/crossings.md. R3-A to R3-E and T are hand runs of
+   the sign-off decks named there and in doc/failures/ip_run_time.md. XR2 is the second run of the
+   crossings (doc/crossings.md).
+
+S3
+   The sign-off run of the first landing (commit 6f11cd8, schematic, the controller before the
+   bracket search), kept where one of its figures is compared.
+
+CI time
+-------
+
+Run S5 was ``.ci/run`` on a fresh clone of commit 3e87603, with an empty HOME and shared/ beside
+it, on this 8-core machine with nothing else running, from 17:27:02 to 17:47:39 UTC. It exited 0
+after **20.6 minutes**. 105 tests passed with 1 listed miss (xfail), ``signoff run
+signoff/array_core.toml`` gave SIGNOFF PASS, and ``signoff run signoff/elbow_rail.toml`` gave
+SIGNOFF OPEN, with everything that failed on signoff/pending and no whole-IP run stopped.
+
+The simulation time below is taken from the run folders, from each run.sp to its last run.log
+write, with one ngspice thread a run and eight runs sharing the cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 10 15 15
+
+   * - configuration, bench
+     - runs
+     - core-minutes
+     - minutes a run
+   * - elbow_rail, loadreg
+     - 16
+     - 89.5
+     - 4.9 to 6.0
+   * - elbow_rail, step
+     - 3
+     - 16.1
+     - 5.1 to 5.6
+   * - elbow_rail, startup
+     - 4
+     - 15.4
+     - 3.6 to 4.1
+   * - elbow_rail, enable
+     - 3
+     - 8.4
+     - 2.7 to 2.9
+   * - elbow_rail, iq
+     - 1
+     - 3.0
+     - 3.0
+   * - elbow_rail, array (extracted)
+     - 61
+     - 5.3
+     - 0.07 to 0.15
+   * - elbow_rail, comp
+     - 3
+     - 0.6
+     - 0.2
+   * - elbow_rail, fault comp_clkd_stage_short (comp bench)
+     - 3
+     - 0.5
+     - 0.2
+   * - array_core, array (extracted, 60 DNL seeds)
+     - 60
+     - 6.6
+     - 0.08 to 0.21
+   * - all
+     -
+     - **145.4**
+     -
 
 The flow bench (OpenROAD, not a simulation) ran beside the simulations in about 3 minutes on one
-core (doc/failures/flow_route_time.md). Against the plan's 30 minutes and 180 core-minutes: met; on
+core (doc/failures/flow_route_time.md). This meets the plan's 30 minutes and 180 core-minutes. On
 a 2-core machine the simulations alone would take about 73 minutes, within CI's 120.
 
-What changed since S4 (78 minutes, about 387 core-minutes, commit c351b5e): the CLK breakpoints of
-R-3 (the Newton failures before each stop, and the near-stops of runs that ended, had cost about
-half of every whole-IP run); array_core less its shorted dummies for the whole-IP benches (13 %); the
-maximum step back to 2 ns (5 to 15 %); the flow from 18.7 to 3.0 minutes on one core. An earlier
-sign-off run of commit dcbc24f inside the same .ci/run (1 ns maximum step) took 26.2 minutes with
-186.5 core-minutes (loadreg 117.6), over the budget, which is why the maximum step was changed
-(doc/failures/ip_run_time.md).
+S4 took 78 minutes and about 387 core-minutes (commit c351b5e). Since then the CLK breakpoints of
+R-3 removed the Newton failures that had cost about half of every whole-IP run, array_core less
+its shorted dummies saved 13 %, the maximum step back at 2 ns saved 5 to 15 %, and the flow went
+from 18.7 to 3.0 minutes on one core. An earlier sign-off run of commit dcbc24f inside the same
+``.ci/run``, with a 1 ns maximum step, took 26.2 minutes and 186.5 core-minutes (loadreg 117.6),
+over the budget, which is why the maximum step was changed (doc/failures/ip_run_time.md).
+
+These times are for the walk of 2.5 us levels (18 us) and the step deck with its release (12 us).
+The settled walk (22 us) and the step without its release (9 us) are to be measured (R-23).

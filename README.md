@@ -74,7 +74,7 @@ at slow_cold 4.90 us; no search in steady state at 0.5 mA at every corner; EN lo
 CLKD running (20 edges in 2 us) at every corner; the step's VDROOP crossing 30.5 to 36.6 ns after
 the rising edge (rows 20 to 40); CLKD 1.70 to 2.88 ns after the slowest 1 mV decision; CLKU - CLKD
 4.83 to 8.34 ns; CLKU 7.85 to 13.50 ns after CLK; kick shift 0.75 mV. Every row, corner and sample
-of S5: [doc/datasheet_figures.md](doc/datasheet_figures.md); the review table:
+of S5: [doc/datasheet_figures.md](doc/datasheet_figures.md); the design review table:
 [doc/design_review.rst](doc/design_review.rst); the crossings of the corners (outside CI):
 [doc/crossings.md](doc/crossings.md).
 

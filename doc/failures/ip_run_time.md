@@ -17,8 +17,8 @@ choice that keeps SG13G2 runs from stopping on "timestep too small").
 longer the binding limit (about 20 % fewer points); `rshunt=1e12` on every run. Later the maximum
 step was set back to 1 ns (`tran 5n T 0 1n`) to keep runs from stopping on "timestep too small"
 (doc/failures/ip_timestep_mismatch.md), which costs some of that gain back. The run time stays
-above the plan's 4 minutes for the 18 us loadreg bench; the measured times are in the review table
-(DR-9) and the item stays open there.
+above the plan's 4 minutes for the 18 us loadreg bench; the measured times are in the design review table
+(doc/design_review.rst, DR-9) and the item stays open there.
 
 **Run S4 (commit ceba419): the runs took about twice as long again.** Each whole-IP run's minutes,
 from its run.sp to its last run.log write, eight runs sharing the 8 cores: loadreg 13.6 to 16.0
@@ -70,4 +70,4 @@ loadreg tt 1.3 V 386 s against 452 s, vout_err 14.506 against 14.492 mV, ripple 
 undershoot 134.13 against 134.14 mV, recovery 1.985 us both; iq at tt 220 against 229 s, 3.2944
 against 3.2899 uA (+0.14 %). The run times are taken under different loads, so the gain is read as
 5 to 15 %; the figures move in their fourth digit. Taken; what it does to the whole run is in the
-review table (CI time).
+design review table (doc/design_review.rst, CI time).
