@@ -1,49 +1,40 @@
-* comp: bench of sa_comp (StrongARM comparator, SR latch, CLKD/CLKU delay chain)
-* Offset by slow input ramps with a 10 kohm and a 0 ohm source on the same sample, kick shift,
-* decision time at 1 mV, CLKD and CLKU times, supply energy per 10 MHz period.
-* Runs, all in this one deck so that the mismatch sample stays the same (alterparam + reset):
-*   1 coarse: 0 ohm source, INP ramps up from -24 mV to +24 mV at 3 mV a period; the first flip sets vc
-*   2 fine:   0 ohm, vc-2.4 mV -> vc+2.4 mV at 0.6 mV a period, then down on a grid shifted by 0.3 mV
-*             (the two flips average to 0.15 mV resolution)                   (wrdata comp_r0.txt)
-*   3 fine:   10 kohm source, the same window around run 2's offset          (wrdata comp_r10k.txt)
-*             (a kick shift over ~2 mV leaves this window: no figure, the run fails)
-*   4 timing: 10 kohm, INP = offset -1, +1, -1, +1 mV on edges 1..4: tdec, CLKD, CLKU, energy
-* benches/comp_meas.py reads the two wrdata files and comp_timing.txt and prints offset_mv,
-* kick_shift_mv, tdec_ns (the slower sign), clkd_margin_ns and update_window_ns (CLKU - CLKD).
-* CLK rises (50 %) at 50 ns + k*100 ns; EN is low for edge 0 (no decision may happen) and rises at
-* 100 ns; INP changes at mid-period, so it is settled at each edge.
+* comp: sa_comp alone
 
-* rshunt (1 Tohm on every node, 1 pA at 1 V): without it single runs stopped on "timestep too small".
-* reltol 1e-4 here, tighter than the whole-IP runs' 1e-3: the offset is read to 0.15 mV.
+* rshunt (1 Tohm on every node, 1 pA at 1 V) keeps single runs from stopping on "timestep too
+* small". reltol is 1e-4, tighter than the whole-IP runs' 1e-3, because the offset is read to 0.15 mV.
 .option rshunt=1e12 reltol=1e-4 method=gear
 .param rs=10k vos=0 dv=0 amp=24m nup=16 ndn=0 tr=100n
 .param tper=100n
 
-* supply VIN through 1 ohm
+* Supply through 1 ohm
 vsup vddp 0 {vdd}
 rsup vddp vdd 1
-* clock: 10 MHz, 1 ns edges, through 50 ohm
+
+* Clock, rising at 50 ns + k x 100 ns
 vclk clks 0 pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
 rclk clks clk 50
-* EN from a flop: low for the first edge, then high, through 1 kohm with a 1 ns edge
+
+* EN low for the first edge, so no decision may happen there
 ven ens 0 pwl(0 0 100n 0 101n {vdd})
 ren ens en 1k
-* INP = vramp + vstep. vramp: vos-amp until tr, up to vos+amp over nup periods, a half step up, then
-* down at the same slope over ndn periods.
-* vstep: -dv, +dv, -dv, +dv on edges 1 to 4 (dv = 0 in the ramp runs).
+
+* INP = vramp + vstep, changing at mid-period. vramp: vos-amp until tr, up to vos+amp over nup
+* periods, a half step up, then down at the same slope over ndn periods. vstep: -dv, +dv, -dv, +dv
+* on edges 1 to 4.
 vramp inpr 0 pwl(0 {0.9+vos-amp} {tr} {0.9+vos-amp} {tr+nup*tper} {0.9+vos+amp}
 + {tr+nup*tper+1n} {0.9+vos+amp+amp/nup} {tr+(nup+ndn)*tper+1n} {0.9+vos+amp+amp/nup-2*amp*ndn/nup})
 vstep inps inpr pwl(0 {-dv} 200n {-dv} 201n {dv} 300n {dv} 301n {-dv} 400n {-dv} 401n {dv})
 rsrc inps inp {rs}
 cinp inp 0 1p
-* INN: VOUT, 0.9 V through the 0.1 ohm ESR onto 1 nF
+
+* INN as VOUT: 0.9 V through the ESR onto 1 nF
 vinn inns 0 0.9
 rinn inns inn 0.1
 cinn inn 0 1n
 
 xdut clk en inp inn q qb clkd clku vdd 0 sa_comp
 
-* loads: Q and QB each one sg13g2 input (~3 fF); CLKD and CLKU a few flop clock pins (~10 fF)
+* Loads: one sg13g2 input on Q and QB, a few flop clock pins on CLKD and CLKU
 cq q 0 3f
 cqb qb 0 3f
 cclkd clkd 0 10f
@@ -55,7 +46,9 @@ set wr_singlescale
 set wr_vecnames
 save v(clk) v(q) v(qb) v(inps) v(clkd) v(clku) v(vddp) i(vsup)
 
-* ---- run 1: coarse ramp, 0 ohm ----
+* Every run is in this one deck, so the mismatch sample stays the same (alterparam and reset).
+
+* Find the offset coarsely, 0 ohm, 3 mV a period
 alterparam rs=1m
 alterparam vos=0
 alterparam amp=24m
@@ -73,7 +66,7 @@ meas tran vf1 find v(inps) at=tf1
 * lag (0.15 mV) and up to ~0.5 mV more in the first periods of a run: estimate 1.9 mV below
 let vc = vf1 - 0.9 - 1.9m
 
-* ---- run 2: fine ramp, 0 ohm ----
+* Find it finely, 0 ohm, 0.6 mV a period up and back on a grid shifted by 0.3 mV
 alterparam vos=$&vc
 alterparam amp=2.4m
 alterparam nup=8
@@ -89,7 +82,8 @@ meas tran td2 when v(q)=$&vh2 fall=1 from=tu2
 meas tran vd2 find v(inps) at=td2
 let vos0 = (vu2 + vd2)/2 - 0.9
 
-* ---- run 3: fine ramp, 10 kohm, same window around run 2's offset ----
+* Repeat through 10 kohm in the same window; a kick shift over about 2 mV leaves the window, and
+* the run then gives no figure
 alterparam rs=10k
 alterparam vos=$&vos0
 reset
@@ -103,7 +97,7 @@ meas tran td3 when v(q)=$&vh3 fall=1 from=tu3
 meas tran vd3 find v(inps) at=td3
 let vos10 = (vu3 + vd3)/2 - 0.9
 
-* ---- run 4: timing and energy at the offset -1, +1, -1, +1 mV, 10 kohm ----
+* Time the decisions at the offset -1, +1, -1, +1 mV, 10 kohm; CLKD, CLKU and the energy
 alterparam vos=$&vos10
 alterparam dv=1m
 alterparam amp=0

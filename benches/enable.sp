@@ -1,13 +1,12 @@
-* enable: regulate at 0.5 mA, take EN low, let the load fall to 50 uA while disabled, then
-* enable again (a review case: EN low must give code 0 while CLKD keeps running). 10 us.
-* Prints code_off_max (largest code from 0.5 us after EN falls until EN rises again),
-* vout_off_max_v, reenable_us and reenable_err_mv (benches/ipmeas.py enable).
+* enable: EN low and high again under load
 .include ../spice/ctrl_cosim.spice
 .include ../spice/elbow_rail.spice
 .param tclk0=10n trst=0.2u ten=0.5u toff=4u tlight=4.5u ton=6u
 .include ip_stimulus.spice
-* The load falls from 0.5 mA to 50 uA while the IP is disabled.
+
+* Drop the load from 0.5 mA to 50 uA while EN is low
 Viprof iprof 0 pwl(0 0.45 {tlight} 0.45 {tlight+10n} 0)
+
 .control
 set num_threads=1
 set wr_singlescale

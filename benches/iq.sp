@@ -1,11 +1,12 @@
-* iq: the IP at the 50 uA load (the 18 kohm alone); mean current into its VSS pin, the
-* ground current, which holds no load current, over 5 us after start-up; 10 us.
-* Prints iq_ua (benches/ipmeas.py iq).
+* iq: ground current of the whole IP at 50 uA
 .include ../spice/ctrl_cosim.spice
 .include ../spice/elbow_rail.spice
 .param tclk0=10n trst=0.2u ten=0.5u toff=1 ton=2
 .include ip_stimulus.spice
+
+* No extra sink: the 18 kohm alone
 Viprof iprof 0 0
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,23 +1,8 @@
-* ctrl_cosim: the elbow-rail controller (rtl/elbow_rail_ctrl.sv) in ngspice, through d_cosim and a
-* Verilator library built by vlnggen (make build/cosim/elbow_rail_cosim.so). Supplied from VDD = VIN.
-*   CLKD  = clk_cap (decisions captured), CLKU = clk_upd (code and state update), RST_N, EN,
-*   UP, DROOP from the comparators; D7..D0 the code (bit i turns on 2^i units); CMP_EN gates the
-*   comparators' StrongARM clock.
-* Digital inputs: adc_bridges with thresholds at 0.4 / 0.6 of the corner's VIN ({vdd}), measured
-* against VSS. Digital outputs: dac_bridges to 0 / {vdd} with 100 ps edges, each through the drive
-* resistance of a sg13g2_buf_1 into the pin. Estimates from the kit's Liberty
-* (sg13g2_stdcell_typ_1p20V_25C.lib), slope of cell_rise / cell_fall against load:
-*   sg13g2_buf_1: 2.78 kohm rising, 2.22 kohm falling -> 2.5 kohm;
-*   sg13g2_dfrbp_1 D pin: 1.55 fF (the capture flop loading UP and DROOP);
-*   clock and reset pins: the input of a sg13g2_buf_1 at the clock-tree root, ~2 fF; RST_N drives
-*   two RESET_B pins (5.1 fF each), EN one D pin.
-* The R and C below stand for cell drive and pin capacitance, not for drawn devices.
-* The library path uses $ROOT, which signoff replaces by the project root (see doc/controller.md
-* for the include question); a plain ngspice run must substitute it.
+* ctrl_cosim: the controller through d_cosim
 
 .subckt ctrl_cosim CLKD CLKU RST_N EN UP DROOP D7 D6 D5 D4 D3 D2 D1 D0 CMP_EN VDD VSS
 
-* --- pin loads of the logic's inputs (Liberty input capacitances) ---
+* Pin loads (Liberty input capacitances)
 Cpin_up    UP    VSS 1.55f
 Cpin_droop DROOP VSS 1.55f
 Cpin_clkd  CLKD  VSS 2f
@@ -25,7 +10,7 @@ Cpin_clku  CLKU  VSS 2f
 Cpin_rst   RST_N VSS 10.3f
 Cpin_en    EN    VSS 1.55f
 
-* --- analog to digital: thresholds follow VIN ---
+* Input bridges, thresholds at VIN
 Ain_clkd  [%vd(CLKD VSS)]  [dclkd]  ctrl_in
 Ain_clku  [%vd(CLKU VSS)]  [dclku]  ctrl_in
 Ain_rst   [%vd(RST_N VSS)] [drst]   ctrl_in
@@ -34,12 +19,12 @@ Ain_up    [%vd(UP VSS)]    [dup]    ctrl_in
 Ain_droop [%vd(DROOP VSS)] [ddroop] ctrl_in
 .model ctrl_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p)
 
-* --- the controller: i = {droop, up, en, rst_n, clk_upd, clk_cap}, o = {cmp_en, d[7:0]};
-*     the first node of a vector is its most significant bit. delay: a flop's clock to Q.
+* Controller; a vector's first node is its most significant bit, delay a flop's clock to Q.
+* signoff replaces $ROOT by the project's root; a plain ngspice run must substitute it.
 Actrl [ddroop dup den drst dclku dclkd] [dcmp dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] ctrl_lib
 .model ctrl_lib d_cosim(simulation="$ROOT/build/cosim/elbow_rail_cosim.so" delay=300p)
 
-* --- digital to analog: 0 / VIN, 100 ps edges, through the buffer's drive ---
+* Output bridges through a sg13g2_buf_1's drive resistance
 Aout_cmp [dcmp] [%vd(ncmp VSS)] ctrl_out
 Aout_d7  [dd7]  [%vd(nd7 VSS)]  ctrl_out
 Aout_d6  [dd6]  [%vd(nd6 VSS)]  ctrl_out
