@@ -1,35 +1,5 @@
 #!/usr/bin/env python3
-"""Measurements of the array bench (benches/array.sp) on what its deck wrote in $SIGNOFF_DIR.
-
-Inputs (ngspice wrdata, one scale column and a header line):
-  array_code.txt    code 0..255 | I(VOUT source) [A] | V(VDD pin) | VIN, VOUT forced to 0.9 V
-  array_iv_cN.txt   VOUT        | I(VOUT source) [A] | V(VDD pin) | VIN, for N in IV_CODES
-The array's current is the current into the source that holds VOUT (positive when the array sources it).
-
-Figures printed (name = value):
-  ifs_ma      current at code 255, VOUT 0.9 V
-  ileak_ua    current at code 0 (all units off), VOUT 0.9 V
-  lsb_ua      end-point LSB: (I(255) - I(0)) / 255
-  dnl_lsb     worst |DNL| over the 255 steps, DNL_k = (I(k) - I(k-1)) / LSB - 1
-  dnl_code    the code k whose step (k-1 to k) has that worst |DNL|
-  inl_lsb     worst |INL| against the end-point line, INL_k = (I(k) - I(0)) / LSB - k
-  dnl127_lsb  DNL of the 127-to-128 step, signed (DR-8: printed for each seed)
-  gout_us     output conductance at code 255 around VOUT = 0.9 V, -dI/dVOUT, in uS
-              (least-squares slope over VOUT within GOUT_HALF_SPAN of 0.9 V)
-  i_unit_ua   mean unit current at VIN - VOUT = 0.2 V: I(255) / 255 there, interpolated on the
-              code-255 sweep
-Also writes array_iv.csv (code, vin_v, vout_v, vds_v, i_a) for the real-number model: every code at
-VOUT 0.9 V and the VOUT sweeps at IV_CODES.
-
-A mismatch sample (SIGNOFF_SEED set to its seed; empty or unset at nominal models) has no VOUT
-sweeps: the deck skips them, as they feed the model's nominal fit only (Design review, R-12). Its
-figures are those of the code sweep (ifs_ma, ileak_ua, lsb_ua, dnl_lsb, dnl_code, inl_lsb,
-dnl127_lsb), which every row on a sample uses; gout_us and i_unit_ua are nominal figures. At nominal
-models every sweep file is expected, and a missing one fails.
-
-Any missing or malformed input raises MeasError; main() then exits non-zero and prints no figure
-that it could not compute.
-"""
+"""Measurements of the array bench."""
 import os
 import sys
 

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the comp bench (benches/comp.sp): offset, kick shift and the slower decision.
-
-Reads from $SIGNOFF_DIR what the deck wrote:
-  comp_r10k.txt, comp_r0.txt  wrdata (one time column, header names) of v(clk), v(q), v(inps)
-                              over a slow ramp of INP up and back down, 10 kohm and 0 ohm source;
-  comp_timing.txt             'name = value' lines: tdec_up, tdec_dn (ns), clkd_ns.
-Prints name = value lines: offset_mv, offset_0ohm_mv, kick_shift_mv, hysteresis_mv, ramp_step_mv,
-tdec_ns, clkd_margin_ns, update_window_ns. Any missing or garbled input raises, and the script exits non-zero.
-"""
+"""Measurements of the comp bench."""
 import os
 import sys
 

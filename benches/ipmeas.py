@@ -1,22 +1,5 @@
 #!/usr/bin/env python3
-"""Measurements of the whole-IP benches (startup, loadreg, step, iq, enable).
-
-Each deck writes ip.txt into its run folder ($SIGNOFF_DIR) with `wrdata` (one time column,
-vector names in the header). This script reads it and prints `name = value` figures:
-
-    python3 benches/ipmeas.py BENCH [FILE]
-
-Every figure comes from the waveform; where one can't be computed (a missing or garbled file,
-a missing vector, no enable edge, no load step) the script exits non-zero and prints nothing
-for that bench, so the run fails rather than passing on a default.
-
-Definitions (Specification, "Binding rows"; Architecture, "Benches"):
-- mean: time-weighted (trapezoid) mean over a window, the waveform being non-uniformly sampled;
-- ripple: peak-to-peak over the same window;
-- settling: the last time in a span at which |VOUT - target| exceeds the band, less the span's
-  start; a waveform still outside the band at the span's end gives the whole span (a lower
-  bound) and settled_* = 0.
-"""
+"""Measurements of the whole-IP benches."""
 import math
 import os
 import sys
@@ -260,16 +243,16 @@ def step(d, vdd, before=1e-6, final=1e-6, allowance=2e-6):
     ups, downs = rising_edges(t, prof, half), falling_edges(t, prof, half)
     if len(ups) != 1 or len(downs) != 0:
         raise MeasureError("expected one load step up and nothing else")
-    # the edge starts 5 ns before its midpoint (10 ns edges)
+    # edge start, 5 ns before its midpoint
     ts, te = float(ups[0]) - 5e-9, float(t[-1])
-    # the final mean's window must begin after the recovery allowance
+    # final mean only after the recovery allowance
     if te - final < ts + allowance:
         raise MeasureError(f"the run ends {(te - ts) * 1e6:.3g} us after the step, too soon for the final mean")
     m0 = mean(t, v, ts - before, ts)
     mf = mean(t, v, te - final, te)
     vmin, _ = extremes(t, v, ts, te)
     rec, ok = settle_time(t, v, mf, BAND, ts, te)
-    # the crossing of VDROOP after the step, against the rising CLK edge before it (DR-6)
+    # VDROOP crossing against the rising CLK edge before it (DR-6)
     cross = falling_edges(t, v, VDROOP)
     cross = cross[cross > ts]
     out = common(d)
@@ -296,10 +279,9 @@ def iq(d, vdd, window=5e-6):
     if t0 <= enable_time(d, vdd):
         raise MeasureError("the run ends too soon after enable for the iq window")
     out = common(d)
-    # i(vvss) is the current from the IP's VSS pin through the 0 V meter to ground: positive
-    # when the IP sinks current into its ground pin.
+    # ground current, positive into the IP's VSS pin
     out["iq_ua"] = mean(t, ig, t0, t1) * 1e6
-    # VIN's source current is negative into the circuit by ngspice's convention.
+    # VIN's source current is negative by ngspice's convention
     out["iin_ua"] = -mean(t, vec(d, "i(vvin)"), t0, t1) * 1e6
     out["vout_err_mv"] = abs(mean(t, vec(d, "vout"), t0, t1) - VREF) * 1e3
     return out
@@ -316,7 +298,7 @@ def enable(d, vdd, settle=0.5e-6):
     off = (t >= toff + settle) & (t <= ton)
     if off.sum() < 2:
         raise MeasureError("no samples while disabled")
-    # CLKD must keep running while EN is low (a review case): count its edges there.
+    # CLKD edges while EN is low
     clkd_edges = rising_edges(t, vec(d, "v(xdut.clkd)"), vdd / 2)
     out = common(d)
     rec, ok = settle_time(t, v, VREF, BAND, ton, float(t[-1]))
@@ -347,6 +329,7 @@ def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in BENCHES:
         print(f"usage: {argv[0]} {{{'|'.join(BENCHES)}}} [FILE]", file=sys.stderr)
         return 2
+    # Print nothing unless every figure was computed, so a bad run fails rather than passes
     try:
         path = argv[2] if len(argv) == 3 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "ip.txt")
         figures = BENCHES[argv[1]](load(path), vdd_of_run())

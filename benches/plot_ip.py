@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Plot VOUT and the control word of a whole-IP run (ip.txt written by a bench deck).
-
-    python3 benches/plot_ip.py IP_TXT OUT_PNG TITLE
-
-Used by `make sim` and for the datasheet's plots; reads the same file as benches/ipmeas.py.
-"""
+"""Plot of a whole-IP run."""
 import os
 import sys
 

@@ -1,14 +1,4 @@
-# array_core layout: 255 binary-weighted sg13_lv_pmos units (W 1.0 L 1.8) on a 16 x 16 common-centroid
-# grid inside a ring of dummies, and the gate drivers of cells/gate_drv.sch in a column on the left.
-# Run by `make layout`: magic -dnull -noconsole -rcfile <kit magicrc> layout/array_core.tcl
-# Writes $::env(OUT)/array_core.gds. Devices come from the kit's Magic generator (sg13g2::*_draw).
-#
-# Layers: Metal1 device terminals, the n-well tie strip of each row (VIN) and the driver rails;
-# Metal2 the devices' own pads, the gate bus above the grid and the drivers' VSS spine;
-# Metal3 one gate line per bit and column, drain bars in the drivers;
-# Metal4 the VOUT strap of each row and the VOUT trunks and ring; the gate lines' channel to the drivers;
-# Metal5 the VIN strap of each row, the VIN trunks and ring, the drivers' VDD feeds.
-# Sizes (um). Straps: see doc/blocks/array_core.md (strap resistance, R-13).
+# array_core layout
 
 set out [expr {[info exists ::env(OUT)] ? $::env(OUT) : "build/layout"}]
 units microns

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""array_core's extracted netlist for the whole-IP benches: Magic's, less the shorted dummies.
-
-The drawn array has a ring of dummy units and one spare unit in its grid whose drain, gate, source
-and bulk are all tied to VIN (69 of its 413 transistors). A transistor whose four terminals are one
-net carries no current and moves no charge in any analysis, so it is dropped, as LVS drops it;
-every other device and every extracted capacitor is kept as Magic wrote it. Each PSP transistor costs the simulator the same
-whatever it carries, so the whole-IP runs are about 13 % faster for it (the iq deck at tt by hand,
-the same deck and comparator netlist both ways, eight other runs sharing the cores: 207 s against
-237 s, iq 3.2799 against 3.2781 uA; doc/failures/ip_run_time.md).
-
-Input: the netlist that `signoff extract` writes (build/extracted/array_core.spice). Output: the
-same with the shorted devices left out and a header that says so (generated: do not edit).
-Fails, writing nothing, on a missing or empty input, a file with no .subckt, a device line that
-cannot be read, or when nothing would be left.
-
-Run: python3 layout/pex_drop_shorted.py IN OUT
-"""
+"""Extracted array_core less its shorted dummies."""
 import sys
 
 
@@ -37,6 +21,7 @@ def drop_shorted(text):
             f = ln.split()
             if len(f) < 6:
                 raise ValueError(f"unreadable device line: {ln!r}")
+            # A device whose four terminals are one net carries nothing, and LVS drops it too.
             terminals = f[1:5]          # drain gate source bulk
             if len(set(terminals)) == 1:
                 dropped += 1

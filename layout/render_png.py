@@ -1,10 +1,9 @@
-# Renders build/layout/array_core.gds to doc/plots/array_core_layout.png (headless KLayout):
-#   klayout -zz -r layout/render_png.py
-# Layers shown: Activ, GatPoly, Metal1..Metal5 in the kit's layer numbers (layer/datatype 0).
+# Layout picture of array_core
 import pya
 
 GDS = "build/layout/array_core.gds"
 PNG = "doc/plots/array_core_layout.png"
+# Kit layer numbers, datatype 0
 LAYERS = [  # (layer, name, colour)
     (1, "Activ", 0x30a030), (5, "GatPoly", 0xd02020), (8, "Metal1", 0x4060ff),
     (10, "Metal2", 0xc040c0), (30, "Metal3", 0x20b0b0), (50, "Metal4", 0xe0a000),

@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""IR-drop part of array_core's DNL, from the drawn straps and trunks (Design review, R-13).
-
-Extraction is capacitance only, so the strap resistance is calculated here from the widths and
-lengths drawn by layout/array_core.tcl (the numbers below are copied from it) and the kit's sheet
-resistances (Metal4 and Metal5 0.088 ohm/sq typical, 0.103 at the high corner: the kit's Magic
-extraction rules, ihp-sg13g2-extract.tech).
-
-The network: each row's VIN strap (Metal5) and VOUT strap (Metal4), a node at every grid column,
-joined at both ends to the left and right trunks, which a bar below and a bar above join; the block
-is fed at its VDD and VOUT labels on the left trunks (the level above may feed it better, not
-worse). A unit that is on draws I0 + gs (V_source - VIN) + gd (V_drain - VOUT) (linearised about
-the bench's operating point: VIN 1.2 V, VOUT 0.9 V, gate at 0 V, tt, 27 C; single-unit ngspice op
-on the kit's models: I0 10.81 uA, gs 39.9 uS, gd -27.3 uS). The via stacks in each unit's own
-path (Via2 to Via4, 9 ohm a cut) are alike for every unit: they scale all units alike (a gain),
-not a DNL. The per-row Metal1 n-well tie strip, which also carries VIN, is left out (pessimistic).
-
-Prints the systematic DNL of every step (end-point LSB) and its worst, for both sheet resistances.
-Run: python3 layout/strap_ir.py
-"""
+"""IR-drop part of the array DNL."""
 import os
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")    # one core: a small solve
@@ -26,8 +8,9 @@ import numpy as np  # noqa: E402
 
 PX, PY, N = 3.2, 2.6, 18                 # column and row pitch, cells a side (grid + dummy ring)
 XR, YT = (N - 1) * PX, (N - 1) * PY
+# Unit current linearised about VIN 1.2 V, VOUT 0.9 V, gate at 0 V, tt, 27 C (ngspice op on one unit)
 I0, GS, GD = 10.81e-6, 39.9e-6, -27.3e-6
-# drawn (um): strap widths and centres (from the row's unit), trunk centres and widths, bar centres
+# Copy of what layout/array_core.tcl draws (um): strap widths and centres (from the row's unit), trunk centres and widths, bar centres
 # and heights; the feed's height on the left trunk
 NET = {
     "VIN": dict(w=2.39, dy=0.095, trunk_x=(-5.25, XR + 5.25), trunk_w=1.5, bar_y=(-5.25, YT + 4.95), bar_h=1.5),
@@ -120,6 +103,7 @@ def main():
         for r in range(16):
             counts[bitof(c, r)] = counts.get(bitof(c, r), 0) + 1
     assert all(counts[b] == 2 ** b for b in range(8)) and counts[None] == 1
+    # Metal4 and Metal5 sheet resistance, typical and high, from the kit's Magic extraction rules
     for label, rsh in (("typical, 0.088 ohm/sq", 0.088), ("high corner, 0.103 ohm/sq", 0.103)):
         vin_net, vout_net = Network(NET["VIN"], rsh), Network(NET["VOUT"], rsh)
         i = np.array([array_current(k, vin_net, vout_net) for k in range(256)])
