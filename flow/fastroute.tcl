@@ -1,8 +1,7 @@
-# Global-routing capacity of the controller's flow (flow/config.mk, FASTROUTE_TCL), in place of the
-# kit's. Metal2 carries every pin's via and its 0.72 um min-area landing, so it keeps 10 % for wires
-# and Metal3 half; the long runs go to Metal4 and 5. The kit's fastroute.tcl cuts each layer by 5 %:
-# half the wire went on Metal2, Metal4/5 stayed empty, and the detailed router spent its passes on
-# Metal2 shorts between wires and pin vias all over the core. doc/failures/flow_route_time.md.
+# Controller global-route capacities
+
+# Metal2 keeps 10 % of its capacity for wires and Metal3 half, because every pin's via and its min-area
+# landing sit on Metal2. With the kit's 5 % cut the detailed router spent its passes on Metal2 shorts.
 set_global_routing_layer_adjustment Metal2 0.9
 set_global_routing_layer_adjustment Metal3 0.5
 set_global_routing_layer_adjustment Metal4-Metal5 0.05

@@ -1,11 +1,5 @@
 #!/usr/bin/env bash
-# The controller through the kit's stock OpenROAD flow, then its figures:
-#   route_violations  violations after detailed routing (the router's last count)
-#   slack_slow_ns     worst setup or hold slack at the slow corner, 5% derate, routed parasitics
-#   slack_fast_ns     the same at the fast corner
-#   logic_power_uw    the controller's power at the typical corner (flow's activity defaults)
-# Each corner is timed alone, with only its Liberty loaded. A figure that can't be read
-# makes the script fail: nothing is printed as a default.
+# Controller through the stock OpenROAD flow
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 WORK=${FLOW_WORK:-$ROOT/build/flow}
@@ -15,6 +9,8 @@ cd "$WORK"
 export TMPDIR=/tmp   # yosys-abc hangs where TMPDIR is long
 NUM_CORES=${NUM_CORES:-$(nproc)}   # a NUM_CORES already set (a core share) is kept
 export NUM_CORES
+
+# Run the flow
 log=$WORK/flow.log
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" FLOW_DIR="$ROOT/flow" \
       WORK_HOME="$WORK" >"$log" 2>&1; then
@@ -34,6 +30,7 @@ viol=$(grep -o 'Number of violations = [0-9]*' "$logs/5_2_route.log" | tail -n 1
 echo "route_violations = $viol"
 
 plat=$FLOW_HOME/platforms/ihp-sg13g2/lib
+# Time each corner alone, with only its Liberty loaded
 sta_corner() {  # $1 = liberty file; prints the worst of setup and hold slack in ns
   openroad -no_init -exit <<TCL 2>&1 | tee -a "$WORK/sta.log" | sed -n 's/^SLACK //p'
 read_db $res/6_final.odb
@@ -56,7 +53,8 @@ done
 echo "slack_slow_ns = $slow"
 echo "slack_fast_ns = $fast"
 
-# report_power's Total row: internal, switching, leakage, total (W), share.
+# Report power at the typical corner with the flow's default activity; the Total row holds
+# internal, switching, leakage, total (W), share.
 pw=$(openroad -no_init -exit <<TCL 2>&1 | tee -a "$WORK/sta.log" | awk '$1 == "Total" && NF >= 5 {printf "%.4g", $5 * 1e6}'
 read_db $res/6_final.odb
 read_liberty $plat/sg13g2_stdcell_typ_1p20V_25C.lib
