@@ -1,16 +1,11 @@
-# elbow-rail: build, simulate and check.
-#   make build   netlists of the xschem leaves and the controller's Verilator library
-#   make sim     the whole regulator at the typical corner from reset (figures and a PNG)
-#   make check   the project's tests, then signoff run on each configuration in signoff/
-#   make layout  build/layout/array_core.gds, the drawn array_core (Magic)
-#   make crossings, make comp-noise   runs outside CI (doc/crossings.md, doc/blocks/sa_comp.md)
+# elbow-rail build and check
 
 SHELL       := /bin/bash
 PDK_ROOT    ?= /opt/pdk
 export PDK_ROOT
 export PDK  := ihp-sg13g2
 XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-# top_is_subckt: each leaf netlists as a .subckt; undo_type memory: safe for parallel runs.
+# Each leaf netlists as a .subckt; undo_type memory keeps parallel runs safe.
 XSCHEM      := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 PYTHON      ?= python3
 
@@ -26,13 +21,13 @@ cosim: $(COSIM_SO)
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR     := build/signoff/elbow_rail.sim.startup/spec/startup/tt
 
-# The main job: the whole regulator at the typical corner from reset, 0.5 mA.
+# Whole regulator at tt from reset, 0.5 mA
 sim: build
 	signoff sim signoff/elbow_rail.toml startup --corner tt
 	SIGNOFF_VDD=1.2 $(PYTHON) benches/plot_ip.py $(SIM_DIR)/ip.txt build/sim/startup_tt.png \
 	  "elbow_rail startup, tt, 0.5 mA (schematic, ngspice)"
 
-# The project's own tests (measurement scripts, controller), then sign-off on each configuration.
+# Project tests, then sign-off on each configuration
 test: build
 	$(PYTHON) -m pytest -q tests
 
@@ -49,27 +44,27 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	cd cells && $(XSCHEM) -o $(CURDIR)/build/cells -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
-# sa_comp is a leaf on its own.
+# sa_comp alone
 build/sa_comp.spice: build/cells/sa_comp.spice
 	cp $< $@
 
-# array_core: the SPICE level above its two leaves, with the leaves' netlists.
+# array_core with its two leaves
 build/array_core.spice: spice/array_core.spice build/cells/gate_drv.spice build/cells/pmos_array.spice
 	cat build/cells/gate_drv.spice build/cells/pmos_array.spice spice/array_core.spice > $@
 
-# The controller as a Verilator library for ngspice's d_cosim (vlnggen ends with 'quit' on a
-# failure and may still exit 0: the library's presence is checked).
+# Controller as a Verilator library for d_cosim. vlnggen may exit 0 after a failure, so the
+# library's presence is checked.
 $(COSIM_SO): rtl/elbow_rail_cosim.v rtl/elbow_rail_ctrl.sv
 	@mkdir -p build/cosim
 	rm -rf $@ build/cosim/elbow_rail_cosim_obj_dir
 	cd build/cosim && ngspice -b vlnggen ../../rtl/elbow_rail_cosim.v ../../rtl/elbow_rail_ctrl.sv > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	@test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
-# The loop model's records (limit cycle, ten step phases, start-up), from the model.
+# Loop model records
 model:
 	$(PYTHON) model/run.py && $(PYTHON) model/plot.py
 
-# The controller's reset test in Icarus: unknown outputs after reset.
+# Controller reset test in Icarus
 reset:
 	bash tests/logic/ctrl_reset.sh
 
@@ -77,8 +72,7 @@ clean:
 	rm -rf build
 
 # ---------------------------------------------------------------- layout (array_core, drawn)
-# The drawn array_core: layout/array_core.tcl places the kit's devices and wires them in Magic;
-# it writes build/layout/array_core.gds, which signoff/array_core.toml and elbow_rail.toml judge.
+# Drawn array_core
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 .PHONY: layout
 layout: build/layout/array_core.gds
@@ -88,8 +82,7 @@ build/layout/array_core.gds: layout/array_core.tcl
 	OUT=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/array_core.log 2>&1 \
 	  || { tail -20 build/layout/array_core.log; exit 1; }
 	@test -f $@ || { tail -20 build/layout/array_core.log; echo "magic wrote no $@"; exit 1; }
-# array_core as the whole-IP benches see it: Magic's extraction (signoff extract, on the block's own
-# configuration) less the dummies whose four terminals are one net (layout/pex_drop_shorted.py).
+# array_core for the whole-IP benches: the extraction less its shorted dummies
 .PHONY: pex
 pex: build/array_core.pex.spice
 build: pex
@@ -100,9 +93,9 @@ build/array_core.pex.spice: build/layout/array_core.gds build/array_core.spice l
 
 # ---------------------------------------------------------------- outside CI
 .PHONY: crossings comp-noise
-# Crossings of the corners, outside CI (benches/crossings.toml); results in doc/crossings.md.
+# Crossings of the corners (doc/crossings.md)
 crossings: build
 	bash benches/crossings.sh build/crossings 3
-# The comparator's input-referred noise estimate at tt (doc/blocks/sa_comp.md, "Noise").
+# Comparator noise estimate at tt (doc/blocks/sa_comp.md)
 comp-noise: build
 	signoff sim benches/crossings.toml comp_noise --corner tt --out build/comp_noise

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Write the datasheet's table of figures from a sign-off run.
-
-    python3 doc/make_datasheet.py SPEC_DIR "RUN LABEL" > doc/datasheet_figures.md
-
-SPEC_DIR is the spec/ folder a `signoff run` (or `signoff sim`) leaves, holding values.csv
-(row, where, value, unit, netlist). The rows' limits and words come from the sign-off
-configuration (signoff/elbow_rail.toml and the locked limits it includes). Each figure keeps its
-source as signoff printed it (schematic, extracted or model) and the label names the run.
-"""
+"""Datasheet table from a sign-off run."""
 import csv
 import os
 import sys
@@ -17,6 +9,7 @@ from collections import defaultdict
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 
+# Limits and words of the rows, from the sign-off configuration and the locked file it includes
 def rows_of_config():
     rows = {}
     for name in ("signoff/elbow_rail.limits.toml", "signoff/elbow_rail.toml"):
@@ -38,8 +31,9 @@ def limit_text(r):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__, file=sys.stderr)
+        print(f"usage: {argv[0]} SPEC_DIR 'RUN LABEL' > doc/datasheet_figures.md", file=sys.stderr)
         return 2
+    # SPEC_DIR is the spec/ folder that signoff run or signoff sim leaves
     path = os.path.join(argv[1], "values.csv")
     if not os.path.isfile(path):
         print(f"no {path}", file=sys.stderr)

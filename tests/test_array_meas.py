@@ -1,8 +1,4 @@
-"""Tests of benches/array_meas.py (the array bench's measurements).
-
-Known answers come from tests/cases/array_ideal (a synthetic array, see its make_case.py) and from
-signals built here; broken inputs from tests/cases/array_bad.
-"""
+"""Tests of the array bench measurements."""
 import os
 import shutil
 import subprocess

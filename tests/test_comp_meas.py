@@ -1,5 +1,4 @@
-"""Tests of benches/comp_meas.py (offset, kick shift, slower decision of the comp bench).
-Inputs: tests/cases/comp_ok*/ written by tests/cases/comp_make_cases.py (known answers there)."""
+"""Tests of the comp bench measurements."""
 import os
 import shutil
 import subprocess

@@ -1,4 +1,4 @@
-"""Tests of the whole-IP measurements (benches/ipmeas.py) on signals with known answers."""
+"""Tests of the whole-IP measurements."""
 import os
 import subprocess
 import sys

@@ -1,4 +1,4 @@
-"""The datasheet generator: one line per figure with its limit and source; missing input fails."""
+"""Tests of the datasheet generator."""
 import os
 import subprocess
 import sys

@@ -1,4 +1,4 @@
-"""Tests of layout/pex_drop_shorted.py: which devices go, what stays, and inputs that must fail."""
+"""Tests of pex_drop_shorted."""
 import os
 import subprocess
 import sys

@@ -1,4 +1,4 @@
-"""Tests of the strap calculation (layout/strap_ir.py) on cases with known answers."""
+"""Tests of the strap calculation."""
 import os
 import sys
 

@@ -1,20 +1,13 @@
 #!/usr/bin/env python3
-"""Writes the synthetic inputs of tests/test_comp_meas.py (run once; the files are committed).
-
-A comparator model with a known offset decides on each rising CLK edge (10 MHz, 1.2 V):
-Q takes (INP - 0.9 V > offset) 1 ns after the edge and holds it. INP steps at mid-period,
--2 mV to +2 mV and back in 0.5 mV steps, as the bench's fine ramp does.
-  comp_ok/        offset +1.3 mV with the 10 kohm source, +0.4 mV with 0 ohm; tdec_up 1.2 > tdec_dn 0.9
-  comp_ok_swapped/ the same, tdec_up 0.9 < tdec_dn 1.2 (the worst must not depend on the order)
-Expected: offset_mv = 1.25 (flips at 1.0/1.5 mV each way), offset_0ohm_mv = 0.25, kick_shift_mv = 1.0,
-tdec_ns = 1.2, clkd_margin_ns = 4.0 - 1.2 = 2.8, update_window_ns = 10.5 - 4.0 = 6.5.
-"""
+"""Synthetic comp bench outputs."""
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 VDD, T = 1.2, 100e-9
 
 
+# A comparator with a known offset decides 1 ns after each rising CLK edge and holds Q; INP steps at
+# mid-period from -2 to +2 mV and back in 0.5 mV steps, as the bench's fine ramp does.
 def wave(offset, path):
     vins = [-2e-3 + 0.5e-3 * k for k in range(9)] + [2e-3 - 0.5e-3 * k for k in range(1, 9)]
     rows = []
@@ -41,6 +34,9 @@ def timing(up, dn, path):
         f.write("tdec_up = %.6e\ntdec_dn = %.6e\nclkd_ns = %.6e\nclku_ns = %.6e\n" % (up, dn, 4.0, 10.5))
 
 
+# Offsets 1.3 mV (10 kohm) and 0.4 mV (0 ohm) flip between 1.0 and 1.5 mV and between 0 and 0.5 mV,
+# so offset_mv is 1.25, offset_0ohm_mv 0.25 and kick_shift_mv 1.0. tdec_ns is 1.2 whichever sign is
+# slower, clkd_margin_ns 4.0 - 1.2 = 2.8 and update_window_ns 10.5 - 4.0 = 6.5.
 for name, up, dn in (("comp_ok", 1.2, 0.9), ("comp_ok_swapped", 0.9, 1.2)):
     d = os.path.join(HERE, name)
     os.makedirs(d, exist_ok=True)

@@ -1,31 +1,30 @@
-* ctrl_cosim in ngspice: reset, search up, enable low (tests/test_ctrl_cosim.py runs this deck).
-* The controller alone: clocks CLKD and CLKU at 10 MHz with 1 ns edges through 50 ohm (CLKU 6 ns
-* after CLKD), RST_N and EN through 1 kohm with 1 ns edges, UP and DROOP held high (VOUT far below
-* VREF, as at start-up) through 1 kohm, each as a comparator's latch would drive them.
-*   0.0-0.3 us  RST_N low            -> code 0, CMP_EN low
-*   0.3 us      RST_N released       -> start-up search: 64, then +32 every 16 held periods (DROOP never clears)
-*   4.0 us      EN low, CLKD running -> code 0 within a few periods, CMP_EN low
-*   5.5 us      EN high again        -> the search starts again from code 0
-* The test reads the wrdata file and decodes the code from D7..D0.
+* ctrl_cosim alone: reset, search, enable
 .param vdd=1.2
 .include ctrl_cosim.spice
 
 Vvdd vdd 0 {vdd}
+
+* CLKD and CLKU 6 ns apart, through 50 ohm
 Vclkd clkd_s 0 pulse(0 {vdd} 6n 1n 1n 49n 100n)
 Rclkd clkd_s clkd 50
 Vclku clku_s 0 pulse(0 {vdd} 12n 1n 1n 49n 100n)
 Rclku clku_s clku 50
+
+* RST_N released at 0.3 us; EN low from 4 to 5.5 us
 Vrst rst_s 0 pwl(0 0 0.3u 0 0.301u {vdd})
 Rrst rst_s rst_n 1k
 Ven en_s 0 pwl(0 {vdd} 4u {vdd} 4.001u 0 5.5u 0 5.501u {vdd})
 Ren en_s en 1k
+
+* UP and DROOP held high, VOUT far below VREF as at start-up
 Vup up_s 0 {vdd}
 Rup up_s up 1k
 Vdroop droop_s 0 {vdd}
 Rdroop droop_s droop 1k
 
 xctrl clkd clku rst_n en up droop d7 d6 d5 d4 d3 d2 d1 d0 cmp_en vdd 0 ctrl_cosim
-* each output drives a gate-driver input (estimate)
+
+* Gate-driver input on each output (estimate)
 Cl7 d7 0 5f
 Cl6 d6 0 5f
 Cl5 d5 0 5f

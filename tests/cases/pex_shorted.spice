@@ -1,5 +1,7 @@
-* test case for layout/pex_drop_shorted.py (written for the test): two working units, one shorted
-* dummy, a dummy with only three terminals on one net, a capacitor and a continuation line
+* pex_drop_shorted test netlist
+
+* Two working units, a shorted dummy, a dummy with three terminals on one net, capacitors and a
+* continuation line
 .subckt arr G VOUT VDD
 X0 VDD G VOUT VDD sg13_lv_pmos w=1u l=1.8u
 X1 VDD G VOUT VDD sg13_lv_pmos

@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""Writes broken versions of the array bench's files, each from tests/cases/array_ideal with one fault.
-
-Each must make benches/array_meas.py fail (MeasError, non-zero exit):
-  code_text.txt    a current replaced by text
-  code_nan.txt     a current replaced by nan
-  code_short.txt   the last code (255) missing
-  code_header.txt  the v(vin_src) column missing
-  code_order.txt   codes 100 and 101 swapped
-  code_flipped.txt every current negated (full scale below code 0: no LSB)
-  iv255_narrow.txt code-255 sweep stops at VOUT 0.95 V: VIN - 0.2 V = 1.0 V lies outside it
-Run after ../array_ideal/make_case.py: python3 tests/cases/array_bad/make_case.py
-"""
+"""Broken array bench outputs."""
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -27,6 +16,8 @@ def put(name, ls):
         f.writelines(ls)
 
 
+# Each file is one from array_ideal with one fault, and each must make benches/array_meas.py fail.
+# Run array_ideal/make_case.py first.
 def main():
     code = lines("array_code.txt")
     hdr, rows = code[0], code[1:]
@@ -36,18 +27,23 @@ def main():
         r[col] = text
         return " " + "  ".join(r) + " \n"
 
+    # a current as text, as nan; code 255 missing; v(vin_src) missing; codes 100 and 101 swapped
     put("code_text.txt", [hdr] + rows[:50] + [edit(50, 1, "abc")] + rows[51:])
     put("code_nan.txt", [hdr] + rows[:50] + [edit(50, 1, "nan")] + rows[51:])
     put("code_short.txt", [hdr] + rows[:255])
     put("code_header.txt", [hdr.replace("v(vin_src)", "")] +
         [" " + "  ".join(r.split()[:3]) + " \n" for r in rows])
     put("code_order.txt", [hdr] + rows[:100] + [rows[101], rows[100]] + rows[102:])
+
+    # every current negated, so full scale lies below code 0 and there is no LSB
     flipped = []
     for r in rows:
         f = r.split()
         f[1] = "%.10e" % (-float(f[1]))
         flipped.append(" " + "  ".join(f) + " \n")
     put("code_flipped.txt", [hdr] + flipped)
+
+    # code-255 sweep cut at VOUT 0.95 V, so VIN - 0.2 V = 1.0 V lies outside it
     iv = lines("array_iv_c255.txt")
     put("iv255_narrow.txt", [iv[0]] + [r for r in iv[1:] if float(r.split()[0]) <= 0.95 + 1e-9])
 

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the array bench's output files for a synthetic array with known figures (ngspice wrdata format).
-
-The array: I(k) = 10 nA + k * 8 uA, plus 2.4 uA (0.3 of 8 uA) once bit 7 is on (k >= 128);
-VIN = 1.2 V, VDD pin = VIN - I * 1 ohm. VOUT sweeps: I = I(k) - 50 uS * (VOUT - 0.9 V).
-Known answers (checked in tests/test_array_meas.py): LSB = 8 uA + 2.4 uA / 255, DNL(127->128) = +0.29847,
-every other step -0.0011751, worst |INL| 0.14924 (code 127), full scale 2.04241 mA, leakage 0.01 uA,
-gout 50 uS, unit current at VOUT = 1.0 V: (I(255) - 5 uA) / 255 = 7.98984 uA.
-Run from anywhere: python3 tests/cases/array_ideal/make_case.py
-"""
+"""Synthetic array bench outputs with known figures."""
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -15,6 +7,10 @@ VIN = 1.2
 G = 50e-6
 
 
+# I(k) = 10 nA + k x 8 uA, plus 2.4 uA once bit 7 is on; VDD pin = VIN - I x 1 ohm; VOUT sweeps lose
+# 50 uS. Known answers (tests/test_array_meas.py): LSB 8 uA + 2.4 uA / 255, DNL(127->128) +0.29847,
+# every other step -0.0011751, worst |INL| 0.14924 at code 127, full scale 2.04241 mA, leakage
+# 0.01 uA, gout 50 uS, unit current at VOUT 1.0 V (I(255) - 5 uA) / 255 = 7.98984 uA.
 def i_code(k):
     return 10e-9 + k * 8e-6 + (2.4e-6 if k >= 128 else 0.0)
 
