@@ -64,6 +64,15 @@ $(COSIM_SO): rtl/elbow_rail_cosim.v rtl/elbow_rail_ctrl.sv
 model:
 	$(PYTHON) model/run.py && $(PYTHON) model/plot.py
 
+# Loop model's corner table from the model_blocks bench, one run at a time
+FIT_CORNERS := tt slow_cold fast_hot
+.PHONY: model-fits
+model-fits: build
+	rm -rf build/fits
+	set -e; for c in $(FIT_CORNERS); do signoff sim signoff/elbow_rail.toml model_blocks --corner $$c --out build/fits/$$c; done
+	signoff sim benches/crossings.toml model_blocks --corner ff_cold_high --out build/fits/ff_cold_high
+	$(PYTHON) model/collect_fits.py build/fits > model/fits.csv.new && mv model/fits.csv.new model/fits.csv
+
 # Controller reset test in Icarus
 reset:
 	bash tests/logic/ctrl_reset.sh

@@ -23,6 +23,9 @@ T_DRV_NS = 1.5  # d_cosim's 0.3 ns, the buffer's drive into the drivers, the dri
 # the step deck's stimulus: first CLK edge, reset release, enable
 TCLK0_NS, TRST_NS, TEN_NS = 10.0, 200.0, 500.0
 PRE_NS = 1000.0
+# the prediction's step from 50 to 500 uA, placed so that VOUT crosses VDROOP about 30 ns after
+# a rising CLK edge (the first at 10 ns)
+PRED_STEP_NS = 7968.0
 
 
 class BenchError(Exception):
@@ -162,42 +165,71 @@ def model_step(params, step, work):
     return undershoot_mv(t, v, step["t_step"], step["t_end"])
 
 
-def main():
+def block_figures(vin, env, work):
+    """The array fit and the comparator's timing at one VIN."""
+    tag = f"{vin:g}".replace(".", "v")
+    _, folder = simulate(f"array_{tag}", os.path.join(HERE, "array.sp"), ["benches/array_meas.py"], vin, env, work)
+    params = dict(array_fit(folder), vin=vin)
+    comp, _ = simulate(f"comp_{tag}", os.path.join(HERE, "comp.sp"), ["benches/comp_meas.py"], vin, env, work)
+    for key in ("tdec_ns", "clkd_margin_ns", "update_window_ns"):
+        if key not in comp:
+            raise BenchError(f"comp bench printed no {key}")
+    t_cap = comp["tdec_ns"] + comp["clkd_margin_ns"]
+    params.update(t_dec=comp["tdec_ns"], t_cap=t_cap, t_upd=t_cap + comp["update_window_ns"], t_drv=T_DRV_NS)
+    params["lsb_ua"] = 1e6 * float(unit_current(vin - 0.9, params["k_ua_v2"], params["vov"]))
+    return params
+
+
+def model_args(params):
+    return {k: v for k, v in params.items() if k not in ("fit_resid_ua", "lsb_ua")}
+
+
+def blocks(env, work, vdd):
+    """Block figures at both ends of VIN and the corner's own, and the model's step prediction."""
+    rows = [block_figures(v, env, work) for v in sorted({1.1, 1.3, vdd})]
+    with open(os.path.join(work, "model_params.csv"), "w") as f:
+        keys = ["corner"] + list(rows[0])
+        f.write(",".join(keys) + "\n")
+        for r in rows:
+            f.write(",".join([env.get("SIGNOFF_CORNER", "")] + [f"{r[k]:.6g}" for k in keys[1:]]) + "\n")
+    own = [r for r in rows if r["vin"] == vdd][0]
+    step = dict(t_step=PRED_STEP_NS, t_end=PRED_STEP_NS + 4000.0, i0_ua=0.0, i1_ua=450.0)
+    figures = {f"lsb_ua_{r['vin']:g}".replace(".", "v"): r["lsb_ua"] for r in rows}
+    figures.update(t_dec_ns=own["t_dec"], t_cap_ns=own["t_cap"], t_upd_ns=own["t_upd"],
+                   fit_resid_ua=max(r["fit_resid_ua"] for r in rows),
+                   undershoot_pred_mv=model_step(model_args(own), step, work))
+    return figures
+
+
+def compare(env, work, vdd):
+    """The transistor step and the model at the same phase, parameters from the blocks at this corner."""
+    params = block_figures(vdd, env, work)
+    _, folder = simulate("step", os.path.join(HERE, "step.sp"), ["benches/ipmeas.py", "step"], vdd, env, work)
+    step = transistor_step(folder, vdd)
+    model = model_step(model_args(params), step, work)
+    return dict(lsb_ua=params["lsb_ua"], t_dec_ns=params["t_dec"], t_cap_ns=params["t_cap"],
+                t_upd_ns=params["t_upd"], undershoot_tr_mv=step["undershoot_mv"], undershoot_model_mv=model,
+                undershoot_error_pct=100.0 * abs(model - step["undershoot_mv"]) / step["undershoot_mv"])
+
+
+MODES = {"blocks": blocks, "compare": compare}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in MODES:
+        raise BenchError(f"usage: {argv[0]} {{{'|'.join(MODES)}}}")
     env = dict(os.environ)
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT"):
         if not env.get(key):
             raise BenchError(f"{key} is not set")
-    work, vdd = env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"])
-
-    # fit the array at the corner's VIN
-    _, folder = simulate("array", os.path.join(HERE, "array.sp"), ["benches/array_meas.py"], vdd, env, work)
-    params = dict(array_fit(folder), vin=vdd)
-
-    # take the comparator's timing
-    comp, _ = simulate("comp", os.path.join(HERE, "comp.sp"), ["benches/comp_meas.py"], vdd, env, work)
-    for key in ("tdec_ns", "clkd_margin_ns", "update_window_ns"):
-        if key not in comp:
-            raise BenchError(f"comp bench printed no {key}")
-    params.update(t_dec=comp["tdec_ns"], t_cap=comp["tdec_ns"] + comp["clkd_margin_ns"],
-                  t_upd=comp["tdec_ns"] + comp["clkd_margin_ns"] + comp["update_window_ns"], t_drv=T_DRV_NS)
-
-    # the step on transistors, then in the model
-    _, folder = simulate("step", os.path.join(HERE, "step.sp"), ["benches/ipmeas.py", "step"], vdd, env, work)
-    step = transistor_step(folder, vdd)
-    model = model_step(params, step, work)
-
-    figures = dict(params, lsb_ua=1e6 * float(unit_current(vdd - 0.9, params["k_ua_v2"], params["vov"])),
-                   undershoot_tr_mv=step["undershoot_mv"], undershoot_model_mv=model,
-                   undershoot_error_pct=100.0 * abs(model - step["undershoot_mv"]) / step["undershoot_mv"])
-    with open(os.path.join(work, "model_params.txt"), "w") as f:
-        f.write("".join(f"{k} = {v:.6g}\n" for k, v in params.items()))
+    figures = MODES[argv[1]](env, env["SIGNOFF_DIR"], float(env["SIGNOFF_VDD"]))
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (BenchError, array_meas.MeasError, comp_meas.MeasError, ipmeas.MeasureError, OSError, ValueError,
             RuntimeError) as e:
         sys.exit(f"model bench: {e}")

@@ -19,12 +19,15 @@ module elbow_rail_loop;
   localparam real V_DROOP = 0.87;
   localparam real T_EDGE = 10.0;  // load step edge
   localparam real TRACE_NS = 2.0;
-  localparam int NSTEP = 9;
+  localparam int NSTEP = 40;
 
   // run parameters (plusargs)
   real k_ua_v2 = 61.5, vov = 0.732, vin = 1.2, leak_na = 0.01;
   real t_dec = 1.8, t_cap = 3.9, t_upd = 10.3, t_drv = 1.5, off_reg_mv = 0.0, off_droop_mv = 0.0;
   real phase_ns = 0.0, t_rst_ns = 200.0, t_en_ns = 500.0, t_end_ns = 20000.0;
+  real t_en_off_ns = 1.0e12, t_en_on_ns = 1.0e12, t_rst_off_ns = 1.0e12, t_rst_on_ns = 1.0e12;
+  string vcd = "";
+  real t_vcd_ns = 0.0;
   real i0_ua = 0.0;
   real ts_ns[1:NSTEP], is_ua[0:NSTEP];
   string trace = "loop_trace.txt";
@@ -70,14 +73,15 @@ module elbow_rail_loop;
     return (e - 1.0) / (e + 1.0);
   endfunction
 
-  // sink: piecewise constant with linear edges
+  // sink: piecewise constant with linear edges, steps in time order
   function automatic real i_sink(input real tn);
     real i;
     i = is_ua[0];
-    for (int k = 1; k <= NSTEP; k++)
-      if (tn >= ts_ns[k])
-        i = (tn >= ts_ns[k] + T_EDGE) ? is_ua[k]
-            : is_ua[k-1] + (is_ua[k] - is_ua[k-1]) * (tn - ts_ns[k]) / T_EDGE;
+    for (int k = 1; k <= NSTEP; k++) begin
+      if (tn < ts_ns[k]) break;
+      i = (tn >= ts_ns[k] + T_EDGE) ? is_ua[k]
+          : is_ua[k-1] + (is_ua[k] - is_ua[k-1]) * (tn - ts_ns[k]) / T_EDGE;
+    end
     return i * 1.0e-6;
   endfunction
 
@@ -114,6 +118,12 @@ module elbow_rail_loop;
     void'($value$plusargs("t_en_ns=%f", t_en_ns));
     void'($value$plusargs("t_end_ns=%f", t_end_ns));
     void'($value$plusargs("i0_ua=%f", i0_ua));
+    void'($value$plusargs("t_en_off_ns=%f", t_en_off_ns));
+    void'($value$plusargs("t_en_on_ns=%f", t_en_on_ns));
+    void'($value$plusargs("t_rst_off_ns=%f", t_rst_off_ns));
+    void'($value$plusargs("t_rst_on_ns=%f", t_rst_on_ns));
+    void'($value$plusargs("vcd=%s", vcd));
+    void'($value$plusargs("t_vcd_ns=%f", t_vcd_ns));
     is_ua[0] = i0_ua;
     for (int k = 1; k <= NSTEP; k++) begin
       string a;
@@ -149,8 +159,27 @@ module elbow_rail_loop;
     end
   end
 
-  initial #(t_rst_ns) rst_n = 1'b1;
-  initial #(t_en_ns) en = 1'b1;
+  // reset and enable, each with one optional low pulse later in the run
+  initial begin
+    #(t_rst_ns) rst_n = 1'b1;
+    #(t_rst_off_ns - t_rst_ns) rst_n = 1'b0;
+    #(t_rst_on_ns - t_rst_off_ns) rst_n = 1'b1;
+  end
+  initial begin
+    #(t_en_ns) en = 1'b1;
+    #(t_en_off_ns - t_en_ns) en = 1'b0;
+    #(t_en_on_ns - t_en_off_ns) en = 1'b1;
+  end
+
+  // controller activity for the flow's power report
+  initial begin
+    #1;
+    if (vcd != "") begin
+      #(t_vcd_ns - 1.0);
+      $dumpfile(vcd);
+      $dumpvars(0, dut);
+    end
+  end
 
   // forward Euler on the capacitor voltage
   initial begin : integrate

@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""Controller logic bench"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import run  # noqa: E402
+
+CHECKS = os.path.join(run.ROOT, "model", "elbow_rail_checks.sv")
+FIGURES = ["off_code", "wraps", "saturation_lost", "droops_unanswered", "level_mean", "level_ripple",
+           "level_search"]
+# a long load profile: fixed-seed levels of 4 us among the specification's loads
+PROFILE_LOADS = [500, 50, 1000, 100, 750, 250, 50, 1000, 500, 100, 250, 750, 1000, 50, 500, 100, 750,
+                 250, 1000, 100, 50, 750, 500, 250, 50, 1000, 250, 100, 500, 750, 50, 1000, 100, 250,
+                 750, 500, 50, 500, 1000]
+
+
+def scenarios():
+    """(name, case, plusargs) of every run."""
+    tt = "tt_1.2"
+    # steady state at each load, judged over the last 10 us of 20
+    for load in run.LOADS_UA:
+        for case in ("slow_cold_1.1", tt, "fast_hot_1.3"):
+            yield f"steady_{case}_{load}ua", case, dict(i0_ua=load - run.R_LOAD_UA, t_end_ns=20000.0,
+                                                         t_judge_ns=10000.0, t_first_ns=20000.0)
+    # the step at ten phases: every droop answered
+    for ph in run.PHASES:
+        yield f"step_{tt}_ph{ph:g}", tt, dict(i0_ua=0.0, t_end_ns=16000.0,
+                                             **run.steps_args([(12000.0 + ph, 500)]))
+    # EN low for 2 us under 1 mA, then RST_N pulsed
+    yield "enable_reset", "slow_cold_1.1", dict(i0_ua=950.0, t_en_off_ns=10000.0, t_en_on_ns=12000.0,
+                                                t_rst_off_ns=20000.0, t_rst_on_ns=20500.0, t_end_ns=30000.0)
+    # overload and injection: the code saturates and holds at 255 and at 0
+    yield "overload", "slow_cold_1.1", dict(i0_ua=2500.0, t_full_ns=16000.0, t_end_ns=20000.0)
+    yield "injection", "fast_hot_1.3", dict(i0_ua=450.0, t_end_ns=16000.0, t_zero_ns=11000.0,
+                                            **run.steps_args([(8000.0, -400)]))
+    # the long load profile at both ends of VIN
+    steps = [(6000.0 + 4000.0 * k, load) for k, load in enumerate(PROFILE_LOADS)]
+    for case in ("slow_cold_1.3", "fast_hot_1.1"):
+        yield f"profile_{case}", case, dict(i0_ua=0.0, t_end_ns=steps[-1][0] + 4000.0, **run.steps_args(steps))
+
+
+def compile_bench(out, rtl, defines):
+    vvp = os.path.join(out, "logic.vvp")
+    cmd = (["iverilog", "-g2012", "-o", vvp, "-s", "elbow_rail_loop", "-s", "elbow_rail_checks"]
+           + [f"-D{d}" for d in defines] + [run.MODEL, CHECKS, rtl])
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode != 0 or not os.path.exists(vvp):
+        sys.exit(f"logic bench: compile failed: {' '.join(cmd)}\n{r.stdout}{r.stderr}")
+    return vvp
+
+
+def run_one(vvp, out, name, case, args):
+    plus = dict(run.corner_args(case), **args)
+    cmd = ["vvp", "-n", vvp] + [f"+{k}={v}" for k, v in plus.items()] + [f"+trace={os.path.join(out, name)}.txt"]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    with open(os.path.join(out, name + ".log"), "w") as f:
+        f.write(r.stdout + r.stderr)
+    if r.returncode != 0:
+        raise RuntimeError(f"{name}: vvp failed ({r.returncode})")
+    got = dict(re.findall(r"^(\w+) = (\d+)$", r.stdout, re.M))
+    missing = [k for k in FIGURES + ["levels", "droops"] if k not in got]
+    if missing:
+        raise RuntimeError(f"{name}: no figure {missing}")
+    return {k: int(v) for k, v in got.items()}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="Self-checking runs of the controller in the loop model.")
+    ap.add_argument("--rtl", default=run.RTL)
+    ap.add_argument("-D", dest="defines", action="append", default=[])
+    ap.add_argument("--out", default=os.path.join(run.ROOT, "build", "logic_bench"))
+    ap.add_argument("--vcd", help="also write the controller's activity in steady regulation at 50 uA, tt")
+    a = ap.parse_args(argv)
+    os.makedirs(a.out, exist_ok=True)
+    vvp = compile_bench(a.out, a.rtl, a.defines)
+    total = {k: 0 for k in FIGURES}
+    levels = droops = 0
+    for name, case, args in scenarios():
+        try:
+            got = run_one(vvp, a.out, name, case, args)
+        except RuntimeError as e:
+            sys.exit(f"logic bench: {e}")
+        bad = {k: got[k] for k in FIGURES if got[k]}
+        print(f"# {name}: {got['levels']} levels, {got['droops']} droops" + (f", failed {bad}" if bad else ""),
+              file=sys.stderr, flush=True)
+        for k in FIGURES:
+            total[k] += got[k]
+        levels += got["levels"]
+        droops += got["droops"]
+    if a.vcd:
+        run_one(vvp, a.out, "vcd_tt_50ua", "tt_1.2", dict(i0_ua=0.0, t_end_ns=20000.0, t_judge_ns=10000.0,
+                                                          t_first_ns=20000.0, vcd=a.vcd, t_vcd_ns=10000.0))
+    for k in FIGURES:
+        print(f"{k} = {total[k]}")
+    print(f"levels_judged = {levels}")
+    print(f"droops_checked = {droops}")
+    print(f"failures = {sum(total.values())}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
