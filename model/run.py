@@ -18,38 +18,28 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model", "elbow_rail_loop.sv")
 RTL = os.path.join(ROOT, "rtl", "elbow_rail_ctrl.sv")
 
-# Block figures at each corner (schematic): the comparator's decision and the CLKD and CLKU taps
-# after CLK from the comp bench at the corner's own VIN; t_drv is d_cosim's 0.3 ns, the buffer's
-# drive into the drivers and the drivers' 0.65 ns; leakage a unit from the array bench.
-TIMING = {
-    "slow_cold": dict(leak_na=0.01, t_dec=2.3, t_cap=5.2, t_upd=13.5, t_drv=1.5),
-    "tt": dict(leak_na=0.05, t_dec=1.8, t_cap=3.9, t_upd=10.3, t_drv=1.5),
-    "fast_hot": dict(leak_na=0.25, t_dec=1.3, t_cap=3.0, t_upd=7.9, t_drv=1.5),
-    "ff_cold": dict(leak_na=0.05, t_dec=1.3, t_cap=3.0, t_upd=7.9, t_drv=1.5),
-}
-# Unit fit I = K (Vov v - v^2 / 2), v = VIN - VOUT, to the array bench's I(code 128, VOUT 0.6 to
-# 1.1 V) at each (corner, VIN): (K uA/V^2, Vov V). Each VIN has its own fit because shifting Vov
-# with VIN alone is 5 to 12 % off the bench.
-FITS = {
-    ("slow_cold", 1.1): (88.1, 0.552), ("slow_cold", 1.3): (83.5, 0.720),
-    ("tt", 1.1): (64.7, 0.637), ("tt", 1.2): (61.5, 0.732), ("tt", 1.3): (60.0, 0.818),
-    ("fast_hot", 1.1): (49.8, 0.734), ("fast_hot", 1.3): (45.8, 0.922),
-    ("ff_cold", 1.1): (78.0, 0.668), ("ff_cold", 1.3): (70.6, 0.854),
-}
+FITS_CSV = os.path.join(ROOT, "model", "fits.csv")
+ORDER = [("slow_cold", 1.1), ("slow_cold", 1.3), ("tt", 1.1), ("tt", 1.2), ("tt", 1.3), ("fast_hot", 1.1),
+         ("fast_hot", 1.3), ("ff_cold", 1.1), ("ff_cold", 1.3)]
+NUMBERS = ["k_ua_v2", "vov", "leak_na", "t_dec", "t_cap", "t_upd", "t_drv", "lsb_ua"]
 
 
-def make_case(corner, vin):
-    k, vov = FITS[(corner, vin)]
-    c = dict(corner=corner, vin=vin, k_ua_v2=k, vov=vov, **TIMING[corner])
-    v = vin - 0.9
-    c["lsb_ua"] = k * ((vov - v / 2) * v if v < vov else vov * vov / 2)
-    return c
+def read_fits(path=FITS_CSV):
+    """Every corner and VIN of the model bench's table (make model-fits): every corner at both ends
+    of VIN, tt at 1.2 V, and the ff / -40 C crossing."""
+    with open(path) as f:
+        rows = list(csv.DictReader(line for line in f if not line.startswith("#")))
+    table = {(r["corner"], float(r["vin"])): r for r in rows}
+    cases = {}
+    for corner, vin in ORDER:
+        if (corner, vin) not in table:
+            raise ValueError(f"{path}: no row for {corner} at {vin} V")
+        r = table[(corner, vin)]
+        cases[f"{corner}_{vin:g}"] = dict(corner=corner, vin=vin, **{k: float(r[k]) for k in NUMBERS})
+    return cases
 
 
-# every corner at both ends of VIN, tt at 1.2 V, and the ff / -40 C crossing
-CASES = {f"{c}_{v:g}": make_case(c, v) for c, v in
-         [("slow_cold", 1.1), ("slow_cold", 1.3), ("tt", 1.1), ("tt", 1.2), ("tt", 1.3),
-          ("fast_hot", 1.1), ("fast_hot", 1.3), ("ff_cold", 1.1), ("ff_cold", 1.3)]}
+CASES = read_fits()
 R_LOAD_UA = 50.0  # the 18 kohm's share of every load at 0.9 V
 V_REF, V_DROOP = 0.9, 0.87
 BAND_MV, RIPPLE_MV = 20.0, 10.0
