@@ -1,7 +1,7 @@
 * enable: EN low and high again under load
 .include ../spice/ctrl_cosim.spice
 .include ../spice/elbow_rail.spice
-.param tclk0=10n trst=0.2u ten=0.5u toff=4u tlight=4.5u ton=6u
+.param tclk0=10n trst=0.2u ten=0.5u toff=4u tlight=4.5u ton=6u trlow=1 trhigh=2
 .include ip_stimulus.spice
 
 * Drop the load from 0.5 mA to 50 uA while EN is low

@@ -1,7 +1,8 @@
 * Standard stimulus of the whole-IP benches
 
-* The including deck sets tclk0, trst, ten, toff and ton (EN falls at toff and rises at ton), and a
-* source Viprof whose value in volts is the extra sink in mA beyond the 18 kohm.
+* The including deck sets tclk0, trst, ten, toff and ton (EN falls at toff and rises at ton), trlow
+* and trhigh (RST_N low again between them), and a source Viprof whose value in volts is the extra
+* sink in mA beyond the 18 kohm.
 
 * Supply through 1 ohm
 Vvin   vin_src 0 {vdd}
@@ -26,7 +27,7 @@ Rdroop vdroop_src vdroop 10k
 Cdroop vdroop 0 1p
 
 * RST_N and EN through 1 kohm
-Vrst   rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
+Vrst   rst_src 0 pwl(0 0 {trst} 0 {trst+1n} {vdd} {trlow} {vdd} {trlow+1n} 0 {trhigh} 0 {trhigh+1n} {vdd})
 Rrst   rst_src rst_n 1k
 Ven    en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0 {ton} 0 {ton+1n} {vdd})
 Ren    en_src en 1k

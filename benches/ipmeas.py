@@ -314,7 +314,39 @@ def enable(d, vdd, settle=0.5e-6):
     return out
 
 
-BENCHES = {"startup": startup, "loadreg": loadreg, "step": step, "iq": iq, "enable": enable}
+def toggle(d, vdd, settle=0.5e-6):
+    """EN low and high again, then RST_N pulsed, under a constant load."""
+    t, v = d["time"], vec(d, "vout")
+    en, rst = vec(d, "en"), vec(d, "rst_n")
+    ups, downs = rising_edges(t, en, vdd / 2), falling_edges(t, en, vdd / 2)
+    if len(ups) != 2 or len(downs) != 1 or not ups[0] < downs[0] < ups[1]:
+        raise MeasureError("expected EN up, down and up again")
+    r_ups, r_downs = rising_edges(t, rst, vdd / 2), falling_edges(t, rst, vdd / 2)
+    if len(r_ups) != 2 or len(r_downs) != 1 or not ups[1] < r_downs[0] < r_ups[1]:
+        raise MeasureError("expected RST_N released, pulsed low after EN returns, and released again")
+    toff, ton, rlow, rhigh = float(downs[0]), float(ups[1]), float(r_downs[0]), float(r_ups[1])
+    word = code(d, vdd)
+    off = (t >= toff + settle) & (t <= ton)
+    held = (t >= rlow + 20e-9) & (t <= rhigh)
+    if off.sum() < 2 or held.sum() < 2:
+        raise MeasureError("no samples while disabled or in reset")
+    out = common(d)
+    en_back, en_ok = settle_time(t, v, VREF, BAND, ton, rlow - 50e-9)
+    rst_back, rst_ok = settle_time(t, v, VREF, BAND, rhigh, float(t[-1]))
+    out.update({
+        "code_off_max": int(word[off].max()),
+        "code_reset_max": int(word[held].max()),
+        "vout_off_min_v": float(v[off].min()),
+        "reenable_us": en_back * 1e6,
+        "reenabled": int(en_ok),
+        "rerelease_us": rst_back * 1e6,
+        "rereleased": int(rst_ok),
+        "overshoot_mv": max(0.0, extremes(t, v, ton, float(t[-1]))[1] - VREF) * 1e3,
+    })
+    return out
+
+
+BENCHES = {"startup": startup, "loadreg": loadreg, "step": step, "iq": iq, "enable": enable, "toggle": toggle}
 
 
 def fmt(name, value):

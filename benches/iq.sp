@@ -1,7 +1,7 @@
 * iq: ground current of the whole IP at 50 uA
 .include ../spice/ctrl_cosim.spice
 .include ../spice/elbow_rail.spice
-.param tclk0=10n trst=0.2u ten=0.5u toff=1 ton=2
+.param tclk0=10n trst=0.2u ten=0.5u toff=1 ton=2 trlow=1 trhigh=2
 .include ip_stimulus.spice
 
 * No extra sink: the 18 kohm alone

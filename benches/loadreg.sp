@@ -1,7 +1,7 @@
 * loadreg: settled load walk of the whole IP
 .include ../spice/ctrl_cosim.spice
 .include ../spice/elbow_rail.spice
-.param tclk0=10n trst=0.2u ten=0.5u toff=1 ton=2
+.param tclk0=10n trst=0.2u ten=0.5u toff=1 ton=2 trlow=1 trhigh=2
 .include ip_stimulus.spice
 
 * Walk the extra sink in mA (the 18 kohm carries the first 0.05 mA): start-up into 50 uA for 6 us,

@@ -48,12 +48,18 @@ def inline(path, root=ROOT):
 
 
 def make_run(deck, header, netlist, vdd, title):
-    """One run.sp: title, the corner's header with VIN set, the cells, the deck's body."""
+    """One run.sp: title, the corner's header with VIN set, the cells, the deck's body, and the
+    header's parameters again before .end so that they override the deck's defaults."""
     head = open(header).read()
     if not re.search(r"^\.param vdd=", head, re.M):
         raise BenchError(f"{header}: no '.param vdd=' line")
     head = re.sub(r"^\.param vdd=\S+", f".param vdd={vdd:g}", head, flags=re.M)
+    params = [line + "\n" for line in head.splitlines() if line.lower().startswith(".param")]
     body = inline(deck)[1:]
+    ends = [i for i, line in enumerate(body) if line.strip().lower() == ".end"]
+    if not ends:
+        raise BenchError(f"{deck}: no .end line")
+    body = body[:ends[-1]] + params + body[ends[-1]:]
     return "".join([f"* {title}\n", head, "\n", open(netlist).read(), "\n"] + body)
 
 
@@ -141,8 +147,17 @@ def undershoot_mv(t, v, t_step, t_end):
     return 1e3 * (mean - v[after].min())
 
 
+def recovery_us(t, v, t_step):
+    """Time from the step until VOUT stays within 20 mV of its mean over the last 1 us (us)."""
+    t, v = np.asarray(t, dtype=float) * 1e-9, np.asarray(v, dtype=float)
+    final = ipmeas.mean(t, v, t[-1] - 1e-6, t[-1])
+    rec, _ = ipmeas.settle_time(t, v, final, ipmeas.BAND, t_step * 1e-9, t[-1])
+    return rec * 1e6
+
+
 def transistor_step(folder, vdd):
-    """The transistor step's start (ns), end (ns), step size (uA) and undershoot (mV)."""
+    """The transistor step's start and end (ns), the load before and after it (uA), its undershoot
+    (mV) and recovery (us)."""
     d = ipmeas.load(os.path.join(folder, "ip.txt"))
     t = d["time"] * 1e9
     prof = ipmeas.vec(d, "iprof")
@@ -152,32 +167,38 @@ def transistor_step(folder, vdd):
     t_step = float(ups[0]) - 5.0
     before = float(np.interp(t_step - 10.0, t, prof))
     after = float(prof.max())
+    v = ipmeas.vec(d, "vout")
     return dict(t_step=t_step, t_end=float(t[-1]), i0_ua=1e3 * before, i1_ua=1e3 * after,
-                undershoot_mv=undershoot_mv(t, ipmeas.vec(d, "vout"), t_step, float(t[-1])))
+                undershoot_mv=undershoot_mv(t, v, t_step, float(t[-1])), recovery_us=recovery_us(t, v, t_step))
 
 
 def model_step(params, step, work):
-    """The loop model with the bench's parameters, the same stimulus and the same step."""
+    """The loop model with the bench's parameters, the same stimulus and the same step: its
+    undershoot (mV) and recovery (us)."""
     vvp = loop.compile_model(work)
     args = dict(params, phase_ns=TCLK0_NS, t_rst_ns=TRST_NS, t_en_ns=TEN_NS, i0_ua=step["i0_ua"],
                 t1_ns=step["t_step"], i1_ua=step["i1_ua"], t_end_ns=step["t_end"])
     t, v, code, mode, load = loop.run_case(vvp, os.path.join(work, "model_trace.txt"), **args)
-    return undershoot_mv(t, v, step["t_step"], step["t_end"])
+    return undershoot_mv(t, v, step["t_step"], step["t_end"]), recovery_us(t, v, step["t_step"])
 
 
-def block_figures(vin, env, work):
-    """The array fit and the comparator's timing at one VIN."""
+def array_figures(vin, env, work):
+    """The array fit at one VIN."""
     tag = f"{vin:g}".replace(".", "v")
     _, folder = simulate(f"array_{tag}", os.path.join(HERE, "array.sp"), ["benches/array_meas.py"], vin, env, work)
     params = dict(array_fit(folder), vin=vin)
-    comp, _ = simulate(f"comp_{tag}", os.path.join(HERE, "comp.sp"), ["benches/comp_meas.py"], vin, env, work)
+    params["lsb_ua"] = 1e6 * float(unit_current(vin - 0.9, params["k_ua_v2"], params["vov"]))
+    return params
+
+
+def comp_timing(vin, env, work):
+    """The comparator's slowest decision and its CLKD and CLKU taps after CLK (ns)."""
+    comp, _ = simulate("comp", os.path.join(HERE, "comp.sp"), ["benches/comp_meas.py"], vin, env, work)
     for key in ("tdec_ns", "clkd_margin_ns", "update_window_ns"):
         if key not in comp:
             raise BenchError(f"comp bench printed no {key}")
     t_cap = comp["tdec_ns"] + comp["clkd_margin_ns"]
-    params.update(t_dec=comp["tdec_ns"], t_cap=t_cap, t_upd=t_cap + comp["update_window_ns"], t_drv=T_DRV_NS)
-    params["lsb_ua"] = 1e6 * float(unit_current(vin - 0.9, params["k_ua_v2"], params["vov"]))
-    return params
+    return dict(t_dec=comp["tdec_ns"], t_cap=t_cap, t_upd=t_cap + comp["update_window_ns"], t_drv=T_DRV_NS)
 
 
 def model_args(params):
@@ -186,7 +207,9 @@ def model_args(params):
 
 def blocks(env, work, vdd):
     """Block figures at both ends of VIN and the corner's own, and the model's step prediction."""
-    rows = [block_figures(v, env, work) for v in sorted({1.1, 1.3, vdd})]
+    # the comparator's timing at the corner's own VIN serves both ends of VIN
+    timing = comp_timing(vdd, env, work)
+    rows = [dict(array_figures(v, env, work), **timing) for v in sorted({1.1, 1.3, vdd})]
     with open(os.path.join(work, "model_params.csv"), "w") as f:
         keys = ["corner"] + list(rows[0])
         f.write(",".join(keys) + "\n")
@@ -197,18 +220,20 @@ def blocks(env, work, vdd):
     figures = {f"lsb_ua_{r['vin']:g}".replace(".", "v"): r["lsb_ua"] for r in rows}
     figures.update(t_dec_ns=own["t_dec"], t_cap_ns=own["t_cap"], t_upd_ns=own["t_upd"],
                    fit_resid_ua=max(r["fit_resid_ua"] for r in rows),
-                   undershoot_pred_mv=model_step(model_args(own), step, work))
+                   undershoot_pred_mv=model_step(model_args(own), step, work)[0])
     return figures
 
 
 def compare(env, work, vdd):
     """The transistor step and the model at the same phase, parameters from the blocks at this corner."""
-    params = block_figures(vdd, env, work)
+    params = dict(array_figures(vdd, env, work), **comp_timing(vdd, env, work))
     _, folder = simulate("step", os.path.join(HERE, "step.sp"), ["benches/ipmeas.py", "step"], vdd, env, work)
     step = transistor_step(folder, vdd)
-    model = model_step(model_args(params), step, work)
+    model, model_rec = model_step(model_args(params), step, work)
     return dict(lsb_ua=params["lsb_ua"], t_dec_ns=params["t_dec"], t_cap_ns=params["t_cap"],
-                t_upd_ns=params["t_upd"], undershoot_tr_mv=step["undershoot_mv"], undershoot_model_mv=model,
+                t_upd_ns=params["t_upd"], step_start_us=step["t_step"] * 1e-3,
+                undershoot_tr_mv=step["undershoot_mv"], undershoot_model_mv=model,
+                recovery_tr_us=step["recovery_us"], recovery_model_us=model_rec,
                 undershoot_error_pct=100.0 * abs(model - step["undershoot_mv"]) / step["undershoot_mv"])
 
 

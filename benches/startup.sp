@@ -1,7 +1,7 @@
 * startup: the whole IP from reset
 .include ../spice/ctrl_cosim.spice
 .include ../spice/elbow_rail.spice
-.param tclk0=10n trst=0.3u ten=1u iload_ma=0.5 toff=1 ton=2
+.param tclk0=10n trst=0.3u ten=1u iload_ma=0.5 toff=1 ton=2 trlow=1 trhigh=2
 .include ip_stimulus.spice
 
 * Sink the load beyond the 18 kohm's 50 uA; iload_ma is the whole load at 0.9 V

@@ -1,12 +1,17 @@
 * step: 50 to 500 uA load step of the whole IP
 .include ../spice/ctrl_cosim.spice
 .include ../spice/elbow_rail.spice
-* tstep lies past the first pass (5.05 us); the second pass takes the placed value
-.param tclk0=10n trst=0.2u ten=0.5u tstep=6u toff=1 ton=2
+* tstep lies past the first pass (5.15 us); the second pass takes the placed value. tphase is the
+* crossing's target after the rising CLK edge (30 ns; the phase sweep sets 0 to 90 ns).
+.param tclk0=10n trst=0.2u ten=0.5u tstep=6u toff=1 ton=2 trlow=1 trhigh=2 tphase=30n
 .include ip_stimulus.spice
 
 * Step the extra sink by 0.45 mA with a 10 ns edge
 Viprof iprof 0 pwl(0 0 {tstep} 0 {tstep+10n} 0.45)
+
+* The crossing's target phase, for the control block
+Vtph tph 0 {tphase}
+Rtph tph 0 1k
 
 .control
 set num_threads=1
@@ -14,10 +19,12 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(en) v(iprof) v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.up) v(xdut.droop)
 
-* Settle without the step, and read VOUT at the target instant t_x, 30 ns after the rising CLK
+* Settle without the step, and read VOUT at the target instant t_x, tphase after the rising CLK
 * edge at 5.01 us. VOUT itself is read, not a mean, so the limit cycle's phase is included (R-6).
-tran 5n 5.05u 0 2n
-meas tran v0 find v(vout) at=5.0405u
+tran 5n 5.15u 0 2n
+meas tran tph find v(tph) at=1n
+let tx = 5.0105u + tph
+meas tran v0 find v(vout) at=$&tx
 
 * Place the step so that the fall it adds by t_x is V0(t_x) - 0.87 V: a 0.45 mV/ns ramp over the
 * 10 ns edge falls a tau^2 / (2 Te) inside the edge (at most 2.25 mV) and a (tau - Te/2) after it
@@ -30,7 +37,7 @@ if dv <= 2.25m
 else
   let tau = 5n + dv / 4.5e5
 end
-let tplace = 5.0405u - tau
+let tplace = tx - tau
 if tplace < 4.65u
   let tplace = 4.65u
 end

@@ -304,6 +304,47 @@ def test_enable_code_off(tmp_path):
     assert f["reenable_us"] == pytest.approx(0.5, abs=0.01)
 
 
+def toggle_cols(t, rst_pulse=True):
+    en = np.interp(t, [0, 0.5e-6, 0.501e-6, 8e-6, 8.001e-6, 10e-6, 10.001e-6, 24e-6],
+                   [0, 0, VDD, VDD, 0, 0, VDD, VDD])
+    rst = np.interp(t, [0, 0.2e-6, 0.201e-6, 16e-6, 16.001e-6, 16.5e-6, 16.501e-6, 24e-6],
+                    [0, 0, VDD, VDD, 0 if rst_pulse else VDD, 0 if rst_pulse else VDD, VDD, VDD])
+    word = np.where((t > 1e-6) & (t < 8.3e-6), 120, 0)
+    word = np.where((t > 10.3e-6) & (t < 16.02e-6), 118, word)
+    word = np.where(t > 16.8e-6, 121, word)
+    # VOUT falls while disabled and in reset, then back within 20 mV 0.8 us and 1.2 us later
+    v = np.full_like(t, 0.9)
+    v = np.where((t > 8e-6) & (t < 10.8e-6), 0.3, v)
+    v = np.where((t > 16e-6) & (t < 17.7e-6), 0.5, v)
+    return {"time": t, "v(vout)": v, "v(en)": en, "v(rst_n)": rst, "v(iprof)": np.full_like(t, 0.95),
+            "v(clk)": clock(t), **bits(word, t)}
+
+
+def test_toggle_known_answers(tmp_path):
+    t = tgrid(24e-6, dt=2e-9)
+    f = ipmeas.toggle(ipmeas.load(write(tmp_path / "ip.txt", toggle_cols(t))), VDD)
+    assert f["code_off_max"] == 0 and f["code_reset_max"] == 0
+    assert f["vout_off_min_v"] == pytest.approx(0.3, abs=1e-6)
+    assert f["reenable_us"] == pytest.approx(0.8, abs=0.01)
+    assert f["rerelease_us"] == pytest.approx(1.2, abs=0.01)
+    assert f["reenabled"] == 1 and f["rereleased"] == 1
+
+
+def test_toggle_code_left_on_is_seen(tmp_path):
+    t = tgrid(24e-6, dt=2e-9)
+    cols = toggle_cols(t)
+    word = np.where((t > 9e-6) & (t < 9.5e-6), 37, 0) + np.where((t > 16.2e-6) & (t < 16.3e-6), 5, 0)
+    cols.update(bits(word, t))
+    f = ipmeas.toggle(ipmeas.load(write(tmp_path / "ip.txt", cols)), VDD)
+    assert f["code_off_max"] == 37 and f["code_reset_max"] == 5
+
+
+def test_toggle_without_reset_pulse_fails(tmp_path):
+    t = tgrid(24e-6, dt=2e-9)
+    with pytest.raises(ipmeas.MeasureError):
+        ipmeas.toggle(ipmeas.load(write(tmp_path / "ip.txt", toggle_cols(t, rst_pulse=False))), VDD)
+
+
 # ---------------------------------------------------------------- bad input must fail
 @pytest.mark.parametrize("case", ["ip_garbled.txt", "ip_short_row.txt", "no_such_file.txt"])
 def test_bad_files_fail(case):

@@ -48,6 +48,8 @@ def test_make_run_sets_vin_and_fails_without_it():
     run = mb.make_run(deck, os.path.join(CASES, "header.spice"), os.path.join(CASES, "cells.spice"), 1.1, "t")
     assert ".param vdd=1.1\n" in run and ".param vdd=1.2" not in run
     assert run.startswith("* t\n") and ".subckt cell a b" in run and "* outer deck" not in run
+    # the header's parameters come again last, so a swept one overrides the deck's default
+    assert run.rstrip().endswith(".param vdd=1.1\n.end")
     with pytest.raises(mb.BenchError):
         mb.make_run(deck, os.path.join(CASES, "header_novdd.spice"), os.path.join(CASES, "cells.spice"), 1.1, "t")
 
@@ -95,6 +97,8 @@ def test_transistor_step_reads_the_deck(tmp_path):
     assert s["t_step"] == pytest.approx(5000.0, abs=0.5) and s["t_end"] == pytest.approx(8999.5)
     assert s["i0_ua"] == pytest.approx(0.0, abs=1e-6) and s["i1_ua"] == pytest.approx(450.0, rel=1e-6)
     assert s["undershoot_mv"] == pytest.approx(75.0, abs=0.6)
+    # back within 20 mV when 55 of the 75 mV have returned over 800 ns: 787 ns after the step
+    assert s["recovery_us"] == pytest.approx(0.787, abs=0.01)
     # two steps, or a file with no load column, fail
     write_ip(tmp_path / "ip.txt", t, dip(t, 5000.0, 75.0), prof + np.clip((t - 7000.0) / 10.0, 0, 1) * 0.45
              - np.clip((t - 6000.0) / 10.0, 0, 1) * 0.45)
