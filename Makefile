@@ -75,12 +75,13 @@ model-fits: build
 
 # Records outside CI (benches/records.toml, doc/records.md): the step at ten phases on transistors
 # beside the model at fast_hot and slow_cold, and EN and RST_N pulsed under 1 mA at each corner
+JOBS   ?= 3
 PHASES := 0n,10n,20n,30n,40n,50n,60n,70n,80n,90n
 .PHONY: step-sweep en-toggle
 step-sweep: build
-	set -e; for c in fast_hot slow_cold; do signoff sim benches/records.toml model --corner $$c --at tphase=$(PHASES) --out build/records/step_$$c; done
+	set -e; for c in fast_hot slow_cold; do signoff sim -j $(JOBS) benches/records.toml model --corner $$c --at tphase=$(PHASES) --out build/records/step_$$c; done
 en-toggle: build
-	set -e; for c in tt slow_cold fast_hot; do signoff sim benches/records.toml en_toggle --corner $$c --out build/records/toggle_$$c; done
+	set -e; for c in tt slow_cold fast_hot; do signoff sim -j 1 benches/records.toml en_toggle --corner $$c --out build/records/toggle_$$c; done
 
 # Controller reset test in Icarus
 reset:
