@@ -20,7 +20,7 @@ if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" FLOW_DIR
 fi
 res=$WORK/results/ihp-sg13g2/elbow_rail_ctrl/base
 logs=$WORK/logs/ihp-sg13g2/elbow_rail_ctrl/base
-for f in "$res/6_final.odb" "$res/6_final.spef" "$logs/5_2_route.log"; do
+for f in "$res/6_final.odb" "$res/6_final.spef" "$res/6_final.v" "$logs/5_2_route.log"; do
   [ -s "$f" ] || { echo "flow: missing $f" >&2; exit 1; }
 done
 
@@ -53,16 +53,32 @@ done
 echo "slack_slow_ns = $slow"
 echo "slack_fast_ns = $fast"
 
-# Report power at the typical corner with the flow's default activity; the Total row holds
-# internal, switching, leakage, total (W), share.
-pw=$(openroad -no_init -exit <<TCL 2>&1 | tee -a "$WORK/sta.log" | awk '$1 == "Total" && NF >= 5 {printf "%.4g", $5 * 1e6}'
+# Report power at the typical corner, first with the flow's default activity, then with the
+# activity of steady regulation at 50 uA: the routed netlist runs in the loop model, so every net
+# of it is annotated. The Total row holds internal, switching, leakage, total (W) and share.
+vcd=$WORK/steady_50ua.vcd
+python3 "$ROOT/model/logic_bench.py" --netlist "$res/6_final.v" --vcd "$vcd" --out "$WORK/logic" >/dev/null \
+  || { echo "flow: the loop model wrote no activity" >&2; exit 1; }
+[ -s "$vcd" ] || { echo "flow: missing $vcd" >&2; exit 1; }
+power() {  # $1 = extra Tcl before report_power; prints the total in uW
+  openroad -no_init -exit <<TCL 2>&1 | tee -a "$WORK/sta.log" | awk '$1 == "Total" && NF >= 5 {printf "%.4g", $5 * 1e6}'
 read_db $res/6_final.odb
 read_liberty $plat/sg13g2_stdcell_typ_1p20V_25C.lib
 read_sdc $ROOT/flow/constraint.sdc
 read_spef $res/6_final.spef
 set_propagated_clock [all_clocks]
+$1
 report_power
 TCL
-)
-[[ $pw =~ ^[0-9.]+(e[-+]?[0-9]+)?$ ]] || { echo "flow: unreadable power '$pw'" >&2; exit 1; }
+}
+pw_default=$(power "")
+pw=$(power "read_vcd -scope elbow_rail_loop/dut $vcd")
+for v in "$pw_default" "$pw"; do
+  [[ $v =~ ^[0-9.]+(e[-+]?[0-9]+)?$ ]] || { echo "flow: unreadable power '$v' (see $WORK/sta.log)" >&2; exit 1; }
+done
+# every net of the netlist must have taken its activity from the run, not the ports alone
+pins=$(grep -o 'Annotated [0-9]* pin activities' "$WORK/sta.log" | tail -n 1 | grep -o '[0-9]*' || true)
+[ -n "$pins" ] && [ "$pins" -gt 100 ] || { echo "flow: the activity reached ${pins:-no} pins (see $WORK/sta.log)" >&2; exit 1; }
+echo "logic_power_default_uw = $pw_default"
+echo "activity_pins = $pins"
 echo "logic_power_uw = $pw"

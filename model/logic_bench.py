@@ -18,6 +18,9 @@ PROFILE_LOADS = [500, 50, 1000, 100, 750, 250, 50, 1000, 500, 100, 250, 750, 100
                  750, 500, 50, 500, 1000]
 
 
+VCD_START_NS, VCD_END_NS = 10000.0, 20000.0
+
+
 def scenarios():
     """(name, case, plusargs) of every run."""
     tt = "tt_1.2"
@@ -43,10 +46,19 @@ def scenarios():
         yield f"profile_{case}", case, dict(i0_ua=0.0, t_end_ns=steps[-1][0] + 4000.0, **run.steps_args(steps))
 
 
-def compile_bench(out, rtl, defines):
+CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
+
+
+def compile_bench(out, rtl, defines, netlist=None):
+    """The loop model with the checks around the RTL, or around a gate-level netlist of it (the
+    kit's cell models without their timing, and no mode to read)."""
     vvp = os.path.join(out, "logic.vvp")
-    cmd = (["iverilog", "-g2012", "-o", vvp, "-s", "elbow_rail_loop", "-s", "elbow_rail_checks"]
-           + [f"-D{d}" for d in defines] + [run.MODEL, CHECKS, rtl])
+    design = [rtl] if netlist is None else [netlist, os.path.join(CELLS, "sg13g2_stdcell.v"),
+                                            os.path.join(CELLS, "sg13g2_udp.v")]
+    if netlist is not None:
+        defines = list(defines) + ["MODE_PATH=0"]
+    cmd = (["iverilog", "-g2012", "-gno-specify", "-o", vvp, "-s", "elbow_rail_loop", "-s", "elbow_rail_checks"]
+           + [f"-D{d}" for d in defines] + [run.MODEL, CHECKS] + design)
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode != 0 or not os.path.exists(vvp):
         sys.exit(f"logic bench: compile failed: {' '.join(cmd)}\n{r.stdout}{r.stderr}")
@@ -73,10 +85,17 @@ def main(argv=None):
     ap.add_argument("--rtl", default=run.RTL)
     ap.add_argument("-D", dest="defines", action="append", default=[])
     ap.add_argument("--out", default=os.path.join(run.ROOT, "build", "logic_bench"))
-    ap.add_argument("--vcd", help="also write the controller's activity in steady regulation at 50 uA, tt")
+    ap.add_argument("--netlist", help="a gate-level netlist of the controller in place of the RTL")
+    ap.add_argument("--vcd", help="write only the controller's activity in steady regulation at 50 uA, tt, "
+                    "from 10 to 20 us, into this file")
     a = ap.parse_args(argv)
     os.makedirs(a.out, exist_ok=True)
-    vvp = compile_bench(a.out, a.rtl, a.defines)
+    vvp = compile_bench(a.out, a.rtl, a.defines, a.netlist)
+    if a.vcd:
+        run_one(vvp, a.out, "vcd_tt_50ua", "tt_1.2", dict(i0_ua=0.0, t_end_ns=VCD_END_NS, t_judge_ns=10000.0,
+                                                          t_first_ns=VCD_END_NS, vcd=a.vcd, t_vcd_ns=VCD_START_NS))
+        print(f"vcd_window_us = {(VCD_END_NS - VCD_START_NS) / 1e3:g}")
+        return 0
     total = {k: 0 for k in FIGURES}
     levels = droops = 0
     for name, case, args in scenarios():
@@ -91,9 +110,6 @@ def main(argv=None):
             total[k] += got[k]
         levels += got["levels"]
         droops += got["droops"]
-    if a.vcd:
-        run_one(vvp, a.out, "vcd_tt_50ua", "tt_1.2", dict(i0_ua=0.0, t_end_ns=20000.0, t_judge_ns=10000.0,
-                                                          t_first_ns=20000.0, vcd=a.vcd, t_vcd_ns=10000.0))
     for k in FIGURES:
         print(f"{k} = {total[k]}")
     print(f"levels_judged = {levels}")
