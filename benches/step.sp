@@ -17,7 +17,7 @@ Rtph tph 0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(en) v(iprof) v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.up) v(xdut.droop)
+save v(vout) v(en) v(iprof) v(clk) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(xdut.up) v(xdut.droop) v(tph)
 
 * Settle without the step, and read VOUT at the target instant t_x, tphase after the rising CLK
 * edge at 5.01 us. VOUT itself is read, not a mean, so the limit cycle's phase is included (R-6).

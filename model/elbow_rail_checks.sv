@@ -129,7 +129,7 @@ module elbow_rail_checks;
       stop = (k <= elbow_rail_loop.NSTEP && elbow_rail_loop.ts_ns[k] < elbow_rail_loop.t_end_ns)
              ? elbow_rail_loop.ts_ns[k] : elbow_rail_loop.t_end_ns;
       // a level is judged when it lasts 4 us (the first, from reset, t_first_ns)
-      if (stop - start >= (k == 1 ? t_first_ns : 4000.0) && stop <= t_full_ns && stop <= t_zero_ns)
+      if (stop - start >= (k == 1 ? t_first_ns : 4000.0) - 1.0 && stop <= t_full_ns && stop <= t_zero_ns)
         judge(stop - t_judge_ns, stop - 1.0);
       if (stop >= elbow_rail_loop.t_end_ns) break;
       start = stop;

@@ -12,10 +12,10 @@ import run  # noqa: E402
 CHECKS = os.path.join(run.ROOT, "model", "elbow_rail_checks.sv")
 FIGURES = ["off_code", "wraps", "saturation_lost", "droops_unanswered", "level_mean", "level_ripple",
            "level_search"]
-# a long load profile: fixed-seed levels of 4 us among the specification's loads
-PROFILE_LOADS = [500, 50, 1000, 100, 750, 250, 50, 1000, 500, 100, 250, 750, 1000, 50, 500, 100, 750,
-                 250, 1000, 100, 50, 750, 500, 250, 50, 1000, 250, 100, 500, 750, 50, 1000, 100, 250,
-                 750, 500, 50, 500, 1000]
+# a long load profile: levels of 8 us after start-up into 50 uA, taking every ordered pair of the
+# specification's loads once (a release drains only through the load: 1 mA to 50 uA takes about 5 us)
+PROFILE_LOADS = [100, 50, 250, 50, 500, 50, 750, 50, 1000, 100, 250, 100, 500, 100, 750, 100, 1000, 250,
+                 500, 250, 750, 250, 1000, 500, 750, 500, 1000, 750, 1000, 50]
 
 
 VCD_START_NS, VCD_END_NS = 10000.0, 20000.0
@@ -41,9 +41,10 @@ def scenarios():
     yield "injection", "fast_hot_1.3", dict(i0_ua=450.0, t_end_ns=16000.0, t_zero_ns=11000.0,
                                             **run.steps_args([(8000.0, -400)]))
     # the long load profile at both ends of VIN
-    steps = [(6000.0 + 4000.0 * k, load) for k, load in enumerate(PROFILE_LOADS)]
+    steps = [(8000.0 * (k + 1), load) for k, load in enumerate(PROFILE_LOADS)]
     for case in ("slow_cold_1.3", "fast_hot_1.1"):
-        yield f"profile_{case}", case, dict(i0_ua=0.0, t_end_ns=steps[-1][0] + 4000.0, **run.steps_args(steps))
+        yield f"profile_{case}", case, dict(i0_ua=0.0, t_end_ns=steps[-1][0] + 8000.0, t_first_ns=8000.0,
+                                            **run.steps_args(steps))
 
 
 CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
@@ -84,7 +85,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="Self-checking runs of the controller in the loop model.")
     ap.add_argument("--rtl", default=run.RTL)
     ap.add_argument("-D", dest="defines", action="append", default=[])
-    ap.add_argument("--out", default=os.path.join(run.ROOT, "build", "logic_bench"))
+    ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or os.path.join(run.ROOT, "build", "logic_bench"))
+    ap.add_argument("--only", metavar="REGEX", help="only the runs whose name matches")
     ap.add_argument("--netlist", help="a gate-level netlist of the controller in place of the RTL")
     ap.add_argument("--vcd", help="write only the controller's activity in steady regulation at 50 uA, tt, "
                     "from 10 to 20 us, into this file")
@@ -99,6 +101,8 @@ def main(argv=None):
     total = {k: 0 for k in FIGURES}
     levels = droops = 0
     for name, case, args in scenarios():
+        if a.only and not re.search(a.only, name):
+            continue
         try:
             got = run_one(vvp, a.out, name, case, args)
         except RuntimeError as e:

@@ -1,8 +1,4 @@
-"""ctrl_cosim in ngspice (d_cosim + Verilator): reset gives code 0, UP and DROOP held high search
-the code up, EN low returns the code to 0 while CLKD keeps running, EN high searches again.
-Runs tests/cases/ctrl_cosim.cir on spice/ctrl_cosim.spice with $ROOT put in; builds
-build/cosim/elbow_rail_cosim.so with vlnggen when it is missing or older than the RTL.
-ELBOW_RAIL_COSIM_SO=/path/to/elbow_rail_cosim.so runs it on a library built elsewhere instead (no build)."""
+"""Controller in ngspice through d_cosim"""
 import os
 import shutil
 import subprocess
@@ -82,13 +78,14 @@ def test_reset_gives_code_0(sim):
     assert cmp_en[m].max() < 0.1 * VDD
 
 
-def test_up_searches_code_up(sim):
+def test_up_climbs_code(sim):
     t, clkd, code, cmp_en = sim
     m = (t > 0.3e-6) & (t < 4.0e-6)
-    assert np.all(np.diff(code[m]) >= 0)  # UP and DROOP high: the code only climbs
-    assert at(t, code, 1.5e-6) == 64  # the droop jump S0, held while DROOP stays set
-    # start-up's bounded wait: raised by 2^R_LOG2 = 32 after W_HOLD = 16 held periods (not 8)
-    assert at(t, code, 3.9e-6) == 96
+    # UP and DROOP high, as at start-up: the code climbs 4 codes a period, never down
+    steps = np.diff(code[m])
+    assert np.all(steps >= 0) and set(np.unique(steps)) <= {0, 4}
+    assert at(t, code, 1.5e-6) > 0
+    assert at(t, code, 3.9e-6) - at(t, code, 1.5e-6) == 4 * 24
     assert at(t, cmp_en, 3.9e-6) > 0.9 * VDD
 
 
@@ -99,4 +96,4 @@ def test_en_low_returns_code_0_with_clkd_running(sim):
     assert cmp_en[m].max() < 0.1 * VDD
     rising = np.sum((clkd[m][:-1] < VDD / 2) & (clkd[m][1:] >= VDD / 2))
     assert rising >= 9  # CLKD keeps running (10 MHz over 1 us)
-    assert at(t, code, 6.9e-6) >= 64  # enable again: the search starts again
+    assert at(t, code, 6.9e-6) >= 32  # enabled again: the climb starts again from 0

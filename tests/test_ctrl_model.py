@@ -23,19 +23,20 @@ def test_startup_case_settles(tmp_path):
     assert ms.vmax(t, v, 1000, 8000) < 0.95  # the start-up's landing (was 75 mV over VREF)
 
 
-def test_release_is_cut_fast(tmp_path):
-    """500 -> 50 uA at 6 us, tt array: a search starts within 5 periods and the code falls below a
-    quarter of its value within 10 periods; VOUT peaks under 1.05 V."""
+def test_release_drains_from_code_0(tmp_path):
+    """500 -> 50 uA at 6 us, tt: the 5th sample above VREF starts the release, which turns the array
+    off and lets the load drain the excess; VOUT peaks under 1.07 V and is back within 20 mV of
+    0.9 V before 10 us."""
     vvp = run.compile_model(str(tmp_path))
     t, v, code, mode, load = run.run_case(vvp, str(tmp_path / "tr.txt"), **run.corner_args("tt_1.2"),
                                           i0_ua=450.0, t_rst_ns=200, t_en_ns=500, t1_ns=6000.0, i1_ua=0.0,
-                                          t_end_ns=9000)
+                                          t_end_ns=11000)
     c0 = code[(t > 5000) & (t < 6000)].mean()
     assert 38 <= c0 <= 56
-    srch = t[(t > 6000) & (mode != 0)]
-    assert len(srch) and srch[0] < 6500
-    assert code[(t > 6000) & (t < 7000)].min() < c0 / 4
-    assert ms.vmax(t, v, 6000, 9000) < 1.05  # first round: 1.11 V
+    drained = t[(t > 6000) & (code == 0)]
+    assert len(drained) and drained[0] < 6600
+    assert ms.vmax(t, v, 6000, 11000) < 1.07
+    assert ms.settle_time(t, v, 6000, 0.9, 0.020, 11000) < 4000
 
 
 def test_cases_take_lsb_per_corner_and_vin():
@@ -55,11 +56,6 @@ def test_cases_take_lsb_per_corner_and_vin():
         run.corner_args("tt_1.25")
 
 
-# Open (doc/controller.md, Open items): on the bracket search's first cut VOUT's minimum here is
-# 0.691 V. The release search's bracket [0, entry] clamps the droop jump at its hi (the old load),
-# and only W_DROOP periods later is hi dropped and the code raised by 32 (Design review, R-9). The
-# limit stays; strict, so that the test fails again as soon as the case passes.
-@pytest.mark.xfail(strict=True, reason="open: VOUT min 0.691 V < 0.70 V on the bracket search's first cut (R-9)")
 def test_droop_after_release_cut_jumps(tmp_path):
     """500 -> 50 uA at 6 us, then 50 -> 1000 uA at 6.5 us, while the release search is still
     cutting (tt, VIN 1.1 V: the round-one collapse case; a load that moves during a search, Design

@@ -1,7 +1,4 @@
-"""The controller keeps only the rules in use (Design review, R-5): every parameter of
-rtl/elbow_rail_ctrl.sv is read in its body, the loop model passes through exactly those
-parameters, and the RTL is Verilator-clean (-Wall); a deliberate test bug (a parameter that
-nothing reads) makes the parameter check fail, and a width overflow makes Verilator fail."""
+"""Controller keeps only the rules in use"""
 import re
 import shutil
 import subprocess
@@ -11,43 +8,49 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "elbow_rail_ctrl.sv"
-EXPECTED = ["W_HOLD", "W_DROOP", "S0_LOG2", "R_LOG2", "NP", "NR", "NRUN", "END_W"]
+CG = ROOT / "rtl" / "elbow_rail_cg.sv"
 
 
-def params(text):
-    head = text[text.index("#("):text.index(") (")]
-    return re.findall(r"parameter\s+\w+\s+(\w+)\s*=", head)
+def constants(text):
+    """Names declared by localparam, including lists such as TRACK = 0, CLIMB_UP = 1."""
+    names = []
+    for decl in re.findall(r"localparam\b([^;]*);", text):
+        names += re.findall(r"(\w+)\s*=", decl)
+    return names
 
 
 def unused(text):
-    body = text[text.index(") (") :]
-    return [p for p in params(text) if not re.search(rf"\b{p}\b", body)]
+    return [c for c in constants(text) if len(re.findall(rf"\b{c}\b", text)) < 2]
 
 
-def test_parameters_are_the_rules_in_use():
+def test_no_option_parameters_and_every_constant_used():
     text = RTL.read_text()
-    assert params(text) == EXPECTED
+    assert not re.search(r"\bparameter\b", text), "a module parameter is an option"
+    assert constants(text), "no constants found: the parser no longer reads the RTL"
     assert unused(text) == []
 
 
-def test_unused_parameter_is_caught():
-    # a deliberate test bug: a parameter that nothing reads (an option that is off)
-    bad = RTL.read_text().replace("parameter int W_HOLD  = 16,", "parameter int W_HOLD  = 16,\n    parameter bit OFF_OPT = 1'b0,", 1)
+def test_unused_constant_is_caught():
+    # a deliberate test bug: a constant that nothing reads
+    bad = RTL.read_text().replace("  // reset release", "  localparam int OFF_OPT = 0;\n\n  // reset release", 1)
     assert unused(bad) == ["OFF_OPT"]
 
 
 @pytest.mark.skipif(shutil.which("verilator") is None, reason="no verilator")
 def test_lint_clean():
-    r = subprocess.run(["verilator", "--lint-only", "-Wall", str(RTL)], capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
+    for f in (RTL, CG):
+        r = subprocess.run(["verilator", "--lint-only", "-Wall", str(f)], capture_output=True, text=True)
+        assert r.returncode == 0, r.stderr
 
 
 @pytest.mark.skipif(shutil.which("verilator") is None, reason="no verilator")
 def test_lint_catches_bad_width(tmp_path):
-    # a deliberate test bug: a 3-bit parameter given 4'd9 makes Verilator fail, so the check can fail
-    bad = RTL.read_text().replace("parameter int END_W   = 8", "parameter int END_W   = 8,\n    parameter logic [2:0] BADW = 4'd9", 1)
-    assert bad != RTL.read_text()
-    tmp = tmp_path / "ctrl_params_bad.sv"
+    # a deliberate test bug: a 3-bit constant given 4'd9 makes Verilator fail, so the check can fail
+    src = RTL.read_text()
+    bad = src.replace("  // reset release", "  localparam logic [2:0] BADW = 4'd9;\n  logic [2:0] badw_use;\n"
+                      "  assign badw_use = BADW;\n\n  // reset release", 1)
+    assert bad != src
+    tmp = tmp_path / "elbow_rail_ctrl.sv"
     tmp.write_text(bad)
     r = subprocess.run(["verilator", "--lint-only", "-Wall", str(tmp)], capture_output=True, text=True)
     assert r.returncode != 0
