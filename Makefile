@@ -54,10 +54,10 @@ build/array_core.spice: spice/array_core.spice build/cells/gate_drv.spice build/
 
 # Controller as a Verilator library for d_cosim. vlnggen may exit 0 after a failure, so the
 # library's presence is checked.
-$(COSIM_SO): rtl/elbow_rail_cosim.v rtl/elbow_rail_ctrl.sv
+$(COSIM_SO): rtl/elbow_rail_cosim.v rtl/elbow_rail_ctrl.sv rtl/elbow_rail_cg.sv
 	@mkdir -p build/cosim
 	rm -rf $@ build/cosim/elbow_rail_cosim_obj_dir
-	cd build/cosim && ngspice -b vlnggen ../../rtl/elbow_rail_cosim.v ../../rtl/elbow_rail_ctrl.sv > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	cd build/cosim && ngspice -b vlnggen ../../rtl/elbow_rail_cosim.v ../../rtl/elbow_rail_ctrl.sv ../../rtl/elbow_rail_cg.sv > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	@test -f $@ || { tail -20 build/cosim/vlnggen.log; echo "vlnggen wrote no $@"; exit 1; }
 
 # Loop model records

@@ -54,7 +54,7 @@ def compile_bench(out, rtl, defines, netlist=None):
     """The loop model with the checks around the RTL, or around a gate-level netlist of it (the
     kit's cell models without their timing, and no mode to read)."""
     vvp = os.path.join(out, "logic.vvp")
-    design = [rtl] if netlist is None else [netlist, os.path.join(CELLS, "sg13g2_stdcell.v"),
+    design = [rtl, run.CLOCK_GATE] if netlist is None else [netlist, os.path.join(CELLS, "sg13g2_stdcell.v"),
                                             os.path.join(CELLS, "sg13g2_udp.v")]
     if netlist is not None:
         defines = list(defines) + ["MODE_PATH=0"]

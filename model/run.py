@@ -17,6 +17,7 @@ import measure as ms  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model", "elbow_rail_loop.sv")
 RTL = os.path.join(ROOT, "rtl", "elbow_rail_ctrl.sv")
+CLOCK_GATE = os.path.join(ROOT, "rtl", "elbow_rail_cg.sv")
 
 FITS_CSV = os.path.join(ROOT, "model", "fits.csv")
 ORDER = [("slow_cold", 1.1), ("slow_cold", 1.3), ("tt", 1.1), ("tt", 1.2), ("tt", 1.3), ("fast_hot", 1.1),
@@ -273,7 +274,7 @@ SCORED = ["limit", "walk", "step", "startup", "second"]
 # ---------------------------------------------------------------- running
 def compile_model(out, rtl=RTL, defines=()):
     vvp = os.path.join(out, "loop.vvp")
-    cmd = ["iverilog", "-g2012", "-o", vvp] + [f"-D{d}" for d in defines] + [MODEL, rtl]
+    cmd = ["iverilog", "-g2012", "-o", vvp] + [f"-D{d}" for d in defines] + [MODEL, rtl, CLOCK_GATE]
     r = subprocess.run(cmd, capture_output=True, text=True)
     if r.returncode != 0 or not os.path.exists(vvp):
         sys.exit(f"compile failed: {' '.join(cmd)}\n{r.stdout}{r.stderr}")
@@ -311,7 +312,11 @@ def run_record(rec, vvp, out, jobs, keep, only=None):
 
 def count_flops(rtl):
     """Flip-flops of the RTL after Yosys's generic synthesis."""
-    r = subprocess.run(["yosys", "-q", "-p", f"read_slang {rtl}; synth -top elbow_rail_ctrl -flatten; tee -o /dev/stdout stat"],
+    # the clock gate instantiates the kit's cell in synthesis, so its Liberty is read first
+    lib = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
+                       "sg13g2_stdcell_typ_1p20V_25C.lib")
+    script = f"read_liberty -lib {lib}; read_slang {rtl} {CLOCK_GATE}; synth -top elbow_rail_ctrl -flatten; tee -o /dev/stdout stat"
+    r = subprocess.run(["yosys", "-q", "-p", script],
                        capture_output=True, text=True)
     if r.returncode != 0:
         raise RuntimeError(f"yosys failed:\n{r.stdout}{r.stderr}")

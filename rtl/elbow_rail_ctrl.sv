@@ -12,14 +12,20 @@ module elbow_rail_ctrl (
 );
 
   localparam int CLIMB = 4;  // start-up climb, codes a period
+  localparam int ZERO_LOAD_SQ = 7056;  // 84^2, the no-load crossing code at the smallest unit current, squared
   localparam int LIFT = 3;  // codes above a droop landing until VOUT is back at VREF
   localparam logic [3:0] RUN = 4'd3;  // the 5th sample above VREF starts a release
-  localparam logic [3:0] GRACE = 4'd10;  // the 12th, in the first run after a search
-  localparam logic [3:0] HOLD = 4'd3;  // periods a lift holds before it walks up, 2 codes a period
+  localparam logic [3:0] GRACE = 4'd14;  // first run after a search: a cut at the 12th, a release at the 16th
+  localparam logic [3:0] HOLD = 4'd3;  // periods a lift or a refill holds before it walks up
 
-  // reset release
-  logic rst_s1, rst_s2, rst_i_n;
-  always_ff @(posedge clk_upd or negedge rst_n) begin
+  // Clock the reset release only until it completes.
+  logic rst_s1, rst_s2, rst_i_n, clk_reset;
+  elbow_rail_cg reset_gate (
+      .clk   (clk_upd),
+      .enable(!rst_s2),
+      .gclk  (clk_reset)
+  );
+  always_ff @(posedge clk_reset or negedge rst_n) begin
     if (!rst_n) begin
       rst_s1 <= 1'b0;
       rst_s2 <= 1'b0;
@@ -30,21 +36,34 @@ module elbow_rail_ctrl (
   end
   assign rst_i_n = rst_s2;
 
-  // capture and enable synchroniser
-  logic up_q, droop_q, en_s1, en_s2, en_act;
+  // capture
+  logic up_q, droop_q, en_s1;
   always_ff @(posedge clk_cap or negedge rst_i_n) begin
     if (!rst_i_n) begin
       up_q    <= 1'b0;
       droop_q <= 1'b0;
       en_s1   <= 1'b0;
-      en_s2   <= 1'b0;
-      en_act  <= 1'b0;
     end else begin
       up_q    <= up;
       droop_q <= droop;
       en_s1   <= en;
-      en_s2   <= en_s1;
-      en_act  <= en_s2;
+    end
+  end
+
+  // Clock the enable synchroniser's later stages only while EN moves through them.
+  logic en_s2, en_act, clk_enable;
+  elbow_rail_cg enable_gate (
+      .clk   (clk_cap),
+      .enable(en_s1 != en_s2 || en_s2 != en_act),
+      .gclk  (clk_enable)
+  );
+  always_ff @(posedge clk_enable or negedge rst_i_n) begin
+    if (!rst_i_n) begin
+      en_s2  <= 1'b0;
+      en_act <= 1'b0;
+    end else begin
+      en_s2  <= en_s1;
+      en_act <= en_s2;
     end
   end
 
@@ -78,59 +97,90 @@ module elbow_rail_ctrl (
     else sat = x[7:0];
   endfunction
 
+  // Zero the operands of the landing, start-up and lift moves outside the modes that read them.
+  // Otherwise the divider and those moves switch every period while tracking.
+  logic landing, climbing, lifting;
+  logic [7:0] landing_code, climb_code, lift_code, lift_sum;
+  logic [12:0] landing_sum;
+  logic [4:0] landing_count;
+  always_comb begin
+    landing       = s.mode == DROOP_HOLD || s.mode == DRAIN || s.mode == REFILL;
+    climbing      = s.mode == CLIMB_UP;
+    lifting       = s.mode == LIFT_HOLD;
+    landing_code  = landing ? s.code : 8'd0;
+    landing_sum   = landing ? s.sum : 13'd0;
+    landing_count = landing ? s.count : 5'd0;
+    climb_code    = climbing ? s.code : 8'd0;
+    lift_code     = lifting ? s.code : 8'd0;
+    lift_sum      = lifting ? s.sum[7:0] : 8'd0;
+  end
+
   // moves from registered state
-  logic signed [10:0] code_s, mean_s;
+  logic signed [10:0] code_s, mean_s, landing_code_s, lift_code_s;
   logic [13:0] sum_end, sum_c;
-  logic [7:0] mean, land_hi, land_lo, land_up, c_sink, refill, c_start, c_start_lift, base, c_mid;
-  logic [7:0] c_p1, c_p2, c_m1, c_p3, c_m3, c_p32, c_climb, c_lift, c_drop;
+  logic [7:0] mean, land_hi, land_lo, land_up, c_sink, refill, c_refill_jump, c_start, c_start_lift, base, c_mid;
+  logic [13:0] excess;
+  logic [7:0] c_p1, c_p2, c_p4, c_m1, c_p32, c_climb, c_lift, c_drop, c_back_up, c_back_down, c_cut;
+  logic [4:0] back;
   logic [12:0] sum_acc;
   logic [4:0] count_acc;
   logic raise;
   always_comb begin
-    code_s    = 11'(s.code);
-    sum_end   = 14'(s.sum) + 14'(s.code >> 1);
-    mean      = 8'(sum_end / (14'(s.count) + 14'd1));
+    code_s         = 11'(s.code);
+    landing_code_s = 11'(landing_code);
+    lift_code_s    = 11'(lift_code);
+
+    // landing from the interval's mean
+    sum_end   = 14'(landing_sum) + 14'(landing_code >> 1);
+    mean      = 8'(sum_end / (14'(landing_count) + 14'd1));
     mean_s    = 11'(mean);
 
     // correct the mean for the VDS bias toward the interval's last code
-    land_hi   = sat(mean_s - (mean_s - code_s) / 4);
+    land_hi   = sat(mean_s - (mean_s - landing_code_s) / 4);
     // Move a mean below VREF toward the last code by more for a longer interval, because a
     // long droop is a deep one, where a unit delivers up to half as much again.
-    if (s.count >= 5'd8) land_lo = sat(mean_s + (code_s - mean_s) / 2);
-    else if (s.count >= 5'd4) land_lo = sat(mean_s + (code_s - mean_s) / 4);
-    else if (s.count >= 5'd2) land_lo = sat(mean_s + (code_s - mean_s) / 8);
+    if (landing_count >= 5'd8) land_lo = sat(mean_s + (landing_code_s - mean_s) / 2);
+    else if (landing_count >= 5'd4) land_lo = sat(mean_s + (landing_code_s - mean_s) / 4);
+    else if (landing_count >= 5'd2) land_lo = sat(mean_s + (landing_code_s - mean_s) / 8);
     else land_lo = mean;
 
-    c_sink    = sat(11'(land_lo) - (code_s - 11'(land_lo)) / 2);
+    c_sink    = sat(11'(land_lo) - (landing_code_s - 11'(land_lo)) / 2);
 
-    // a refill's short interval ends on the refill code, a quarter of the way toward it
-    land_up   = sat(mean_s + (code_s - mean_s) / 4);
+    // a refill ends on its interval's mean
+    land_up   = mean;
 
-    // Lift a drain's landing by half its depth, because VOUT keeps falling for the period
-    // before the landing takes effect.
-    refill    = sat(11'(land_hi) + (11'(land_hi) - code_s) / 2);
+    // Lift a drain's landing by a quarter of its depth, because VOUT keeps falling for the
+    // period before the landing takes effect. A small lift keeps the refill long enough for
+    // its own balance to count.
+    refill    = sat(11'(land_hi) + (11'(land_hi) - landing_code_s) / 4);
+    c_refill_jump = sat(11'(refill) + 11'd32);
 
     c_p1      = sat(code_s + 1);
     c_p2      = sat(code_s + 2);
+    c_p4      = sat(code_s + 4);
     c_m1      = sat(code_s - 1);
-    c_p3      = sat(code_s + 3);
-    c_m3      = sat(code_s - 3);
-    c_p32     = sat(code_s + 32);
-    c_climb   = sat(code_s + 11'(CLIMB));
-    c_lift    = sat(11'(land_lo) + 11'(LIFT));
-    c_drop    = sat(code_s - 11'(LIFT));
 
-    // Cut the start-up climb to the lowest load its crossing code allows; a 4-code climb
-    // reaches VDROOP 40 to 80 codes above a light load and a few above a heavy one at 1.1 V.
-    if (s.code < 8'd76) c_start = 8'd0;
-    else if (s.code < 8'd112) c_start = sat(2 * code_s - 11'd150);
-    else if (s.code < 8'd128) c_start = sat(code_s - 11'd38);
-    else c_start = sat(code_s - 11'd16);
+    // Move back at a crossing by half the walk since the last one, at least 3, because a
+    // one-code walk of n periods overshoots the load by about n / 2.
+    back      = (s.count > 5'd3) ? 5'((6'(s.count) + 6'd3) >> 1) : 5'd3;
+    c_back_up = sat(code_s + 11'(back));
+    c_back_down = sat(code_s - 11'(back));
+    c_p32     = sat(code_s + 32);
+    c_cut     = sat(code_s - 11'(s.code >> 3) - 11'd1);
+    c_climb   = sat(11'(climb_code) + 11'(CLIMB));
+    c_lift    = sat(11'(land_lo) + 11'(LIFT));
+    c_drop    = sat(lift_code_s - 11'(LIFT));
+
+    // Cut the start-up climb by the excess it carries at the crossing. A climb from zero
+    // reaches VDROOP at c with c - load about c0^2 / c, where c0 is the crossing code at no
+    // load. With c0 taken at the smallest unit current the cut stays below the load.
+    excess    = 14'(ZERO_LOAD_SQ) / 14'((climb_code == 8'd0) ? 8'd1 : climb_code);
+    c_start   = (excess > 14'(climb_code)) ? 8'd0 : climb_code - 8'(excess);
     c_start_lift = sat(11'(c_start) + 11'(LIFT));
 
     // the lift's entry code while it holds
-    base      = s.sum[7:0];
-    c_mid     = 8'((9'(base) + 9'(s.code)) >> 1);
+    base      = lift_sum;
+    c_mid     = 8'((9'(base) + 9'(lift_code)) >> 1);
 
     raise     = s.cnt[2:0] == (s.cnt[3] ? 3'd2 : 3'd1);
 
@@ -198,19 +248,25 @@ module elbow_rail_ctrl (
         end else if (!u) begin
           // Move back by the lift, or to the middle of the walk, because a walk from below
           // reaches VREF about as far above the load as it started below it.
-          n.code = (s.code == base) ? c_drop : c_mid;
+          n.code = (lift_code == base) ? c_drop : c_mid;
           n.mode = TRACK;
           n.cnt  = GRACE;
         end else begin
           n.sum   = s.sum;
           n.count = s.count;
           if (s.cnt != HOLD) n.cnt = s.cnt + 4'd1;
-          else n.code = c_p2;
+          else n.code = c_p4;
         end
       end
 
       DRAIN: begin
-        if (u) begin
+        if (dr) begin
+          // VOUT fell from above VREF through VDROOP within a period: the load rose while the
+          // array was off, so the refill jumps as a droop does.
+          n.code = c_refill_jump;
+          n.mode = DROOP_HOLD;
+          n.cnt  = 4'd0;
+        end else if (u) begin
           n.code = refill;
           n.mode = REFILL;
           n.cnt  = 4'd0;
@@ -240,11 +296,17 @@ module elbow_rail_ctrl (
           n.mode = DROOP_HOLD;
           n.cnt  = 4'd0;
         end else if (crossed) begin
-          n.code = u ? c_p3 : c_m3;
+          n.code = u ? c_back_up : c_back_down;
           n.cnt  = RUN;
         end else if (!u && s.cnt == 4'd0) begin
           n.code = 8'd0;
           n.mode = DRAIN;
+        end else if (!u && s.cnt == RUN + 4'd1) begin
+          // Cut a long first run after a search by an eighth and give it a normal run's
+          // samples before a release. By then the walk has passed a landing up to 10 codes
+          // high, and a drain to code 0 there dips VOUT by a period at the whole load.
+          n.code = c_cut;
+          n.cnt  = RUN;
         end else if (!u) begin
           n.code = c_m1;
           n.cnt  = s.cnt - 4'd1;
@@ -268,14 +330,46 @@ module elbow_rail_ctrl (
     if (!en_act) n_s = S_OFF;
   end
 
+  // Tracking moves only the low bits of the code, sum, count and cnt. The other bits hold, and
+  // they sit with d_prev behind a clock gate. Each register keeps only its own bits of the
+  // state, and synthesis removes the rest.
+  localparam st_t HELD = {8'hf8, 13'h1ff0, 5'h1c, 3'h7, 4'hc};
+  st_t held_q, moving_q;
+  assign s = (held_q & HELD) | (moving_q & ~HELD);
+
+  // Compare each candidate with the held bits in the period before, so the captured decisions
+  // only select the gate's enable, as they select the next state. Bit 0 of a candidate's index is
+  // its DROOP decision, which d_prev takes next.
+  logic [3:0] held_moves;
+  logic held_enable, clk_held;
+  always_comb begin
+    for (int k = 0; k < 4; k++) held_moves[k] = ((nxt[k] ^ s) & HELD) != '0 || 1'(k) != d_prev;
+    if (en_act) held_enable = held_moves[{up_q, droop_q}];
+    else held_enable = ((S_OFF ^ s) & HELD) != '0 || !d_prev;
+  end
+
+  elbow_rail_cg held_gate (
+      .clk   (clk_upd),
+      .enable(held_enable),
+      .gclk  (clk_held)
+  );
+
   always_ff @(posedge clk_upd or negedge rst_i_n) begin
     if (!rst_i_n) begin
-      s      <= S_OFF;
-      u_prev <= 1'b1;
+      moving_q <= S_OFF;
+      u_prev   <= 1'b1;
+    end else begin
+      moving_q <= n_s;
+      u_prev   <= en_act ? up_q : 1'b1;
+    end
+  end
+
+  always_ff @(posedge clk_held or negedge rst_i_n) begin
+    if (!rst_i_n) begin
+      held_q <= S_OFF;
       d_prev <= 1'b1;
     end else begin
-      s      <= n_s;
-      u_prev <= en_act ? up_q : 1'b1;
+      held_q <= n_s;
       d_prev <= en_act ? droop_q : 1'b1;
     end
   end

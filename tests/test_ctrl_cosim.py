@@ -9,7 +9,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SO_DEFAULT = os.path.join(ROOT, "build", "cosim", "elbow_rail_cosim.so")
 SO = os.environ.get("ELBOW_RAIL_COSIM_SO", SO_DEFAULT)
-RTL = [os.path.join(ROOT, "rtl", "elbow_rail_cosim.v"), os.path.join(ROOT, "rtl", "elbow_rail_ctrl.sv")]
+RTL = [os.path.join(ROOT, "rtl", f) for f in ("elbow_rail_cosim.v", "elbow_rail_ctrl.sv", "elbow_rail_cg.sv")]
 VDD = 1.2
 
 

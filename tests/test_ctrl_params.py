@@ -32,25 +32,24 @@ def test_no_option_parameters_and_every_constant_used():
 
 def test_unused_constant_is_caught():
     # a deliberate test bug: a constant that nothing reads
-    bad = RTL.read_text().replace("  // reset release", "  localparam int OFF_OPT = 0;\n\n  // reset release", 1)
+    bad = RTL.read_text().replace("  // capture", "  localparam int OFF_OPT = 0;\n\n  // reset release", 1)
     assert unused(bad) == ["OFF_OPT"]
 
 
 @pytest.mark.skipif(shutil.which("verilator") is None, reason="no verilator")
 def test_lint_clean():
-    for f in (RTL, CG):
-        r = subprocess.run(["verilator", "--lint-only", "-Wall", str(f)], capture_output=True, text=True)
-        assert r.returncode == 0, r.stderr
+    r = subprocess.run(["verilator", "--lint-only", "-Wall", str(RTL), str(CG)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
 
 
 @pytest.mark.skipif(shutil.which("verilator") is None, reason="no verilator")
 def test_lint_catches_bad_width(tmp_path):
     # a deliberate test bug: a 3-bit constant given 4'd9 makes Verilator fail, so the check can fail
     src = RTL.read_text()
-    bad = src.replace("  // reset release", "  localparam logic [2:0] BADW = 4'd9;\n  logic [2:0] badw_use;\n"
-                      "  assign badw_use = BADW;\n\n  // reset release", 1)
+    bad = src.replace("  // capture", "  localparam logic [2:0] BADW = 4'd9;\n  logic [2:0] badw_use;\n"
+                      "  assign badw_use = BADW;\n\n  // capture", 1)
     assert bad != src
     tmp = tmp_path / "elbow_rail_ctrl.sv"
     tmp.write_text(bad)
-    r = subprocess.run(["verilator", "--lint-only", "-Wall", str(tmp)], capture_output=True, text=True)
+    r = subprocess.run(["verilator", "--lint-only", "-Wall", str(tmp), str(CG)], capture_output=True, text=True)
     assert r.returncode != 0

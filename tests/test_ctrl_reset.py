@@ -7,6 +7,7 @@ import subprocess
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TB = os.path.join(ROOT, "tests", "logic", "ctrl_reset_tb.sv")
 RTL = os.path.join(ROOT, "rtl", "elbow_rail_ctrl.sv")
+CG = os.path.join(ROOT, "rtl", "elbow_rail_cg.sv")
 
 
 def unknowns(text):
@@ -24,11 +25,11 @@ def test_reset_script_reports_zero():
 
 def test_reset_test_catches_missing_reset(tmp_path):
     src = open(RTL).read()
-    bad = src.replace("      s      <= S_OFF;", "      s      <= s;  // deliberate test bug: no reset", 1)
+    bad = src.replace("      moving_q <= S_OFF;", "      moving_q <= moving_q;  // deliberate test bug: no reset", 1)
     assert bad != src
     p = tmp_path / "bad_ctrl.sv"
     p.write_text("// deliberate test bug: the code register is not reset\n" + bad)
     vvp = tmp_path / "bad.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), TB, str(p)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp), TB, str(p), CG], check=True)
     r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     assert unknowns(r.stdout) > 0

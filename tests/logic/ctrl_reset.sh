@@ -5,6 +5,6 @@ set -euo pipefail
 ROOT="$(cd "$(dirname "$0")/../.." && pwd)"
 OUT="$ROOT/build/logic"
 mkdir -p "$OUT"
-iverilog -g2012 -o "$OUT/ctrl_reset.vvp" "$ROOT/tests/logic/ctrl_reset_tb.sv" "$ROOT/rtl/elbow_rail_ctrl.sv"
+iverilog -g2012 -o "$OUT/ctrl_reset.vvp" "$ROOT/tests/logic/ctrl_reset_tb.sv" "$ROOT/rtl/elbow_rail_ctrl.sv" "$ROOT/rtl/elbow_rail_cg.sv"
 vvp -n "$OUT/ctrl_reset.vvp" | tee "$OUT/ctrl_reset.log"
 grep -q '^unknown_outputs = [0-9]' "$OUT/ctrl_reset.log"
