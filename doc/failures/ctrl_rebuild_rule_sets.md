@@ -107,16 +107,41 @@ ordinary limit cycle and every kept set releases at the 5th; and a 2-code climb 
 crossing 35 to 49 codes above a light load but about 10 below a 1 mA load at VIN 1.1 V, so a fixed
 cut or a halving is wrong at one end.
 
+## Refinement of B14 (R1 to R9)
+
+B14 was refined on the bench-made corner table. Each set was also scored with the unit's K scaled
+by 0.9 and by 1.1 (walk and start-up only), to see whether its start-up cut holds when the array
+moves. Counts as above; walk and start-up at K x 0.9 and x 1.1 last.
+
+| set | change from its parent | limit | walk | step | second | walk, start-up at K x 0.9 / x 1.1 | cause read in the trace |
+|---|---|---|---|---|---|---|---|
+| B14 | reference, on this table | 0 / 1 / 0 | 88 | 5 | 2 | 130, 0 / 73, 0 | |
+| R5 | start-up cut by the climb's excess c0^2 / c (c0 = 76); a run of 4 or more lands on its mean at a crossing; refill lift 1/4 | 0 / 3 / 0 | 90 | 3 | 0 | 92, 0 / 54, 0 | a cut to 8 above a 7.2-code load, then a late landing inside the judged window |
+| R8 | c0 = 84; move back at a crossing by half the walk since the last one, at least 3; the first run after a search cut by 1/8 at the 12th sample, released at the 16th | 0 / 0 / 2 | 75 | 0 | 0 | 113, 0 / 50, 0 | after four +32 raises the landing was 103 for a 93-code load; the move-back fell inside the judged window |
+| R8m | R8, the crossing period weighted 1/2, the refill on its plain mean | 0 / 4 / 0 | 67 | 0 | 0 | 99, 0 / 37, 0 | at one offset pair a droop cycle (+32, sink, drain, refill) with 83 mV ripple |
+| R8mw | R8m, the lift walks 4 codes a period | 0 / 4 / 0 | 55 | 0 | 0 | 103, 0 / 54, 0 | the same cycle at the same point |
+| R8mwr | R8mw, a droop during a refill raises 16 | 0 / 1 / 0 | 60 | 0 | 0 | 102, 0 / 54, 0 | a one-period refill interval landed 25 codes off; not kept: with a release followed 0.5 us later by 1 mA (tt, VIN 1.1 V) VOUT fell to 0.59 V |
+| **R8mwd** | R8mw, a fall through VDROOP during a drain answered as a droop (refill + 32) | **0 / 2 / 0** | **60** | **0** | **0** | | kept |
+| D2 | R8mwd, the move-back beyond 3 codes only in the first run after a search (3 in steady tracking) | 0 / 3 / 0 | 107 | 4 | 1 | | not kept: on transistors R8mwd moved 4 codes in steady tracking at 1 mA (fast_hot, VIN 1.1 V: a search by the project's count), but without the longer move-back the landings settle later: walk 107, recovery up to 4.13 us |
+
+R1 to R4, R6, R7, R7c3, R8w, R8h, R8e, R9, R8s, R8mws, R8r, R8hr and R8mr were scored on parts of the
+matrix only (walk on the three tables, or the limit record at two offset pairs); none beat the row it
+came from on those parts. A climb of 3 codes a period (R7c3) failed a start-up at K x 1.1 with
+57 mV of overshoot.
+
+The release-then-step case is a test of the model (tests/test_ctrl_model.py): 500 to 50 uA and,
+0.5 us later, 50 uA to 1 mA, at tt and VIN 1.1 V. B14 passed it; R8mwr and R8mw held VOUT only
+above 0.59 and 0.63 V, because a drain sits at code 0 when the load returns and its refill then
+answers DROOP only after two periods. R8mwd treats a fall through VDROOP during a drain as a droop.
+
 ## The set kept
 
-B14 leads every count but the step's on the full matrix. With the bench-made corner table it scores
-limit 0 / 1 / 0, walk 88 of 630 (10, 19, 7, 13, 15, 0 and 24 by level), step 5 of 90 (undershoot at
-most 105.9 mV, recovery up to 2.32 us), start-up 0 of 18 (at most 4.58 us and 42.7 mV), second step
-2 of 54, 43 flops. Its start-up cut is a table of the crossing code, and the first level of the walk
-went from 0 to 10 failures with the bench-made table, so the table is sensitive to the array's
-parameters.
+R8mwd. On the bench-made corner table (model/fits.csv): limit 0 / 2 / 0, walk 60 of 630 (0, 19,
+0, 20, 4, 0 and 17 by level), step 0 of 90 (undershoot at most 103 mV, recovery at most 1.50 us),
+start-up 0 of 18 (at most 5.03 us and 42.5 mV), second step 0 of 54, 43 flops and 3 clock gates.
+The operand zeroing and clock gates that hold its power down (flow_b14_power.md) change nothing
+that it does: with them R8mw scored exactly as without them.
 
-What it still misses, read in its traces: balances over short intervals after a +32 raise are 5 to 10
-codes off; the unit's VDS bias depends on VIN and the droop's depth, so no fixed correction fits both
-supplies; the second blind raise at VIN 1.3 V comes while VOUT is already rising; and the 12-sample
-grace after a search is too short for a landing's overshoot and too long for a real release.
+What it still misses: one-period refill intervals give landings about 25 codes off; a landing that
+finishes late puts its move-back of more than 3 codes inside a level's judged window; and at two
+offset-pair points at VIN 1.3 V a droop cycle (+32, sink, drain, refill) stays, the R8m cycle.
