@@ -62,7 +62,7 @@ $(COSIM_SO): rtl/elbow_rail_cosim.v rtl/elbow_rail_ctrl.sv rtl/elbow_rail_cg.sv
 
 # Loop model records
 model:
-	$(PYTHON) model/run.py && $(PYTHON) model/plot.py
+	$(PYTHON) model/run.py --keep && $(PYTHON) model/plot.py
 
 # Loop model's corner table from the model_blocks bench, one run at a time
 FIT_CORNERS := tt slow_cold fast_hot

@@ -26,6 +26,11 @@ PRE_NS = 1000.0
 # the prediction's step from 50 to 500 uA, placed so that VOUT crosses VDROOP about 30 ns after
 # a rising CLK edge (the first at 10 ns)
 PRED_STEP_NS = 7968.0
+# The model's step is tried at the transistor step's instant and at each of the next periods, all
+# at the same CLK phase, and the one whose codes before the step match the transistor's is kept.
+PERIOD_NS = 100.0
+MATCH_PERIODS = 10
+MATCH_DEPTH = 3
 
 
 class BenchError(Exception):
@@ -157,7 +162,7 @@ def recovery_us(t, v, t_step):
 
 def transistor_step(folder, vdd):
     """The transistor step's start and end (ns), the load before and after it (uA), its undershoot
-    (mV) and recovery (us)."""
+    (mV) and recovery (us), and the codes in effect before it (see pre_codes)."""
     d = ipmeas.load(os.path.join(folder, "ip.txt"))
     t = d["time"] * 1e9
     prof = ipmeas.vec(d, "iprof")
@@ -169,17 +174,48 @@ def transistor_step(folder, vdd):
     after = float(prof.max())
     v = ipmeas.vec(d, "vout")
     return dict(t_step=t_step, t_end=float(t[-1]), i0_ua=1e3 * before, i1_ua=1e3 * after,
-                undershoot_mv=undershoot_mv(t, v, t_step, float(t[-1])), recovery_us=recovery_us(t, v, t_step))
+                undershoot_mv=undershoot_mv(t, v, t_step, float(t[-1])), recovery_us=recovery_us(t, v, t_step),
+                codes=pre_codes(t, ipmeas.code(d, vdd), t_step))
 
 
-def model_step(params, step, work):
-    """The loop model with the bench's parameters, the same stimulus and the same step: its
-    undershoot (mV) and recovery (us)."""
+def pre_codes(t, code, t_step, depth=MATCH_DEPTH):
+    """The codes in effect just before the step and one, two ... periods before that."""
+    t, code = np.asarray(t, dtype=float), np.asarray(code)
+    when = t_step - 1.0 - PERIOD_NS * np.arange(depth)
+    if len(t) < 2 or len(t) != len(code) or np.any(when < t[0]) or np.any(when > t[-1]):
+        raise BenchError("the codes before the step lie outside the waveform")
+    return [int(c) for c in code[np.searchsorted(t, when, side="right") - 1]]
+
+
+def best_match(reference, candidates):
+    """Index of the candidate code list nearest to the reference (sum of |differences|), the first
+    of equals."""
+    if not candidates or any(len(c) != len(reference) for c in candidates):
+        raise BenchError("no candidate codes to match, or of another length")
+    dist = [sum(abs(a - b) for a, b in zip(c, reference)) for c in candidates]
+    return int(np.argmin(dist))
+
+
+def model_step(params, step, work, shifts=1):
+    """The loop model with the bench's parameters and the same stimulus, its step at the
+    transistor's instant plus k periods for k below shifts; of those, the run whose codes before
+    the step match the transistor's (step["codes"], when given). Its undershoot (mV), recovery
+    (us), the periods k and the distance in codes."""
     vvp = loop.compile_model(work)
-    args = dict(params, phase_ns=TCLK0_NS, t_rst_ns=TRST_NS, t_en_ns=TEN_NS, i0_ua=step["i0_ua"],
-                t1_ns=step["t_step"], i1_ua=step["i1_ua"], t_end_ns=step["t_end"])
-    t, v, code, mode, load = loop.run_case(vvp, os.path.join(work, "model_trace.txt"), **args)
-    return undershoot_mv(t, v, step["t_step"], step["t_end"]), recovery_us(t, v, step["t_step"])
+    runs = []
+    for k in range(shifts):
+        t1 = step["t_step"] + k * PERIOD_NS
+        args = dict(params, phase_ns=TCLK0_NS, t_rst_ns=TRST_NS, t_en_ns=TEN_NS, i0_ua=step["i0_ua"],
+                    t1_ns=t1, i1_ua=step["i1_ua"], t_end_ns=step["t_end"] + k * PERIOD_NS)
+        t, v, code, mode, load = loop.run_case(vvp, os.path.join(work, f"model_trace_{k}.txt"), **args)
+        runs.append((t1, t, v, code))
+    if "codes" in step:
+        k = best_match(step["codes"], [pre_codes(t, code, t1) for t1, t, v, code in runs])
+        dist = sum(abs(a - b) for a, b in zip(pre_codes(runs[k][1], runs[k][3], runs[k][0]), step["codes"]))
+    else:
+        k, dist = 0, 0
+    t1, t, v, code = runs[k]
+    return undershoot_mv(t, v, t1, t[-1]), recovery_us(t, v, t1), k, dist
 
 
 def array_figures(vin, env, work):
@@ -225,13 +261,17 @@ def blocks(env, work, vdd):
 
 
 def compare(env, work, vdd):
-    """The transistor step and the model at the same phase, parameters from the blocks at this corner."""
+    """The transistor step and the model at the same CLK phase and the same codes before the step,
+    parameters from the blocks at this corner. The limit cycle's state at a given instant is not
+    reproduced by the model after 5 us, and the code in effect at the step moves the undershoot
+    by about 2 mV a code at the typical corner."""
     params = dict(array_figures(vdd, env, work), **comp_timing(vdd, env, work))
     _, folder = simulate("step", os.path.join(HERE, "step.sp"), ["benches/ipmeas.py", "step"], vdd, env, work)
     step = transistor_step(folder, vdd)
-    model, model_rec = model_step(model_args(params), step, work)
+    model, model_rec, shift, dist = model_step(model_args(params), step, work, MATCH_PERIODS)
     return dict(lsb_ua=params["lsb_ua"], t_dec_ns=params["t_dec"], t_cap_ns=params["t_cap"],
                 t_upd_ns=params["t_upd"], step_start_us=step["t_step"] * 1e-3,
+                model_shift_periods=shift, model_code_distance=dist,
                 undershoot_tr_mv=step["undershoot_mv"], undershoot_model_mv=model,
                 recovery_tr_us=step["recovery_us"], recovery_model_us=model_rec,
                 undershoot_error_pct=100.0 * abs(model - step["undershoot_mv"]) / step["undershoot_mv"])

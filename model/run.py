@@ -242,6 +242,32 @@ def second_measure(meta, tr):
     return r
 
 
+# light: start-up into 50 uA judged as the loadreg bench judges its first level, over 4.5 to 6 us.
+# A few mV of either comparator's offset move the period in which the climb passes VDROOP and
+# VREF, and with it the start-up's path (a lift from between the two, or a drain from above).
+LIGHT_OFFSETS_MV = [(r, d) for d in (-4.0, -2.0, 0.0, 2.0, 4.0) for r in (-4.0, 0.0, 4.0)]
+T_LIGHT0, T_LIGHT1 = 4500.0, 6000.0
+
+
+def light_cases():
+    for tag in CASES:
+        for off_reg, off_droop in LIGHT_OFFSETS_MV:
+            yield f"light_{tag}_off{off_reg:+g}{off_droop:+g}", dict(
+                case=tag, lsb=lsb_of(tag), off_reg=off_reg, off_droop=off_droop), dict(
+                corner_args(tag), i0_ua=50 - R_LOAD_UA, off_reg_mv=off_reg, off_droop_mv=off_droop,
+                t_end_ns=T_LIGHT1)
+
+
+def light_measure(meta, tr):
+    t, v, code, mode, lcode = tr
+    a, b = T_LIGHT0, T_LIGHT1 - 1.0
+    r = dict(meta, err_mv=1e3 * (ms.mean(t, v, a, b) - V_REF) - meta["off_reg"],
+             ripple_mv=1e3 * ms.ripple_pp(t, v, a, b), searches=ms.searches_in(t, code, edges_in(0.0, a, b)),
+             overshoot_mv=1e3 * (ms.vmax(t, v, 0.0, b) - V_REF), handover=handover_errors(tr, 0.0, b))
+    r["fail"] = int(abs(r["err_mv"]) > BAND_MV or r["ripple_mv"] > RIPPLE_MV or r["searches"] > 0)
+    return r
+
+
 # walk25: the 2.5 us walk, a record of transients (not scored)
 WALK25 = [(0.0, 50), (5500.0, 250), (8000.0, 1000), (10500.0, 500), (13000.0, 100), (15500.0, 50)]
 
@@ -267,8 +293,9 @@ def walk25_measure(meta, tr):
 
 RECORDS = {"limit": (limit_cases, limit_measure), "walk": (walk_cases, walk_measure),
            "step": (step_cases, step_measure), "startup": (startup_cases, startup_measure),
-           "second": (second_cases, second_measure), "walk25": (walk25_cases, walk25_measure)}
-SCORED = ["limit", "walk", "step", "startup", "second"]
+           "second": (second_cases, second_measure), "light": (light_cases, light_measure),
+           "walk25": (walk25_cases, walk25_measure)}
+SCORED = ["limit", "walk", "step", "startup", "second", "light"]
 
 
 # ---------------------------------------------------------------- running
@@ -368,6 +395,11 @@ def score(res, p):
     se = res["second"]
     p("score_second_fail", sum(r["fail"] for r in se), f"of {len(se)}")
 
+    li = res["light"]
+    p("score_light_fail", sum(r["fail"] for r in li), f"of {len(li)} start-ups into 50 uA, judged 4.5 to 6 us")
+    w = ms.worst([(r["ripple_mv"], f"{r['case']} offsets {r['off_reg']:+g} / {r['off_droop']:+g} mV") for r in li])
+    p("score_light_ripple_mv_worst", w[0], w[1])
+
     hand = [(e, r["case"]) for rec in SCORED for r in res[rec] for e in r["handover"]]
     if hand:
         p("score_handover_min", min(hand)[0], f"codes, {min(hand)[1]}")
@@ -399,6 +431,9 @@ def summarize(rec, rows, p):
                 p(f"startup_{tag}_load{r['load']}_overshoot_mv", r["overshoot_mv"])
         elif rec == "second":
             p(f"second_{tag}_fail", sum(r["fail"] for r in rl), f"of {len(rl)}")
+        elif rec == "light":
+            p(f"light_{tag}_fail", sum(r["fail"] for r in rl), f"of {len(rl)}")
+            p(f"light_{tag}_overshoot_mv_worst", max(r["overshoot_mv"] for r in rl))
         if rec in SCORED:
             hand = [e for r in rl for e in r["handover"]]
             if hand:

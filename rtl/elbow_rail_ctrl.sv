@@ -160,9 +160,11 @@ module elbow_rail_ctrl (
     c_p4      = sat(code_s + 4);
     c_m1      = sat(code_s - 1);
 
-    // Move back at a crossing by half the walk since the last one, at least 3, because a
-    // one-code walk of n periods overshoots the load by about n / 2.
-    back      = (s.count > 5'd3) ? 5'((6'(s.count) + 6'd3) >> 1) : 5'd3;
+    // Move back at a crossing by 3, or after a walk of 8 periods or more by half the walk,
+    // because a one-code walk of n periods overshoots the load by about n / 2. A walk of up to
+    // 7 periods is the limit cycle's own at a fine LSB (1 mA, VIN 1.1 V), where a larger move
+    // back would be a search at a constant load.
+    back      = (s.count > 5'd7) ? 5'((6'(s.count) + 6'd3) >> 1) : 5'd3;
     c_back_up = sat(code_s + 11'(back));
     c_back_down = sat(code_s - 11'(back));
     c_p32     = sat(code_s + 32);
@@ -178,9 +180,11 @@ module elbow_rail_ctrl (
     c_start   = (excess > 14'(climb_code)) ? 8'd0 : climb_code - 8'(excess);
     c_start_lift = sat(11'(c_start) + 11'(LIFT));
 
-    // the lift's entry code while it holds
+    // Land a lift a quarter of the way up its walk. A walk from below would reach VREF as far
+    // above the load as it started below it, were VOUT at VREF when it began; it begins up to
+    // 20 mV below, after a droop or a start-up cut, so it ends further above the load.
     base      = lift_sum;
-    c_mid     = 8'((9'(base) + 9'(lift_code)) >> 1);
+    c_mid     = 8'(9'(base) + ((9'(lift_code) - 9'(base)) >> 2));
 
     raise     = s.cnt[2:0] == (s.cnt[3] ? 3'd2 : 3'd1);
 
@@ -215,9 +219,11 @@ module elbow_rail_ctrl (
       CLIMB_UP: begin
         if (dr) n.code = c_climb;
         else begin
+          // A climb that stops between VDROOP and VREF lifts at once: holding the cut code
+          // below a light load sags VOUT by 10 mV more before the walk.
           n.code = u ? c_start_lift : c_start;
           n.mode = u ? LIFT_HOLD : DRAIN;
-          n.cnt  = 4'd0;
+          n.cnt  = u ? HOLD : 4'd0;
           if (u) n.sum = 13'(c_start_lift);
         end
       end

@@ -133,3 +133,22 @@ def test_walk_levels_short_trace_fails():
     t, v, code = trace_of_levels([(0.0, 0.0, 50)], 3000.0)
     with pytest.raises(ValueError):
         run.walk_levels(t, v, code, 0.0, [(0.0, 50), (6000.0, 100)], 10000.0)
+
+
+def test_light_measure_judges_4p5_to_6_us():
+    # 4 mV p-p at 3 mV over VREF + 2 mV of offset: the mean is read against VREF + offset
+    t, v, code = trace_of_levels([(0.0, 3.0, 7)], 6000.0)
+    tr = (t, v, code, np.zeros(len(t), dtype=int), code.astype(float))
+    r = run.light_measure(dict(off_reg=2.0, off_droop=0.0), tr)
+    assert r["err_mv"] == pytest.approx(1.0, abs=0.1) and r["ripple_mv"] == pytest.approx(4.0, abs=0.01)
+    assert r["searches"] == 0 and r["fail"] == 0 and r["overshoot_mv"] == pytest.approx(5.0, abs=0.01)
+    # a 30 mV overshoot before 4.5 us is outside the window; a jump of 8 codes inside it fails
+    t, v, code = trace_of_levels([(0.0, 3.0, 7)], 6000.0, disturb=[(3000.0, 3200.0, 0.03)])
+    code[t >= 5000.0] += 8
+    r = run.light_measure(dict(off_reg=0.0, off_droop=0.0), (t, v, code, np.zeros(len(t), dtype=int), code * 1.0))
+    assert r["ripple_mv"] == pytest.approx(4.0, abs=0.01) and r["searches"] == 1 and r["fail"] == 1
+    assert r["overshoot_mv"] == pytest.approx(35.0, abs=0.01)
+    # a trace that ends before 6 us fails
+    t, v, code = trace_of_levels([(0.0, 0.0, 7)], 3000.0)
+    with pytest.raises(ValueError):
+        run.light_measure(dict(off_reg=0.0, off_droop=0.0), (t, v, code, np.zeros(len(t), dtype=int), code * 1.0))

@@ -82,18 +82,24 @@ def test_undershoot_known_dip():
         mb.undershoot_mv(t, dip(t, 3000.0, 40.0), 7000.0, 8000.0)
 
 
-def write_ip(path, t_ns, vout, prof_ma):
+def write_ip(path, t_ns, vout, prof_ma, code=None, vdd=1.2):
+    """An ip.txt as the step deck writes it, with the code's bits d7 to d0 at 0 or vdd."""
+    code = np.zeros(len(t_ns), dtype=int) if code is None else code
     with open(path, "w") as f:
-        f.write("time v(vout) v(iprof)\n")
-        for a, b, c in zip(t_ns * 1e-9, vout, prof_ma):
-            f.write(f"{a:.12e} {b:.12e} {c:.12e}\n")
+        f.write("time v(vout) v(iprof) " + " ".join(f"v(d{b})" for b in range(7, -1, -1)) + "\n")
+        for a, b, c, k in zip(t_ns * 1e-9, vout, prof_ma, code):
+            bits = " ".join(f"{vdd * ((k >> n) & 1):.3e}" for n in range(7, -1, -1))
+            f.write(f"{a:.12e} {b:.12e} {c:.12e} {bits}\n")
 
 
 def test_transistor_step_reads_the_deck(tmp_path):
     t = np.arange(0.0, 9000.0, 0.5)
     prof = np.clip((t - 5000.0) / 10.0, 0, 1) * 0.45
-    write_ip(tmp_path / "ip.txt", t, dip(t, 5000.0, 75.0), prof)
+    # the code counts 0 to 7 and again, a step every 100 ns: 1, 0 and 7 before a step at 5000 ns
+    code = ((t // 100) % 8).astype(int)
+    write_ip(tmp_path / "ip.txt", t, dip(t, 5000.0, 75.0), prof, code)
     s = mb.transistor_step(str(tmp_path), 1.2)
+    assert s["codes"] == [1, 0, 7]
     assert s["t_step"] == pytest.approx(5000.0, abs=0.5) and s["t_end"] == pytest.approx(8999.5)
     assert s["i0_ua"] == pytest.approx(0.0, abs=1e-6) and s["i1_ua"] == pytest.approx(450.0, rel=1e-6)
     assert s["undershoot_mv"] == pytest.approx(75.0, abs=0.6)
@@ -107,3 +113,29 @@ def test_transistor_step_reads_the_deck(tmp_path):
     (tmp_path / "ip.txt").write_text("time v(vout)\n0 0.9\n1e-9 0.9\n")
     with pytest.raises(mb.ipmeas.MeasureError):
         mb.transistor_step(str(tmp_path), 1.2)
+
+
+def test_pre_codes_reads_each_period_back():
+    # code k*10 from t = 100 k ns: just before a step at 530 ns, and 1 and 2 periods earlier
+    t = np.arange(0.0, 1000.0, 1.0)
+    code = (t // 100).astype(int) * 10
+    assert mb.pre_codes(t, code, 530.0) == [50, 40, 30]
+    # a step on a period boundary reads the period before it
+    assert mb.pre_codes(t, code, 500.0) == [40, 30, 20]
+    with pytest.raises(mb.BenchError):
+        mb.pre_codes(t, code, 150.0)  # two periods back lies before the waveform
+    with pytest.raises(mb.BenchError):
+        mb.pre_codes(t, code[:-1], 530.0)  # garbled: lengths differ
+
+
+def test_best_match_picks_nearest_in_either_order():
+    ref = [6, 3, 4]
+    near, far = [6, 4, 4], [2, 3, 4]
+    assert mb.best_match(ref, [far, near]) == 1
+    assert mb.best_match(ref, [near, far]) == 0
+    # the first of equals
+    assert mb.best_match(ref, [[7, 3, 4], [5, 3, 4]]) == 0
+    with pytest.raises(mb.BenchError):
+        mb.best_match(ref, [])
+    with pytest.raises(mb.BenchError):
+        mb.best_match(ref, [[6, 3]])
