@@ -12,12 +12,12 @@ extracted layout. A finding is serious where a binding row or a project row woul
 signed off on a false figure, and minor where it costs time, margin or clarity. A note records a
 measured option that was not adopted.
 
-The controller is being rebuilt on the loop model (Architecture, "controller"). Where a finding
-waits for it, the status says so and the test or run names what will show it: the model matrix
-(steady state at six loads and every case with offsets, the settled load walk at ten clock phases,
-the step at ten phases, start-up at 0.5 and 1 mA, and a second step inside a search), and on
-transistors the settled load walk (benches/loadreg.sp), the step (benches/step.sp) and the startup
-bench.
+The controller was rebuilt on the loop model (Architecture, "controller") and mended on the
+transistors' load walk: rule set T5 (doc/controller.md; every set tried in
+doc/failures/ctrl_rebuild_rule_sets.md). Its figures come from run S6 on transistors and from the
+model matrix (steady state at six loads and every case with offsets, the settled load walk at ten
+clock phases, the step at ten phases, start-up at 0.5 and 1 mA, a second step inside a search, and
+start-up into 50 uA with offsets), marked model.
 
 Design review of the plan
 -------------------------
@@ -40,10 +40,9 @@ Design review of the plan
      - Controller clocked by CLKD and CLKU, within 20 ns of the sampling edge. The track adds a
        proportional kick at each reversal.
      - Row ripple (startup.ripple_mv) and row update_by in S5. M4 limit record over 50 uA to 1 mA.
-     - S5: ripple at 0.5 mA 5.36 / 2.79 / 5.05 mV (tt / slow_cold / fast_hot), CLKU 10.25 /
-       13.50 / 7.85 ns. M4: searches and over 10 mV at 9 of 54 points.
-     - Open: the controller is being rebuilt. Ripple at 0.5 mA is met at every corner, the
-       steady state at other loads is R-1.
+     - S6: ripple at 0.5 mA 5.36 / 2.78 / 5.05 mV (tt / slow_cold / fast_hot), CLKU 10.25 /
+       13.50 / 7.85 ns. Model (T5): limit record 0 of 54 nominal points fail.
+     - Closed at 0.5 mA at every corner. The steady state at other loads is R-1.
    * - DR-2
      - The search double-steps and rings. Step at tt and fast_hot: code 7, 71, 135, overshoot
        +110 to +400 mV, recovery over 2 us.
@@ -52,9 +51,10 @@ Design review of the plan
        with UP after it. Rules chosen on the loop model at every corner and ten phases.
      - Rows undershoot and recovery (step bench), start-up overshoot. The model's step at ten
        phases.
-     - S5: undershoot 123.2 / 134.1 / 127.3 mV, recovery 0.72 / 1.98 / 2.21 us, start-up
-       overshoot 19.7 / 12.1 / 10.2 mV. M4: over 2 us at 1 to 4 of 10 phases at five cases.
-     - Open: the controller is being rebuilt (recovery 2.21 us at fast_hot, R-16, R-22).
+     - S6: undershoot 65.8 / 84.3 / 62.3 mV, recovery 0.49 / 0.68 / 0.42 us, start-up
+       overshoot 8.6 / 4.4 / 11.5 mV. Model (T5): 0 of 90 phases over 120 mV or 2 us. The
+       transistor sweep at ten phases: doc/records.md.
+     - Closed.
    * - DR-3
      - No downward path. 500 to 50 uA at fast_hot leaves VOUT near 1.28 V for microseconds.
      - serious
@@ -62,27 +62,27 @@ Design review of the plan
        down, so the regulation rows judge the release.
      - The settled walk's 100 uA and 50 uA levels after 1 mA (rows regulation and loadreg_*), at
        every corner, VIN and sample.
-     - S5 (earlier 2.5 us walk): worst level 4.7 to 14.5 mV at five cases, 38.6 mV at slow_cold
-       1.3 V. Release of the earlier step deck 74.9 / 114.9 / 109.2 mV.
-     - Open: the controller is being rebuilt. The release is now judged in the settled walk
-       (R-23).
+     - S6 (settled walk): worst level mean 0.86 to 4.06 mV at the six cases, 0.66 to 9.26 mV
+       in the ten samples.
+     - Closed for the mean. The settled levels' searches and ripple are R-1.
    * - DR-4
      - The bench's ideal sink drives VOUT to about -8 V (-0.45 V with uic) while the array is off.
      - serious
      - The sink is I_load(t) tanh(VOUT / 0.1 V). Every whole-IP deck prints VOUT at t = 0, its
        minimum and its peak.
      - Every whole-IP run of S5. EN toggled under 1 mA as a make target.
-     - S5: VOUT minimum -0.40 to +0.90 mV over the 27 whole-IP runs. The EN make target is not
-       built.
-     - Open (pending en_toggle_1ma).
+     - S6: VOUT minimum -0.012 to +1.2 mV over the 27 whole-IP runs. `make en-toggle`
+       (doc/records.md).
+     - Closed.
    * - DR-5
      - A flat-LSB model overstates the slow_cold undershoot by 34 to 80 %.
      - serious
      - The array bench sweeps VOUT 0.6 to 1.1 V at a few codes, and the model uses I(code,
        VIN - VOUT) for each corner and supply.
-     - The model bench (row model_agreement).
-     - None. The model bench is not built.
-     - Open (pending model_bench).
+     - The model bench (row model_agreement), its parameters from the array and comparator
+       benches at each corner.
+     - S6: 0.47 / 0.20 / 0.45 % (doc/failures/model_bench_limit_cycle_state.md).
+     - Closed.
    * - DR-6
      - The undershoot depends on the step's clock phase (55 to 100 mV), and a model a few ns off
        differs by 45 to 80 %.
@@ -90,18 +90,18 @@ Design review of the plan
      - The step is placed so that VOUT crosses VDROOP 20 to 40 ns after a rising edge. A ten-phase
        sweep is a make target.
      - Rows droop_phase_low and droop_phase_high in S5. M4 at ten phases.
-     - S5: crossing 30.5 / 31.7 / 36.6 ns after the edge. M4: worst of ten phases 71 to 156 mV.
-     - Placement closed at every corner. The transistor sweep is not built (pending
-       step_phase_sweep).
+     - S6: crossing 32.5 / 31.8 / 33.2 ns after the edge. Model (T5): worst of ten phases 72 to
+       103 mV. `make step-sweep` on transistors beside the model (doc/records.md).
+     - Closed.
    * - DR-7
      - Kickback becomes offset. With VREF through 10 kohm the pair's gate charge moves VREF 7 to
        9 mV at decision time.
      - serious
      - The same kit resistor and MIM capacitor on the VOUT input, so the kick is common-mode.
      - Row kickback (comp bench, every corner). Row regulation_mismatch.
-     - S5: kick shift 0.75 mV at all three corners. Offset sigma 4.74 mV (20 seeds, tt, S3).
-       regulation_mismatch at VIN 1.3 V 12.0 to 45.7 mV.
-     - Kick closed. regulation_mismatch open: the controller is being rebuilt.
+     - S6: kick shift 0.75 mV at all three corners. Offset sigma 4.74 mV (20 seeds, tt, S3).
+       regulation_mismatch 0.66 to 9.26 mV.
+     - Closed.
    * - DR-8
      - The DNL budget summed to 0.53 LSB (3 sigma random 0.48 and systematic 0.05).
      - serious
@@ -116,8 +116,9 @@ Design review of the plan
      - A shorter loadreg, a 20 s array bench, circuit faults on one-run rows, and the measured
        run times kept (see `CI time`_).
      - Run folders of the fresh-clone CI.
-     - S5: 20.6 minutes on 8 cores, 145 core-minutes of simulation.
-     - Closed at S5. The settled walk's cost is R-23.
+     - S5: 20.6 minutes on 8 cores, 145 core-minutes of simulation. S6: 30.7 minutes, about
+       212 core-minutes.
+     - Open: see `CI time`_ and R-23.
    * - DR-10
      - The droop window's margin is thin. Offsets at 3 sigma leave 9 mV before the ripple, and
        false searches follow.
@@ -126,9 +127,10 @@ Design review of the plan
        offsets.
      - Row ss_no_search in S5. Rows loadreg_no_search on the settled walk. The model matrix
        with offsets.
-     - S5: no search in the last 4 us at 0.5 mA at every corner, searches in every level of the
-       earlier walk. M4: searches at most offset points.
-     - Open: the controller is being rebuilt.
+     - S6: no search in the last 4 us at 0.5 mA at every corner; the settled walk: R-1. Model
+       (T5): 2 of 216 offset-pair points fail (a droop cycle at VIN 1.3 V), VOUT's minimum at
+       least 24.6 mV above VDROOP at the nominal points.
+     - Open with R-1.
 
 Second review of the plan
 -------------------------
@@ -150,7 +152,7 @@ Second review of the plan
      - A bounded wait. While DROOP stays set the code is raised again every 16 periods at
        start-up and every 2 periods after a droop, up to 255.
      - Row startup_1ma (startup bench, slow_cold, 1 mA).
-     - S3: 9.36 us. S5: 4.90 us. M4: 4.34 us.
+     - S3: 9.36 us. S5: 4.90 us. S6: 4.11 us.
      - Closed.
    * - 2
      - EN low stops the controller's only clock and leaves the array on.
@@ -158,7 +160,7 @@ Second review of the plan
      - CLKD and CLKU keep running. The synchronised enable gates only the StrongARM clock after
        the CLKD tap, and EN low gives code 0.
      - Rows disabled_code and disabled_clkd (enable bench).
-     - S5: code 0 and 20 CLKD edges in 2 us at every corner.
+     - S6: code 0 and 20 CLKD edges in 2 us at every corner.
      - Closed.
    * - 3
      - CLKD leaves the logic no time, and wrong codes are latched.
@@ -167,8 +169,8 @@ Second review of the plan
        constrains both paths.
      - Rows capture_margin, update_window, update_by (comp bench). Rows slack_slow and
        slack_fast.
-     - S5: CLKD 1.70 ns after the slowest 1 mV decision, CLKU - CLKD 4.83 to 8.34 ns, slack
-       +0.271 / +0.114 ns.
+     - S6: CLKD 1.70 ns after the slowest 1 mV decision, CLKU - CLKD 4.83 to 8.34 ns, slack
+       +0.178 / +0.126 ns.
      - Closed at the three corners. At the crossings CLKU - CLKD is 3.92 ns (ff, -40 C, 1.3 V)
        and CLKU comes at 17.51 ns (ss, 105 C, 1.1 V), both pending (doc/crossings.md).
 
@@ -194,18 +196,19 @@ Review of the first landing
        model matrix (R-17).
      - The model matrix. Rows loadreg_no_search, loadreg_ripple and their mismatch rows on the
        settled walk.
-     - S5 (earlier walk): 7 to 10 searches and 55.1 to 143.6 mV p-p in the worst level's last
-       half. M4: 9 of 54 points.
-     - Open: the controller is being rebuilt.
+     - S6 (settled walk): no search and 4.2 to 7.8 mV p-p at four cases; fast_hot 1.1 V 2
+       searches and 12.2 mV, slow_cold 1.3 V 10.1 mV; searches in 6 of 10 samples (up to 2),
+       11.1 and 13.9 mV in 2. Model (T5): walk 45 of 630 levels fail.
+     - Open (pending loadreg rows, three sets on transistors: R8mwd, T5, T7).
    * - R-2
      - Regulation at VIN 1.3 V misses: 33.0 mV (tt), 27.0 mV (fast_hot), 53.0 mV (slow_cold, a
        hand run).
      - serious
      - A release recognised from the comparator history, in the rebuilt controller.
      - Rows regulation and regulation_mismatch on the settled walk. The model's settled walk.
-     - S5 (earlier walk) at VIN 1.3 V: 14.5 / 38.6 / 8.8 mV (tt / slow_cold / fast_hot), samples
-       12.0 to 45.7 mV. M4: worst level 72.3 mV.
-     - Open: the controller is being rebuilt.
+     - S6 at VIN 1.3 V: 0.92 / 1.54 / 0.87 mV (tt / slow_cold / fast_hot), samples 0.66 to
+       8.34 mV. Model (T5): every settled level within 13.2 mV.
+     - Closed.
    * - R-3
      - Whole-IP runs stop on "timestep too small" (5 of 28 in CI).
      - serious
@@ -220,15 +223,16 @@ Review of the first landing
      - The rebuilt controller, then the model bench and the transistor ten-phase sweep at the same
        phases.
      - Row model_agreement. The step sweep on transistors (make target).
-     - M4: recovery up to 2.85 us at 2 of 10 phases at fast_hot 1.3 V. S5 (one phase): 2.21 us.
-     - Open: the controller is being rebuilt (pending model_bench, step_phase_sweep).
+     - S6: model_agreement 0.20 to 0.47 %, recovery 0.42 us at fast_hot. The sweep:
+       doc/records.md.
+     - Closed.
    * - R-5
      - The controller carries 23 parameters, eight of them options that are off.
      - minor
      - One rule set whose parameters are all used.
      - tests/test_ctrl_params.py. Verilator -Wall.
-     - 8 parameters, lint clean.
-     - Closed on the bracket search.
+     - T5: six constants, each in use (tests/test_ctrl_params.py), lint clean.
+     - Closed.
    * - R-6
      - The step's placement misses at tt (17.6 ns after the edge).
      - minor
@@ -242,8 +246,9 @@ Review of the first landing
      - Power from the activity of steady regulation, and little toggling in steady state. Budget
        10 uW.
      - Flow bench (logic_power_uw).
-     - S5: 103 uW at the default activity.
-     - Open: the controller is being rebuilt (R-18).
+     - S6: 37.8 uW from the activity of steady regulation at 50 uA (4.99 mW at the default
+       activity).
+     - Open (pending logic_power_budget, R-18).
    * - R-8
      - Start-up into 1 mA at slow_cold takes 9.36 of 10 us and ends in the R-1 cycle.
      - minor
@@ -273,25 +278,24 @@ Review of the revised plan
      - Each search opens its own bracket. A bound is dropped by persistence or by a crossing that
        contradicts it.
      - The model's second step inside a search, both directions, every case.
-     - M4: the load found again in 17 of 18 case-directions. ff, -40 C, 1.3 V upward still
-       searching (-16.7 mV).
-     - Open: the controller is being rebuilt.
+     - Model (T5): the second step's load found again in 54 of 54 cases.
+     - Closed on the model.
    * - R-10
      - The bracket logic does not fit the 4 ns between CLKD and CLKU (slack about -1 ns).
      - serious
      - The next state is formed for each (up, droop) pair from registered state, and the decisions
        drive a 4:1 select.
      - Rows slack_slow and slack_fast, route.
-     - S5: +0.271 / +0.114 ns, no route violation.
-     - Closed on the bracket search.
+     - S6: +0.178 / +0.126 ns, no route violation (43 flops).
+     - Closed.
    * - R-11
      - The clock alone takes 25.7 uW, over the 10 uW logic budget.
      - serious
      - Clock gates on registers that hold, smaller clock-tree buffers, power from a steady-state
        VCD.
      - Flow bench (logic_power_uw).
-     - As R-7.
-     - Open: the controller is being rebuilt.
+     - S6: 37.8 uW; three clock gates, clock trees of sg13g2_buf_1.
+     - Open (pending logic_power_budget).
    * - R-12
      - The CI budget does not add up: 55 to 84 core-minutes more, CI 31 to 37 minutes.
      - minor
@@ -333,9 +337,8 @@ Review of the second landing
        out-of-reach claim of loadreg_ripple is withdrawn.
      - Rows regulation, loadreg_no_search and loadreg_ripple (and their mismatch rows) on the
        settled walk, every corner, VIN and sample.
-     - None yet.
-     - Open: the controller is being rebuilt. The walk and its measurement are in place
-       (benches/loadreg.sp, benches/ipmeas.py).
+     - S6: every level judged from 2.5 us after its step; R-1 for what misses.
+     - Closed for the bench. The rows' misses are R-1.
    * - R-15
      - A fixed 64-code jump overshoots. slow_cold 1.3 V at 250 uA: 150 mV p-p. Start-up into
        50 uA peaks at 1.02 V.
@@ -343,30 +346,31 @@ Review of the second landing
      - Upward moves approach the load from below, and the start-up charges the 1 nF with no more
        than it needs.
      - Row startup_overshoot (50 mV, every corner). The model's start-up at every case.
-     - None yet.
-     - Open: the controller is being rebuilt.
+     - S6: 8.6 / 4.4 / 11.5 mV. Model (T5): at most 42.5 mV at 0.5 and 1 mA; into 50 uA up to
+       66 mV at VIN 1.3 V (light record; 75 mV on transistors at slow_cold 1.3 V, S6 loadreg).
+     - Closed for the row (0.5 mA). The light-load overshoot is recorded, not bounded.
    * - R-16
      - Wrong successive decisions swing the code after a step. fast_hot recovery 2.21 us.
      - serious
      - At a crossing the code moves back by the excursion it caused.
      - The model's step at ten phases. Row recovery at every corner.
-     - None yet.
-     - Open: the controller is being rebuilt.
+     - S6: 0.49 / 0.68 / 0.42 us. Model (T5): at most 1.75 us over 90 phases.
+     - Closed.
    * - R-17
      - The steady-state searching is the controller's. Model settled walk: worst level 34.6 mV
        (slow_cold 1.3 V), 44.3 mV (ff, -40 C, 1.3 V).
      - serious
      - The controller is rebuilt on the model matrix before transistor runs.
      - The matrix's table for each rule set tried. The kept set's rows on transistors.
-     - None yet.
-     - Open: the controller is being rebuilt.
+     - Model (T5): worst settled level 13.2 mV. S6: regulation met everywhere.
+     - Closed for regulation; the settled levels' searches and ripple are R-1.
    * - R-18
      - The logic draws 26 times the analog current (103 uW against 3.3 uA).
      - serious
      - At most 45 flops, clock gates on registers that hold, power from steady regulation.
      - Flow bench (logic_power_uw) against 10 uW.
-     - None yet.
-     - Open: the controller is being rebuilt.
+     - S6: 43 flops, 37.8 uW.
+     - Open (pending logic_power_budget).
    * - R-19
      - The review table and the files' openings are not where and how the specification asks.
      - minor
@@ -374,8 +378,7 @@ Review of the second landing
        controller's page becomes a user guide, its rounds failure notes.
      - Reading (style is not checked in CI).
      - None.
-     - Open: the controller is being rebuilt (its RTL, model and page). This table and the other
-       files' openings are done.
+     - Closed.
 
 The rebuilt controller's plan
 -----------------------------
@@ -398,23 +401,25 @@ The rebuilt controller's plan
      - Hand-over within +1 / -2 codes at the largest LSB, or a later release with its cost
        budgeted. A release cuts to the highest code known to be below the load.
      - The model matrix prints every search's hand-over error.
-     - None yet.
-     - Open: the controller is being rebuilt.
+     - Model (T5): -25.1 to +34.2 codes over 1,443 hand-overs; limit pairs 2 of 216 fail.
+     - Open: the hand-overs are wider than +1 / -2 codes; their cost shows in R-1.
    * - R-21
      - A 3 us start-up cannot keep the overshoot within 50 mV (54 to 93 mV at VIN 1.3 V).
      - serious
      - A climb of about 30 uA a period at the largest LSB, 6.6 to 8.3 us to 1 mA.
      - The model's start-up at 0.5 and 1 mA, overshoot as pass or fail. Row startup_overshoot.
-     - None yet.
-     - Open: the controller is being rebuilt.
+     - Model (T5): 0 of 18 fail, at most 5.03 us and 42.5 mV (a 4-code climb with a cut by its
+       excess). S6: 2.46 to 3.15 us, 4.4 to 11.5 mV.
+     - Closed.
    * - R-22
      - The recovery budget assumed a halving every period. About 1.5 us goes before settling.
      - serious
      - Recovery budgeted as sensing, refill, 2 periods a bit and settling. The model prints each
        part at each phase.
      - The model's step at ten phases, every case.
-     - None yet.
-     - Open: the controller is being rebuilt.
+     - Model (T5): sensing at most 186 ns, refill 1,422 ns, search 2,198 ns, settling 1,172 ns
+       (each the worst over 90 phases).
+     - Closed.
    * - R-23
      - A start-up level judged 2.5 us after enable is still climbing, and CI reaches 191
        core-minutes.
@@ -422,47 +427,47 @@ The rebuilt controller's plan
      - The walk 50 uA (6 us), 1 mA, 500 uA, 100 uA, 50 uA (4 us each), 22 us. The step deck
        loses its release, about 176 core-minutes.
      - The CI time table from the run folders.
-     - None yet.
-     - Open: the controller is being rebuilt. The walk and the step deck are changed.
+     - S6: 30.7 minutes, about 212 core-minutes.
+     - Open (see `CI time`_).
    * - R-24
      - The CLKD bound of 20 ns contradicted CLKU at most 16 ns with 4 ns between them.
      - minor
      - CLKD at most 12 ns, as the rows already hold.
      - Rows capture_margin, update_window and update_by.
-     - S5: CLKU 7.85 to 13.50 ns, CLKU - CLKD 4.83 to 8.34 ns.
-     - Open: the controller is being rebuilt. The three rows were met in S5.
+     - S6: CLKU 7.85 to 13.50 ns, CLKU - CLKD 4.83 to 8.34 ns.
+     - Closed.
    * - R-25
      - The matrix never set the VREF comparator at its own 3 sigma (14.2 mV).
      - minor
      - A matrix case with the VREF comparator alone at +-14.2 mV. The controller's own mean
        error held to about 1 mV.
      - The model matrix.
-     - None yet.
-     - Open: the controller is being rebuilt.
+     - Model (T5): 0 of 108 points fail.
+     - Closed.
    * - R-26
      - Sampling on both CLK edges closes the transients that no rule set closed (model: worst
        settled level 5.0 mV, recovery 0.67 us, undershoot 83 mV).
      - note
      - Not adopted (R-27). The rules at 100 ns must buy back what the faster loop bought.
      - These figures in the controller's failure note.
-     - None yet.
-     - Open: the controller is being rebuilt.
+     - As found.
+     - Closed (not adopted).
    * - R-27
      - Both-edge sampling multiplies the whole-IP cost by about 2 where CI allows 1.025, and
        doubles the comparators' dynamic current (Iq 6.5 to 7.2 uA against the 6 uA stretch).
      - note
      - Not adopted. The rules are chosen at 100 ns, and the faster loop stays a recorded mode.
      - The model figures of R-26 in the controller's failure note.
-     - None yet.
-     - Open: the controller is being rebuilt.
+     - As found.
+     - Closed (not adopted).
    * - R-28
      - A release cuts a search that is still landing (set E4). VOUT falls through VDROOP and the
        cycle repeats.
      - serious
      - While a search is landing, a release cuts by a few codes, never by half.
      - The limit record with offsets in the model's score table.
-     - None yet.
-     - Open: the controller is being rebuilt.
+     - Model (T5): 2 of 216 offset-pair points fail (a droop cycle at VIN 1.3 V).
+     - Open with R-1.
    * - R-29
      - A fixed start-up cut is wrong at one end of the LSB range (set E7 starts in 9.92 us, set E6
        leaves 44.7 mV at the walk's first level).
@@ -470,11 +475,26 @@ The rebuilt controller's plan
      - The cut follows the excess that the climb implies, or the code halves when DROOP first
        clears.
      - The model's start-up at 0.5 and 1 mA and the settled walk's first level, every case.
-     - None yet.
-     - Open: the controller is being rebuilt.
+     - Model (T5): the cut c - 84^2 / c; start-up 0 of 18, walk's first level 0 of 90, light
+       record 7 of 135.
+     - Closed on the model; the light record's misses and S6's slow_cold 1.3 V first level are
+       R-1.
 
 Runs named
 ----------
+
+S6
+   ``signoff run signoff/elbow_rail.toml`` inside ``.ci/run`` on a fresh clone of commit 771f9bd
+   with an empty HOME, 23 Dec 2026, 05:57 to 06:28 UTC, nothing else on the machine; exit 0,
+   SIGNOFF OPEN. The comparators from their schematics, array_core from its extracted layout less
+   the 69 dummies whose four terminals are one net, the controller of rule set T5 through
+   d_cosim. All three corners and the rows' mismatch seeds were run. The same ``.ci/run`` signed
+   off array_core alone with SIGNOFF PASS. doc/datasheet_figures.md holds every figure.
+
+Model (T5)
+   ``python3 model/run.py`` (the score) and ``python3 model/run.py fom`` on the RTL of T5 with
+   model/fits.csv; the score table is in doc/controller.md and
+   doc/failures/ctrl_rebuild_rule_sets.md.
 
 S5
    ``signoff run signoff/elbow_rail.toml`` inside ``.ci/run`` on a fresh clone of commit 3e87603
@@ -512,6 +532,70 @@ S3
 
 CI time
 -------
+
+Run S6 was ``.ci/run`` on a fresh clone of commit 771f9bd with an empty HOME and shared/ beside
+it, on this 8-core machine with nothing else running, from 05:57:43 to 06:28:28 UTC: **30.7
+minutes**, exit 0 (SIGNOFF PASS for array_core, SIGNOFF OPEN for elbow_rail). Simulation time from
+the run folders, from each run.sp (or command) to its last log write, a command's own runs counted
+once, eight runs sharing the cores:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 10 15 15
+
+   * - configuration, bench
+     - runs
+     - core-minutes
+     - minutes a run
+   * - elbow_rail, loadreg (22 us settled walk)
+     - 16
+     - 128.3
+     - 7.4 to 9.1
+   * - elbow_rail, startup
+     - 4
+     - 18.0
+     - 4.1 to 4.8
+   * - elbow_rail, model (array, comparator and step runs, and the loop model)
+     - 3
+     - 17.6
+     - 5.8 to 6.0
+   * - elbow_rail, step (two passes, 14.2 us)
+     - 3
+     - 15.1
+     - 4.7 to 5.5
+   * - elbow_rail, enable
+     - 3
+     - 10.5
+     - 3.4 to 3.8
+   * - elbow_rail, iq
+     - 1
+     - 3.5
+     - 3.5
+   * - elbow_rail, array (extracted)
+     - 61
+     - 5.8
+     - 0.07 to 0.17
+   * - array_core, array (extracted, 60 DNL seeds)
+     - 60
+     - 7.5
+     - 0.09 to 0.19
+   * - elbow_rail, comp, model_blocks, logic, reset
+     - 
+     - 2.8
+     - 
+   * - elbow_rail, faults (comp_clku, comp_clkd, ctrl_kick_sign)
+     - 3
+     - 2.6
+     - 
+   * - all
+     -
+     - **211.7**
+     -
+
+The flow bench (OpenROAD, not a simulation) took 7.0 minutes beside the simulations. S6 misses
+the plan's 30 minutes by 0.7 and its 180 core-minutes by 32; the 22 us walk of R-23 (loadreg 128
+core-minutes against S5's 90 for 18 us) and the model bench (18) are most of the growth. What was
+changed after S6, and what it bought, is in doc/failures/ip_run_time.md and below.
 
 Run S5 was ``.ci/run`` on a fresh clone of commit 3e87603, with an empty HOME and shared/ beside
 it, on this 8-core machine with nothing else running, from 17:27:02 to 17:47:39 UTC. It exited 0

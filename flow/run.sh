@@ -29,6 +29,14 @@ viol=$(grep -o 'Number of violations = [0-9]*' "$logs/5_2_route.log" | tail -n 1
 [ -n "$viol" ] || { echo "flow: no violation count in 5_2_route.log" >&2; exit 1; }
 echo "route_violations = $viol"
 
+# Flops and clock gates in the routed netlist, by the kit's cell names (df*, sdf*: the flops;
+# lgcp: the latch clock gate)
+flops=$(grep -cE '^\s*sg13g2_s?df[a-z]*_[0-9]+ ' "$res/6_final.v" || true)
+gates=$(grep -cE '^\s*sg13g2_lgcp_[0-9]+ ' "$res/6_final.v" || true)
+[ "${flops:-0}" -gt 0 ] || { echo "flow: no flop found in 6_final.v" >&2; exit 1; }
+echo "flops = $flops"
+echo "clock_gates = ${gates:-0}"
+
 plat=$FLOW_HOME/platforms/ihp-sg13g2/lib
 # Time each corner alone, with only its Liberty loaded
 sta_corner() {  # $1 = liberty file; prints the worst of setup and hold slack in ns

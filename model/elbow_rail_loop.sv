@@ -12,7 +12,6 @@ module elbow_rail_loop;
   localparam real DT = 0.5;  // ns, integration step
   localparam real TCLK = 100.0;
   localparam real TAU_S = 4.95;  // comparator input filter, 9.9 kohm onto 0.5 pF
-  localparam real C_OUT = 1.0e-9;
   localparam real R_ESR = 0.1;
   localparam real R_LOAD = 18.0e3;
   localparam real V_REF = 0.9;
@@ -24,6 +23,7 @@ module elbow_rail_loop;
   // run parameters (plusargs)
   real k_ua_v2 = 61.5, vov = 0.732, vin = 1.2, leak_na = 0.01;
   real t_dec = 1.8, t_cap = 3.9, t_upd = 10.3, t_drv = 1.5, off_reg_mv = 0.0, off_droop_mv = 0.0;
+  real c_out_nf = 1.0;  // the output capacitor off the IP
   real phase_ns = 0.0, t_rst_ns = 200.0, t_en_ns = 500.0, t_end_ns = 20000.0;
   real t_en_off_ns = 1.0e12, t_en_on_ns = 1.0e12, t_rst_off_ns = 1.0e12, t_rst_on_ns = 1.0e12;
   string vcd = "";
@@ -118,6 +118,7 @@ module elbow_rail_loop;
     void'($value$plusargs("t_en_ns=%f", t_en_ns));
     void'($value$plusargs("t_end_ns=%f", t_end_ns));
     void'($value$plusargs("i0_ua=%f", i0_ua));
+    void'($value$plusargs("c_out_nf=%f", c_out_nf));
     void'($value$plusargs("t_en_off_ns=%f", t_en_off_ns));
     void'($value$plusargs("t_en_on_ns=%f", t_en_on_ns));
     void'($value$plusargs("t_rst_off_ns=%f", t_rst_off_ns));
@@ -196,7 +197,7 @@ module elbow_rail_loop;
         $fwrite(fd, "%0.1f %0.6f %0d %0d %0.3f\n", t, vout, d_arr, `MODE_PATH, i_load(V_REF, t) / lsb);
         next_trace = next_trace + TRACE_NS;
       end
-      vc = vc + DT * 1.0e-9 * i_c / C_OUT;
+      vc = vc + DT * i_c / c_out_nf;
       vs = vs + DT * (vout - vs) / TAU_S;
       #(DT);
       t = $realtime;

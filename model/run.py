@@ -268,6 +268,32 @@ def light_measure(meta, tr):
     return r
 
 
+# fom: the step from 50 uA to other loads into other capacitors, for the datasheet (not scored)
+FOM_CASES = ["tt_1.2", "slow_cold_1.1", "fast_hot_1.3"]
+FOM_LOADS_UA = [250, 500, 1000]
+FOM_CAPS_NF = [0.47, 1.0, 2.2]
+
+
+def fom_cases():
+    for tag in FOM_CASES:
+        for load in FOM_LOADS_UA:
+            for cap in FOM_CAPS_NF:
+                for ph in PHASES:
+                    t1 = T_STEP + ph
+                    yield f"fom_{tag}_to{load}_c{cap:g}_ph{ph:g}", dict(
+                        case=tag, lsb=lsb_of(tag), load=load, c_nf=cap, phase_ns=ph, t_step=t1), dict(
+                        corner_args(tag), i0_ua=0.0, c_out_nf=cap, t_end_ns=t1 + T_REL,
+                        **steps_args([(t1, load)]))
+
+
+def fom_measure(meta, tr):
+    t, v, code, mode, lcode = tr
+    t1 = meta["t_step"]
+    fin = ms.mean(t, v, t[-1] - 2000, t[-1])
+    return dict(meta, undershoot_mv=1e3 * ms.undershoot(t, v, t1),
+                recovery_us=ms.settle_time(t, v, t1, fin, BAND_MV * 1e-3, t[-1]) / 1e3)
+
+
 # walk25: the 2.5 us walk, a record of transients (not scored)
 WALK25 = [(0.0, 50), (5500.0, 250), (8000.0, 1000), (10500.0, 500), (13000.0, 100), (15500.0, 50)]
 
@@ -294,7 +320,7 @@ def walk25_measure(meta, tr):
 RECORDS = {"limit": (limit_cases, limit_measure), "walk": (walk_cases, walk_measure),
            "step": (step_cases, step_measure), "startup": (startup_cases, startup_measure),
            "second": (second_cases, second_measure), "light": (light_cases, light_measure),
-           "walk25": (walk25_cases, walk25_measure)}
+           "fom": (fom_cases, fom_measure), "walk25": (walk25_cases, walk25_measure)}
 SCORED = ["limit", "walk", "step", "startup", "second", "light"]
 
 
@@ -431,6 +457,13 @@ def summarize(rec, rows, p):
                 p(f"startup_{tag}_load{r['load']}_overshoot_mv", r["overshoot_mv"])
         elif rec == "second":
             p(f"second_{tag}_fail", sum(r["fail"] for r in rl), f"of {len(rl)}")
+        elif rec == "fom" and rl:
+            for load in FOM_LOADS_UA:
+                for cap in FOM_CAPS_NF:
+                    rc = [r for r in rl if r["load"] == load and r["c_nf"] == cap]
+                    w = ms.worst([(r["undershoot_mv"], r["phase_ns"]) for r in rc])
+                    p(f"fom_{tag}_to{load}_c{cap:g}_undershoot_mv_worst", w[0], f"phase {w[1]:g} ns")
+                    p(f"fom_{tag}_to{load}_c{cap:g}_recovery_us_worst", max(r["recovery_us"] for r in rc))
         elif rec == "light":
             p(f"light_{tag}_fail", sum(r["fail"] for r in rl), f"of {len(rl)}")
             p(f"light_{tag}_overshoot_mv_worst", max(r["overshoot_mv"] for r in rl))

@@ -152,3 +152,17 @@ def test_light_measure_judges_4p5_to_6_us():
     t, v, code = trace_of_levels([(0.0, 0.0, 7)], 3000.0)
     with pytest.raises(ValueError):
         run.light_measure(dict(off_reg=0.0, off_droop=0.0), (t, v, code, np.zeros(len(t), dtype=int), code * 1.0))
+
+
+def test_fom_measure_reads_dip_and_recovery():
+    # a 40 mV dip 100 ns after the step, back within 20 mV 300 ns after it; a 60 mV dip the other way
+    for depth, back_ns in ((40.0, 300.0), (60.0, 700.0)):
+        t = np.arange(0.0, 17000.0, 1.0)
+        v = np.full(len(t), 0.9)
+        t1 = 12000.0
+        m = (t >= t1) & (t < t1 + 1000.0)
+        v[m] = 0.9 - 1e-3 * depth * np.clip(1.0 - np.abs(t[m] - t1 - 100.0) / ((back_ns - 100.0) * depth / (depth - 20.0)), 0, 1)
+        code = np.zeros(len(t), dtype=int)
+        r = run.fom_measure(dict(t_step=t1), (t, v, code, code, code * 1.0))
+        assert r["undershoot_mv"] == pytest.approx(depth, abs=0.1)
+        assert r["recovery_us"] == pytest.approx(back_ns / 1e3, abs=0.01)

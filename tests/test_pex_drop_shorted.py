@@ -61,3 +61,37 @@ def test_missing_input_fails(tmp_path):
                        capture_output=True, text=True)
     assert r.returncode != 0
     assert not out.exists()
+
+
+FINGERS = os.path.join(ROOT, "tests", "cases", "pex_fingers.spice")
+
+
+def test_fingers_merge_and_units_stay():
+    body, before, after = p.merge_fingers(open(FINGERS).read(), "VOUT")
+    assert (before, after) == (6, 4)
+    dev = [ln.split() for ln in body.splitlines() if ln[:1] == "X"]
+    nmos = [f for f in dev if "sg13_lv_nmos" in f]
+    assert len(nmos) == 1 and "m=3" in nmos[0]
+    # on G the fingers' areas are 0.8, 0.6 and 1.0 p (mean 0.8p) and perimeters 4, 3 and 5 u; on VSS
+    # 1.2, 0.8 and 1.2 p (mean 1.067p) and 8, 4 and 8 u (mean 6.667u)
+    params = dict(x.split("=") for x in nmos[0][6:])
+    assert nmos[0][1] == "G" and nmos[0][3] == "VSS"
+    assert float(params["ad"]) == pytest.approx(0.8e-12) and float(params["as"]) == pytest.approx(1.0667e-12, rel=1e-3)
+    assert float(params["pd"]) == pytest.approx(4e-6) and float(params["ps"]) == pytest.approx(6.667e-6, rel=1e-3)
+    # the two units on VOUT stay two instances; the lone PMOS finger stays one
+    assert sum(1 for f in dev if "VOUT" in f) == 2
+    assert sum(1 for f in dev if f[5] == "sg13_lv_pmos" and "VOUT" not in f) == 1
+    assert "C0 G VSS 1.5f" in body
+
+
+def test_fingers_in_either_order():
+    lines = open(FINGERS).read().splitlines()
+    rev = [ln for ln in lines if ln[:1] != "X"][:4] + [ln for ln in lines if ln[:1] == "X"][::-1] + lines[-2:]
+    body, before, after = p.merge_fingers("\n".join(rev), "VOUT")
+    assert (before, after) == (6, 4)
+    assert any("m=3" in ln for ln in body.splitlines())
+
+
+def test_fingers_garbled_parameter_fails():
+    with pytest.raises(ValueError):
+        p.merge_fingers(".subckt a x y\nX0 x y x x nmos w=1u l=1u ad=1p as 1p pd=1u ps=1u\n.ends\n", "VOUT")

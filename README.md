@@ -7,11 +7,15 @@ at 10 MHz; a controller in SystemVerilog (sg13g2_stdcell, supplied from VIN) run
 derivative track and a successive-approximation recursive search on an 8-bit word; the word switches
 a binary-weighted array of 255 sg13_lv PMOS units through inverter gate drivers.
 
-Status: second cut. The whole circuit runs on its transistors in ngspice at the three corners, with
+Status: third cut. The whole circuit runs on its transistors in ngspice at the three corners, with
 the controller acting through d_cosim and Verilator; array_core is drawn (layout/array_core.tcl) and
 signs off alone on its extracted layout (signoff/array_core.toml), and the whole-IP configuration
-simulates that extraction less its shorted dummies (make pex). The comparators stay schematic. What is not met or not built
-stands in `signoff/pending`, which `make check` prints with the sign-off's verdict.
+simulates that extraction less its shorted dummies, its drivers' fingers merged (make pex). The
+comparators stay schematic. The controller was rebuilt (set T5): it tracks the load one code a
+period and lands on the charge balance after a droop, a release or the start-up. The loop model is
+bound to the transistors by the model bench. What is not met or not built stands in
+`signoff/pending`, which `make check` prints with the sign-off's verdict: four loadreg rows at two
+cases and in some mismatch samples, the logic's power budget, and the crossings of the corners.
 
 ## Block diagram
 
@@ -32,55 +36,55 @@ stands in `signoff/pending`, which `make check` prints with the sign-off's verdi
 | gate_drv | `cells/gate_drv.sch` | one inverter chain per bit from VIN, G = not D ([notes](doc/blocks/array_core.md)) |
 | pmos_array | `cells/pmos_array.sch` | 255 sg13_lv_pmos units (W/L 1.0/1.8 um), each its own instance, with a ring of dummies |
 | array_core | `spice/array_core.spice`, `layout/array_core.tcl` | the drivers and the array; drawn in Magic Tcl: a 16 x 16 common-centroid grid in a ring of dummies, the drivers in a column beside it ([notes](doc/blocks/array_core.md)) |
-| controller | `rtl/elbow_rail_ctrl.sv` | track PD and a search that keeps a bracket of codes; UP/DROOP captured on CLKD, code updated on CLKU ([notes](doc/controller.md)) |
+| controller | `rtl/elbow_rail_ctrl.sv`, `rtl/elbow_rail_cg.sv` | a one-code track with a move back at each VREF crossing, and landings on the charge balance after a droop, a release or the start-up; UP/DROOP captured on CLKD, code updated on CLKU; 43 flops, 3 clock gates ([user guide](doc/controller.md)) |
 | ctrl_cosim | `spice/ctrl_cosim.spice`, `rtl/elbow_rail_cosim.v` | the controller in ngspice: d_cosim, Verilator library, bridges at VIN's levels |
 | elbow_rail | `spice/elbow_rail.spice` | the whole IP |
-| loop model | `model/` | real-number SystemVerilog model that runs the RTL in the loop (Icarus) |
+| loop model | `model/` | real-number SystemVerilog model that runs the RTL in the loop (Icarus), with the corner table from the block benches (`model/fits.csv`), the score matrix and the self-checking logic bench |
 
 ## Results
 
-Run **S5**: `signoff run signoff/elbow_rail.toml` inside `.ci/run` on a fresh clone of commit
-3e87603 (22 Dec 2026; 20.6 minutes on 8 cores, 145 core-minutes of simulation). The comparators are
-judged on their **schematic** (xschem leaves with estimated wire loads); array_core on its
-**extracted** layout (capacitance only; Magic's extraction less the 69 dummies whose four terminals
-are one net), in every bench. tt = typical, 1.2 V, 27 C; slow_cold = ss, 1.1 V, -40 C; fast_hot =
-ff, 1.3 V, 105 C. No whole-IP run stopped (Design review, R-3;
-[note](doc/failures/ip_timestep_newton.md)). The drawn array alone: `signoff run
-signoff/array_core.toml` in the same .ci/run, SIGNOFF PASS (DRC clean, LVS match, worst DNL 0.177
-LSB over 60 extracted runs).
+Run **S6**: `signoff run signoff/elbow_rail.toml` inside `.ci/run` on a fresh clone of commit
+771f9bd (23 Dec 2026, 05:57 to 06:28 UTC, empty HOME, nothing else on the 8-core machine; exit 0,
+SIGNOFF OPEN). The comparators are judged on their **schematic** (xschem leaves with estimated wire
+loads); array_core on its **extracted** layout (capacitance only; Magic's extraction less the 69
+dummies whose four terminals are one net), in every bench. tt = typical, 1.2 V, 27 C; slow_cold =
+ss, 1.1 V, -40 C; fast_hot = ff, 1.3 V, 105 C. No whole-IP run stopped. The same .ci/run signed off
+the drawn array alone (`signoff run signoff/array_core.toml`): SIGNOFF PASS, DRC clean, LVS match.
 
 | row (specification) | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function_tt: mean VOUT error at 0.5 mA after start-up | 20 mV | 0.67 mV | | | met |
-| function (every corner) | 20 mV | 0.67 mV | 0.94 mV | 0.78 mV | met |
-| startup, enable to within 20 mV, 0.5 mA | 10 us | 2.67 us | 2.46 us | 1.48 us | met |
-| ripple at 0.5 mA, peak to peak | 10 mV | 5.36 mV | 2.79 mV | 5.05 mV | met |
-| regulation, worst level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | 10.0 / 14.5 mV | 4.7 / **38.6** mV | 11.3 / 8.8 mV | open |
-| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 6.0-18.3 / **12.0-45.7** mV | | | open |
-| undershoot, 50 -> 500 uA, 10 ns edge | 200 mV (stretch 120) | 123.2 mV | 134.1 mV | 127.3 mV | met (stretch missed) |
-| recovery to within 20 mV | 2 us | 0.72 us | 1.98 us | **2.21 us** | open |
+| function_tt: mean VOUT error at 0.5 mA after start-up | 20 mV | 0.66 mV | | | met |
+| function (every corner) | 20 mV | 0.66 mV | 0.94 mV | 0.79 mV | met |
+| startup, enable to within 20 mV, 0.5 mA | 10 us | 2.97 us | 3.15 us | 2.46 us | met |
+| ripple at 0.5 mA, peak to peak | 10 mV | 5.36 mV | 2.78 mV | 5.05 mV | met |
+| regulation, worst settled level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | 0.96 / 0.92 mV | 0.86 / 1.54 mV | 4.06 / 0.87 mV | met |
+| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 1.45-9.26 / 0.66-8.34 mV | | | met |
+| undershoot, 50 -> 500 uA, 10 ns edge | 200 mV (stretch 120) | 65.8 mV | 84.3 mV | 62.3 mV | met (stretch met) |
+| recovery to within 20 mV | 2 us | 0.49 us | 0.68 us | 0.42 us | met |
 | full_scale, VIN 1.1 V, VOUT 0.9 V | 1.3 mA | | 2.02 mA (extracted) | | met |
 | dnl, 20 seeds each corner, VIN 1.2 V | 0.5 LSB | worst 0.186 LSB over all 60 runs (extracted) | | | met |
-| iq at 50 uA, tt | 12 uA (stretch 6) | 3.29 uA | | | met (stretch met) |
-| model_agreement | 15 % | model bench not built | | | open |
-| logic_bench / logic_reset | 0 | not built / 0 unknown outputs | | | open / met |
-| route, slack slow / fast (OpenROAD, 5% derate) | 0, >= 0 ns | 0 violations, +0.271 / +0.114 ns | | | met |
-| logic_power (reported; the flow's default activity) | | 103 uW | | | |
+| iq at 50 uA, tt | 12 uA (stretch 6) | 3.28 uA | | | met (stretch met) |
+| model_agreement, undershoot, model against transistors | 15 % | 0.47 % | 0.20 % | 0.45 % | met |
+| logic_bench / logic_reset | 0 | 0 failures / 0 unknown outputs | | | met |
+| route, slack slow / fast (OpenROAD, 5% derate) | 0, >= 0 ns | 0 violations, +0.178 / +0.126 ns | | | met |
+| logic_power from the activity of steady regulation, 50 uA (reported) | | 37.8 uW | | | |
 
-The project's own rows, S5: no search and ripple at most 10 mV in the last half of every loadreg
-level (R-1): **missed** at every case, 4 to 11 searches and 55 to 144 mV (the bracket search still
-searches while VOUT hovers near VREF; [controller notes](doc/controller.md)); start-up into 1 mA
-at slow_cold 4.90 us; no search in steady state at 0.5 mA at every corner; EN low gives code 0 with
-CLKD running (20 edges in 2 us) at every corner; the step's VDROOP crossing 30.5 to 36.6 ns after
-the rising edge (rows 20 to 40); CLKD 1.70 to 2.88 ns after the slowest 1 mV decision; CLKU - CLKD
-4.83 to 8.34 ns; CLKU 7.85 to 13.50 ns after CLK; kick shift 0.75 mV. Every row, corner and sample
-of S5: [doc/datasheet_figures.md](doc/datasheet_figures.md); the design review table:
-[doc/design_review.rst](doc/design_review.rst); the crossings of the corners (outside CI):
+The project's own rows, S6 (doc/design_review.rst): each settled loadreg level without a search
+and within 10 mV p-p at every corner, VIN and sample: **missed** at fast_hot VIN 1.1 V (2 searches,
+12.2 mV at 1 mA) and slow_cold VIN 1.3 V (10.1 mV at the start-up level), and in some mismatch
+samples (searches in 6 of 10, up to 2; 11.1 and 13.9 mV in 2 of 10); the other four cases 0 searches
+and 4.2 to 7.8 mV ([cause](doc/failures/ctrl_rebuild_rule_sets.md)). Start-up overshoot at 0.5 mA
+8.6 / 4.4 / 11.5 mV (at most 50); start-up into 1 mA at slow_cold 4.11 us; no search in steady state
+at 0.5 mA; EN low gives code 0 with CLKD running (20 edges in 2 us); the step's VDROOP crossing 31.8
+to 33.2 ns after the rising edge (rows 20 to 40); CLKD 1.70 to 2.88 ns after the slowest 1 mV
+decision; CLKU - CLKD 4.83 to 8.34 ns; CLKU 7.85 to 13.50 ns after CLK; kick shift 0.75 mV; the
+model's own undershoot from the block benches at tt 69.9 mV (at most 120); logic power 37.8 uW against
+the plan's 10 uW (**missed**, [note](doc/failures/flow_b14_power.md)). Every row, corner and sample
+of S6: [doc/datasheet_figures.md](doc/datasheet_figures.md); the datasheet:
+[doc/datasheet.md](doc/datasheet.md); the design review table:
+[doc/design_review.rst](doc/design_review.rst); records outside CI (the step at ten phases, EN and
+RST_N under 1 mA): [doc/records.md](doc/records.md); the crossings of the corners:
 [doc/crossings.md](doc/crossings.md).
-
-Curves (S4): start-up at tt, 0.5 mA:
-![startup](doc/plots/ip_startup_tt.png) · the drawn array_core:
-![layout](doc/plots/array_core_layout.png)
 
 ## Commands
 
@@ -89,11 +93,17 @@ Curves (S4): start-up at tt, 0.5 mA:
 
 `make check` is the test command; `.ci/run` installs the Python packages it uses and calls it.
 Other targets: `make build` (the leaf netlists from xschem, the drawn array's GDS and the controller's
-Verilator library), `make layout` (the GDS alone), `make pex` (array_core's extraction less its shorted dummies, the
-netlist the whole-IP benches simulate), `make crossings` (each block's shortest bench and
-start-up at the crossings of the corners, outside CI; doc/crossings.md), `make comp-noise` (the
-comparator's noise estimate from .noise),
-`make model` (the loop model's records), `make reset` (the controller's reset test in Icarus).
+Verilator library), `make layout` (the GDS alone), `make pex` (array_core's extraction less its
+shorted dummies, the drivers' fingers merged: the netlist the whole-IP benches simulate), `make
+model` (the loop model's records and the controller's score table), `make model-fits` (the model's
+corner table from the model_blocks bench), `make reset` (the controller's reset test in Icarus),
+`python3 model/logic_bench.py` (the self-checking logic bench), and outside CI: `make step-sweep`
+(the step at ten phases on transistors beside the model, fast_hot and slow_cold; JOBS cores),
+`make en-toggle` (EN and RST_N pulsed under 1 mA at each corner), `make crossings` (each block's
+shortest bench and start-up at the crossings of the corners), `make comp-noise` (the comparator's
+noise estimate from .noise). `python3 doc/make_datasheet.py SPEC_DIR LABEL` writes the datasheet's
+table from a sign-off run, `python3 doc/make_plots.py` its DNL and ripple curves, and
+`python3 benches/plot_ip.py` a whole-IP waveform.
 
 ## Tools it needs
 

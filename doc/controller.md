@@ -5,8 +5,8 @@ comparator decisions into the array's 8-bit code once every 100 ns. It tracks th
 period, and on a droop, a release or at start-up it lands the code on the charge balance of the
 interval that VOUT spent away from VREF. It has 43 flip-flops and three clock gates
 (`rtl/elbow_rail_cg.sv`). The rules were chosen on the loop model over every corner, supply, offset
-and clock phase before any transistor run (doc/failures/ctrl_rebuild_rule_sets.md keeps every set
-tried).
+and clock phase, then mended where the loadreg bench on transistors missed (set T5;
+doc/failures/ctrl_rebuild_rule_sets.md keeps every set tried).
 
 ## Ports
 
@@ -46,10 +46,10 @@ window (Design review, R-10).
 
 | mode | code | leaves when |
 |---|---|---|
-| TRACK (0) | +1 a period below VREF, -1 above; at a VREF crossing it moves back by max(3, (n + 3) / 2), n the periods since the crossing before | DROOP falls in: DROOP_HOLD at code + 32. The 5th sample above VREF in a row: DRAIN at code 0. In the first run after a search, the 12th sample cuts the code by an eighth and four more samples are allowed. |
-| CLIMB | +4 a period while DROOP is set | DROOP clears: the cut c - 7056 / c (c the crossing code), plus 3 if VOUT is still below VREF |
+| TRACK (0) | +1 a period below VREF, -1 above; at a VREF crossing it moves back by 3, or by (n + 3) / 2 when n, the periods since the crossing before, is 8 or more | DROOP falls in: DROOP_HOLD at code + 32. The 5th sample above VREF in a row: DRAIN at code 0. In the first run after a search, the 12th sample cuts the code by an eighth and four more samples are allowed. |
+| CLIMB | +4 a period while DROOP is set | DROOP clears: the cut c - 7056 / c (c the crossing code) and DRAIN; if VOUT is still below VREF, the cut plus 3 and LIFT_HOLD, walking at once |
 | DROOP_HOLD | holds; +32 two periods after the jump and every three periods after that while DROOP stays set | DROOP clears: the landing L + 3 below VREF (LIFT_HOLD), or below L by half the code's excess over L above it (DRAIN) |
-| LIFT_HOLD | holds 3 periods, then +4 a period | VOUT above VREF: back by 3, or to the middle of the walk; TRACK |
+| LIFT_HOLD | holds 3 periods (none after the start-up), then +4 a period | VOUT above VREF: back by 3 if it never walked, else a quarter of the way up the walk from its entry code; TRACK |
 | DRAIN | halves every 4 periods | VOUT below VREF: REFILL. DROOP: a droop at the refill code + 32 |
 | REFILL | the refill code, +2 a period after 3 periods | VOUT above VREF: the interval's mean, TRACK. DROOP after 2 periods: +32, DROOP_HOLD |
 
@@ -82,23 +82,26 @@ landings correct for it toward the last code c:
 
 ## Figures on the model
 
-`python3 model/run.py` (the score, about 2.5 minutes on 8 cores) on this RTL with model/fits.csv:
+`python3 model/run.py` (the score, about 3 minutes on 8 cores) on this RTL with model/fits.csv:
 
 | record | points failing | figures |
 |---|---|---|
 | limit, nominal | 0 of 54 | |
 | limit, offset pairs at +-10.6 mV | 2 of 216 | a droop cycle at two points at VIN 1.3 V |
 | limit, VREF comparator alone at +-14.2 mV | 0 of 108 | |
-| settled walk | 60 of 630 | every level's mean within 20 mV; the misses are ripple or one late move |
-| step 50 to 500 uA, ten phases | 0 of 90 | undershoot at most 103 mV, recovery at most 1.50 us |
+| settled walk | 45 of 630 | every level's mean within 20 mV (worst 13.2 mV); the misses are ripple or one late move, most at 1 mA |
+| step 50 to 500 uA, ten phases | 0 of 90 | undershoot at most 103 mV, recovery at most 1.75 us |
 | start-up at 0.5 and 1 mA | 0 of 18 | at most 5.03 us and 42.5 mV |
 | second step inside a search | 0 of 54 | |
+| light: start-up into 50 uA, offsets of -4 to +4 mV, judged 4.5 to 6 us | 7 of 135 | 2 at tt VIN 1.1 V, 5 at ff / -40 C VIN 1.1 V |
 
-These are **model** figures. The transistor figures are in the README and the datasheet.
+These are **model** figures. The transistor figures are in the README and the datasheet; where
+the transistors still miss (the loadreg rows at fast_hot VIN 1.1 V and slow_cold VIN 1.3 V), the
+failure note gives the cause.
 
 ## Tools
 
-- `python3 model/run.py [limit walk step startup second walk25] [--rtl FILE] [--only REGEX]`:
+- `python3 model/run.py [limit walk step startup second light walk25] [--rtl FILE] [--only REGEX]`:
   the records and, with no record named, the score table. `--only` keeps the traces
   (t_ns, vout_v, code, mode, load_code) in build/model/traces/.
 - `python3 model/logic_bench.py`: the self-checking bench (row logic_bench). It runs the RTL in the

@@ -69,8 +69,26 @@ typical one: the step the loop sees is largest there (below).
 
 ## Whole IP (startup bench, `benches/startup.sp`, 0.5 mA)
 
-Minutes are each run's wall time with three runs (and up to eight other ngspice runs) sharing the
-machine.
+**Run XR3** (23 Dec 2026, 06:53 to 07:01 UTC): `signoff sim -j 7 benches/crossings.toml startup`
+on the controller of rule set T5 (commit 771f9bd, array_core with its drivers' fingers merged,
+doc/failures/ip_run_time.md), the seven crossings and tt, sa_comp schematic, array_core extracted.
+
+| corner | startup_us (<= 10) | vout_err_mv (<= 20) | ripple_mv (<= 10) | ss_searches (0) | overshoot_mv | code_mean |
+|---|---|---|---|---|---|---|
+| ss_hot_low | 3.47 | 0.25 | 1.67 | 0 | 3.1 | 92 |
+| ff_cold_high | 2.17 | 0.97 | 7.07 | 0 | 4.5 | 27.1 |
+| ff_hot_low | 3.80 | 0.73 | 2.28 | 0 | 9.8 | 79.7 |
+| sf | 2.79 | 0.18 | 3.39 | 0 | 3.0 | 45 |
+| fs | 2.55 | 0.44 | 5.20 | 0 | 16.1 | 47.7 |
+| ff_passives_wcs | 2.65 | 1.00 | 4.24 | 0 | 14.9 | 44 |
+| ss_passives_bcs | 2.76 | 0.95 | 3.15 | 0 | 28.3 | 49 |
+| tt (for reference) | 2.97 | 0.66 | 5.35 | 0 | 8.6 | 46.4 |
+
+Every crossing settles: ss, 105 C, 1.1 V, which cycled on the bracket search (XR2 below), now
+starts in 3.47 us with 1.67 mV of ripple and no search. No run stopped.
+
+XR2 (the bracket search; minutes are each run's wall time with three runs and up to eight other
+ngspice runs sharing the machine):
 
 | corner | startup_us (<= 10) | vout_err_mv (<= 20) | ripple_mv (<= 10) | ss_searches (0) | overshoot_mv | code_mean | minutes |
 |---|---|---|---|---|---|---|---|
@@ -82,15 +100,8 @@ machine.
 | ff_passives_wcs | 1.77 | 0.93 | 4.24 | 0 | 3.1 | 43.9 | 4.6 |
 | ss_passives_bcs | 2.29 | 0.96 | 3.14 | 0 | 10.5 | 49 | 5.1 |
 
-- **ss, 105 C, 1.1 V: the search cycles in steady state.** VOUT's mean holds (14.2 mV from 0.9 V)
-  but 11 searches in the last 4 us give 40.5 mV of ripple, and VOUT never stays within 20 mV long
-  enough to count as started. It is the steady-state searching of Design review R-1 (the bracket
-  search ends slowly while VOUT hovers near VREF; doc/controller.md) at the crossing with the
-  weakest array at low VIN (LSB 5.41 uA, code about 87 for 0.5 mA). In XR1, with the controller
-  before the bracket search, this crossing settled (3.58 us, 1.74 mV ripple). Listed in
-  signoff/pending (crossing_startup_cycles).
-- **ff, -40 C, 1.3 V and fs now settle**: in XR1 the earlier controller's search cycled there (not
-  settled, 148.5 mV ripple; 10.97 us, 72.4 mV at fs); the bracket search settles both within 2 us.
+- In XR2 at ss, 105 C, 1.1 V the bracket search cycled in steady state: 11 searches in the last
+  4 us, 40.5 mV of ripple (Design review R-1).
 - **No run stops** once the CLK breakpoints cover the decision window (R3-E); with breakpoints inside
   the edges only (XR2), fs stopped at 11.8121 us, 2.1 ns after a rising edge, a comparator
   regenerating (doc/failures/ip_timestep_newton.md).

@@ -1,18 +1,22 @@
-# elbow-rail datasheet (first cut)
+# elbow-rail datasheet
 
 Digital LDO hard IP, IHP SG13G2 (sg13_lv devices, sg13g2_stdcell controller).
 VIN 1.1 to 1.3 V, VOUT 0.9 V (= VREF), 50 uA to 1 mA into 1 nF + 0.1 ohm (off the IP), 10 MHz
-clock, -40 to 105 C. Status: the comparators are schematic (xschem leaves with estimated wire
-loads); array_core is drawn (Magic Tcl, 95.4 x 77.8 um, 7,422 um2) and simulated from its
-extracted layout (capacitance only); several rows of the specification are not met yet (below,
-and `signoff/pending`).
+clock, -40 to 105 C. The comparators are schematic (xschem leaves with estimated wire loads);
+array_core is drawn (Magic Tcl, 95.4 x 77.8 um, 7,422 um2) and simulated from its extracted layout
+(capacitance only); the controller is RTL, cosimulated by d_cosim and Verilator, and placed and
+routed by OpenROAD (its power from the routed netlist). Rows not met stand in `signoff/pending`.
 
-Every figure names its run and its source. Run **S5** is `signoff run signoff/elbow_rail.toml`
-inside `.ci/run` on a fresh clone of commit 3e87603 (ngspice 45, the kit's corner models; tt = typical, 1.2 V, 27 C; slow_cold = ss,
-1.1 V, -40 C; fast_hot = ff, 1.3 V, 105 C; mismatch with fixed seeds where a row asks; array_core
-from its extraction less the 69 dummies whose four terminals are one net); the same .ci/run signed
-off the drawn array alone (`signoff run signoff/array_core.toml`, SIGNOFF PASS). Model figures
-come from the loop model (`make model`; doc/controller.md), marked model.
+**Sources.** Every figure names its run and its source:
+- **S6**: `signoff run signoff/elbow_rail.toml` inside `.ci/run` on a fresh clone of commit 771f9bd
+  (23 Dec 2026; ngspice 45 with the kit's corner models; tt = typical, 1.2 V, 27 C; slow_cold = ss,
+  1.1 V, -40 C; fast_hot = ff, 1.3 V, 105 C; fixed-seed mismatch where a row asks; array_core
+  from its extraction less the 69 dummies whose four terminals are one net). The same .ci/run
+  signed off the drawn array alone (`signoff run signoff/array_core.toml`, SIGNOFF PASS).
+- **SW** and **EN**: the records outside CI (doc/records.md): the step at ten clock phases on
+  transistors beside the model, and EN and RST_N pulsed under 1 mA.
+- **M**: the loop model (`python3 model/run.py`, rule set T5, corner table model/fits.csv from the
+  model_blocks bench), marked model.
 
 ## Pins
 
@@ -27,44 +31,84 @@ come from the loop model (`make model`; doc/controller.md), marked model.
 | EN | digital in | high: regulate. Low: code 0 (array off), comparator cores held; CLKD/CLKU keep running. Two flops |
 | D[7:0] | digital out | the control word; bit i on turns on 2^i units |
 
-## Main figures
+## Main figures (S6)
 
-| row (specification) | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| function_tt: mean VOUT error at 0.5 mA after start-up | 20 mV | 0.67 mV | | | met |
-| function (every corner) | 20 mV | 0.67 mV | 0.94 mV | 0.78 mV | met |
-| startup, enable to within 20 mV, 0.5 mA | 10 us | 2.67 us | 2.46 us | 1.48 us | met |
-| ripple at 0.5 mA, peak to peak | 10 mV | 5.36 mV | 2.79 mV | 5.05 mV | met |
-| regulation, worst level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | 10.0 / 14.5 mV | 4.7 / **38.6** mV | 11.3 / 8.8 mV | open |
-| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 6.0-18.3 / **12.0-45.7** mV | | | open |
-| undershoot, 50 -> 500 uA, 10 ns edge | 200 mV (stretch 120) | 123.2 mV | 134.1 mV | 127.3 mV | met (stretch missed) |
-| recovery to within 20 mV | 2 us | 0.72 us | 1.98 us | **2.21 us** | open |
-| full_scale, VIN 1.1 V, VOUT 0.9 V | 1.3 mA | | 2.02 mA (extracted) | | met |
-| dnl, 20 seeds each corner, VIN 1.2 V | 0.5 LSB | worst 0.186 LSB over all 60 runs (extracted) | | | met |
-| iq at 50 uA, tt | 12 uA (stretch 6) | 3.29 uA | | | met (stretch met) |
-| model_agreement | 15 % | model bench not built | | | open |
-| logic_bench / logic_reset | 0 | not built / 0 unknown outputs | | | open / met |
-| route, slack slow / fast (OpenROAD, 5% derate) | 0, >= 0 ns | 0 violations, +0.271 / +0.114 ns | | | met |
-| logic_power (reported; the flow's default activity) | | 103 uW | | | |
+| row (specification) | limit | tt | slow_cold | fast_hot | source | status |
+|---|---|---|---|---|---|---|
+| function: mean VOUT error at 0.5 mA after start-up | 20 mV | 0.66 mV | 0.94 mV | 0.79 mV | schematic + extracted | met |
+| startup, enable to within 20 mV, 0.5 mA | 10 us | 2.97 us | 3.15 us | 2.46 us | schematic + extracted | met |
+| ripple at 0.5 mA, peak to peak | 10 mV | 5.36 mV | 2.78 mV | 5.05 mV | schematic + extracted | met |
+| regulation, worst settled level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | 0.96 / 0.92 mV | 0.86 / 1.54 mV | 4.06 / 0.87 mV | schematic + extracted | met |
+| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 1.45 to 9.26 / 0.66 to 8.34 mV | | | schematic + extracted | met |
+| undershoot, 50 -> 500 uA, 10 ns edge, VDROOP crossed 20 to 40 ns after CLK | 200 mV (stretch 120) | 65.8 mV | 84.3 mV | 62.3 mV | schematic + extracted | met (stretch met) |
+| recovery to within 20 mV | 2 us | 0.49 us | 0.68 us | 0.42 us | schematic + extracted | met |
+| full_scale, code 255, VIN 1.1 V, VOUT 0.9 V | 1.3 mA | | 2.02 mA | | extracted | met |
+| dnl, 20 seeds at each corner, VIN 1.2 V | 0.5 LSB | worst 0.186 LSB over the 60 runs | | | extracted | met |
+| iq, analog supply current less the load, 50 uA | 12 uA (stretch 6) | 3.28 uA | | | schematic + extracted | met (stretch met) |
+| model_agreement, the model's undershoot against the transistors' | 15 % | 0.47 % | 0.20 % | 0.45 % | model against schematic + extracted | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | RTL (Icarus) | met |
+| route, slack slow / fast | 0, >= 0 ns | 0 violations, +0.178 / +0.126 ns | | | routed netlist, the kit's Liberty | met |
+| logic power, steady regulation at 50 uA (reported) | | 37.8 uW | | | routed netlist, typical Liberty, activity from the loop model | |
 
-Other figures of S5 (schematic comparators, extracted array): at the 50 uA load, tt, the analog
-part draws 54.7 uA from VIN (iq bench, iin_ua), a current efficiency of 50 / 54.7 = 91 % with the
-logic left out (the controller is simulated as logic, drawing nothing; the flow reports its power
-from default activity, 103 uW, not yet from the activity of steady regulation); undershoot
-123 to 134 mV for the 450 uA step into 1 nF, against 450 uA x 100 ns / 1 nF = 45 mV from sensing
-alone (Huang and Lu, "An Overview of Digital Low Drop-out Regulator Design", section III.A); the
-comparator's input-referred noise 0.42 mV rms, an estimate from .noise at an integration-phase bias
-(doc/blocks/sa_comp.md), beside its offset sigma of 4.74 mV (20 seeds, comp bench, S3).
+Settled load walk (loadreg bench, each level judged over its last 1.5 us, S6): no search and at
+most 10 mV p-p at four of the six corner and VIN cases (4.2 to 7.8 mV); **missed** at fast_hot VIN
+1.1 V (2 searches and 12.2 mV at 1 mA) and slow_cold VIN 1.3 V (10.1 mV at the first level, 50 uA),
+and in mismatch samples at tt (searches in 6 of 10, up to 2; 11.1 and 13.9 mV p-p in 2 of 10).
 
-## Every row, corner and sample of run S5
+## Power and efficiency (S6, tt, 50 uA load)
 
-The table generated from S5's values (doc/make_datasheet.py) is in
+| part | figure | source |
+|---|---|---|
+| analog quiescent current (comparators, bias, drivers, array leakage) | 3.28 uA | iq bench, schematic + extracted |
+| VIN current with the 50 uA load | 52.9 uA | iq bench |
+| controller, from the activity of steady regulation | 37.8 uW, 31.5 uA at 1.2 V | flow bench: routed netlist, SPEF, typical Liberty, VCD of 10 us at 50 uA from the loop model |
+| controller at the flow's default activity (for comparison only) | 4.99 mW | flow bench |
+| current efficiency at 50 uA, analog alone | 93.8 % | (52.9 - 3.28) / 52.9 |
+| current efficiency at 50 uA, with the controller | 58.8 % | 49.6 / (52.9 + 31.5) |
+
+The controller draws ten times the analog part: at 50 uA the limit cycle changes the code in every
+period, and twelve flops that follow it draw about 10 uW alone (doc/failures/flow_b14_power.md).
+The plan's budget of 10 uW is missed (pending).
+
+## Load transients
+
+On transistors (S6, one phase, the step placed so that VOUT crosses VDROOP about 30 ns after a
+rising CLK edge): 65.8 / 84.3 / 62.3 mV undershoot and 0.49 / 0.68 / 0.42 us recovery at tt /
+slow_cold / fast_hot. Over ten phases on transistors (SW, fast_hot and slow_cold): see
+doc/records.md.
+
+Undershoot against load step and capacitor (M: `python3 model/run.py fom`, the worst of ten
+phases, 50 uA to the load named, each corner at its own VIN):
+
+| step to | C | tt, 1.2 V | slow_cold, 1.1 V | fast_hot, 1.3 V |
+|---|---|---|---|---|
+| 250 uA | 0.47 nF | 70 mV | 71 mV | 64 mV |
+| 250 uA | 1 nF | 49 mV | 48 mV | 46 mV |
+| 250 uA | 2.2 nF | 37 mV | 38 mV | 37 mV |
+| 500 uA | 0.47 nF | 129 mV | 143 mV | 119 mV |
+| 500 uA | 1 nF | 86 mV | 91 mV | 74 mV |
+| 500 uA | 2.2 nF | 54 mV | 60 mV | 50 mV |
+| 1000 uA | 0.47 nF | 394 mV | 447 mV | 370 mV |
+| 1000 uA | 1 nF | 222 mV | 248 mV | 204 mV |
+| 1000 uA | 2.2 nF | 126 mV | 149 mV | 114 mV |
+
+Figure of merit (Hazucha's, T_R = C dV / dI, FOM = T_R Iq / dI; dI = 450 uA, C = 1 nF, tt, S6):
+T_R = 146 ns; FOM = 1.07 ns with the analog Iq alone, 11.3 ns with the controller's 31.5 uA. The
+controller's constants (the +32 droop jump, the 4-code climb) assume 1 nF: at 2.2 nF the model
+recovers within 20 mV only after more than 5 us at some phases.
+
+## Every row, corner and sample of run S6
+
+The table generated from S6's values (doc/make_datasheet.py) is in
 [datasheet_figures.md](datasheet_figures.md).
 
 ## Curves
 
-- Start-up at tt, 0.5 mA (S5): ![startup](plots/ip_startup_tt.png)
-- Load step 50 -> 500 uA and release at tt (S5): ![step](plots/ip_step_tt.png)
-- Load walk at tt, VIN 1.3 V (S5; the searches of R-1 show in the code): ![loadreg](plots/ip_loadreg_tt_1v3.png)
+- Start-up at tt, 0.5 mA (S6, startup bench): ![startup](plots/ip_startup_tt.png)
+- Load walk at tt, VIN 1.3 V (S6, loadreg bench): ![loadreg](plots/ip_loadreg_tt_1v3.png)
+- Load walk at fast_hot, VIN 1.1 V, where the settled levels still miss (S6): ![loadreg worst](plots/ip_loadreg_fast_hot_1v1.png)
+- Load step 50 -> 500 uA at the worst of ten phases on transistors (SW): ![step](plots/ip_step_worst.png)
+- Loop model, the same step at the worst phase at each corner (M): ![model step](plots/ctrl_step.png)
+- DNL and INL, the worst seed at each corner (S6, extracted array_core): ![dnl](plots/array_dnl_inl.png)
+- Ripple against load in steady state (M, limit record, nominal offsets): ![ripple](plots/ctrl_ripple.png)
 - The drawn array_core (layout/array_core.tcl): ![layout](plots/array_core_layout.png)
-- Loop model records: limit cycle and ten step phases (model): doc/controller.md.

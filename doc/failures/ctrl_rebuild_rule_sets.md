@@ -134,7 +134,7 @@ The release-then-step case is a test of the model (tests/test_ctrl_model.py): 50
 above 0.59 and 0.63 V, because a drain sits at code 0 when the load returns and its refill then
 answers DROOP only after two periods. R8mwd treats a fall through VDROOP during a drain as a droop.
 
-## The set kept
+## The set kept on the model (R8mwd)
 
 R8mwd. On the bench-made corner table (model/fits.csv): limit 0 / 2 / 0, walk 60 of 630 (0, 19,
 0, 20, 4, 0 and 17 by level), step 0 of 90 (undershoot at most 103 mV, recovery at most 1.50 us),
@@ -145,3 +145,73 @@ that it does: with them R8mw scored exactly as without them.
 What it still misses: one-period refill intervals give landings about 25 codes off; a landing that
 finishes late puts its move-back of more than 3 codes inside a level's judged window; and at two
 offset-pair points at VIN 1.3 V a droop cycle (+32, sink, drain, refill) stays, the R8m cycle.
+
+## The transistor round (T1 to T10)
+
+**Seen.** The sign-off run of R8mwd (the CI run of commit 0ef6fe8, extracted array_core) met
+regulation, regulation_mismatch and recovery at every corner, VIN and sample, but missed the
+loadreg rows in three places:
+- tt, VIN 1.1 V, the start-up level (50 uA): 33.3 mV p-p, 1 search, mean +9.6 mV. The climb
+  passed VDROOP at code 76 while VOUT was still 18 mV below VREF, so the start-up took the lift:
+  the cut c - 7056 / c is 0 there (the load is 7 codes), the lift held code 3 for three periods
+  (VOUT sagged to 0.872 V), walked 4 codes a period to 27 before VOUT reached VREF, moved back to
+  the middle (15), and the track then walked down one code a period while VOUT rose to 0.931 V.
+  The loop model had passed this level at every phase: its VOUT is 2 mV higher at the sample where
+  the climb crosses VDROOP, so it took the drain path (both thresholds in one period). Run as
+  `signoff sim signoff/elbow_rail.toml loadreg --corner tt --at vdd=1.1`, the five mismatch
+  samples gave the same miss in four (8.0 to 33.3 mV p-p).
+- fast_hot, VIN 1.1 V, the 1 mA level: 3 searches. At the finest LSB a one-code walk takes 5 to 7
+  periods between VREF crossings, and the move back by half the walk is then 4 codes, a search by
+  the project's count (more than the track's 3).
+- slow_cold, VIN 1.3 V, the start-up level: 10.11 mV p-p (below).
+
+**The light record.** To see the first miss on the model, `model/run.py light` starts into 50 uA
+with the VREF comparator's offset at -4, 0 and +4 mV and VDROOP's at -4 to +4 mV in 2 mV steps,
+and judges 4.5 to 6 us as the loadreg bench judges its first level (135 start-ups). R8mwd fails
+it at 6 points, all at tt VIN 1.1 V with VDROOP's offset at -2 or -4 mV, with 28 to 39 mV p-p:
+the transistor miss.
+
+**Sets.** Each from R8mwd unless its parent is named; the score table as above (model/fits.csv),
+with the light record's failures last. T5, T7 and R8mwd were also run on transistors
+(`signoff sim signoff/elbow_rail.toml loadreg`, extracted array_core): the worst loadreg level at
+each corner and VIN, nominal (mismatch where named).
+
+| set | change | limit | walk | step | start-up | second | light | transistors | kept |
+|---|---|---|---|---|---|---|---|---|---|
+| R8mwd | reference | 0 / 2 / 0 | 60 | 0 | 0 | 0 | 6 | tt 1.1: 33.3 mV, 1 search; fast_hot 1.1: 3 searches; slow_cold 1.3: 10.11 mV | no |
+| T1 | the climb holds its code from VDROOP until VREF, then cuts and drains | 0 / 2 / 0 | 96 | 0 | 3 (59.8 mV) | 0 | | | no: one more period at the climb's code overshoots 60 mV |
+| T10 | a climb stopped between the thresholds refills (REFILL) | | | | | | 56 | | no: the refill's interval was the climb's; the judged mean up to 125 mV high |
+| T2 | a start-up lift walks at once (no hold) | 0 / 2 / 0 | 62 | 0 | 0 | 0 | 6 | | no: the lift still lands mid-walk, 15 codes for 7; a 7-code move back after the long walk down |
+| T3 | T2, a lift lands a quarter of the way up its walk | 0 / 2 / 0 | 67 | 0 | 0 | 0 | 2 | | no: walk |
+| T4 | T2, a crossing moves back 3 unless the walk took 8 periods or more | 0 / 2 / 0 | 52 | 0 | 0 | 0 | 11 | | no: light |
+| **T5** | T3 and T4 | **0 / 2 / 0** | **45** | **0** | **0** | **0** | **7** | tt 1.1: 4.8 mV, 0 searches; fast_hot 1.1: 12.2 mV, 2 searches at 1 mA; slow_cold 1.3: 10.1 mV; mismatch: searches in 6 of 10 samples (up to 2), 13.9 mV worst | **yes** |
+| T6 | T5, the longer move back only after 12 periods | 0 / 2 / 0 | 43 | 2 (4.13 us) | 0 | 1 | 19 | | no: recovery |
+| T7 | T5, the quarter landing for a start-up lift only (mid-walk after a droop) | 0 / 2 / 0 | 52 | 0 | 0 | 0 | 7 | fast_hot 1.1: 17.4 mV and 2 searches at 100 uA, 2 at 1 mA and at 50 uA; tt 1.1: 1 search at 500 uA | no: worse on transistors |
+| T8 | T7, a move back of 2 below code 6 | 0 / 7 / 0 | 68 | 0 | 0 | 0 | | | no: 12.5 mV p-p at 100 uA, slow_cold VIN 1.3 V |
+| T9 | T7, a refill walks 1 code a period | 0 / 2 / 0 | 47 | 1 (2.62 us) | 0 | 0 | | | no: recovery |
+
+**Cause of what T5 leaves.**
+- fast_hot, VIN 1.1 V, 1 mA (12.2 mV p-p, 2 searches in the level's last 1.5 us). With 200 mV of
+  headroom the units are deep in triode, so a code gives 12 % more current at 0.87 V than at
+  0.9 V (the fit of model/fits.csv). After the 50 uA to 1 mA step the droop raises end at code 171, the lift walks from 141 to
+  169 and lands a quarter up, at 148, about 12 codes below the load at VREF; the track then walks
+  one code a period for 11 periods, VOUT sags to 0.891 V, and the crossing after that walk moves
+  back by about 7, a search. T7 (mid-walk landing after a droop) lands nearer there, but its
+  limit cycle at 100 uA then ran five samples above VREF and released (17.4 mV p-p).
+- slow_cold, VIN 1.3 V, the start-up level (10.1 mV p-p; the same in R8mwd, T5 and T7). The unit
+  carries 17.3 uA there and the load is 3 codes. The 4-code climb crosses VDROOP and VREF in one
+  period and overshoots to 0.975 V; the drain at code 0 takes 1.4 us with 50 uA, the refill walks
+  from 2 to 8 and its last period ends at 4.5 us, the start of the judged window, at 0.908 V. The
+  later 50 uA level at the same corner gives 6.6 mV. A slower climb (R7c3) missed a start-up at K x
+  1.1, and a smaller move back (T8) rings more.
+- The mismatch samples: single searches at 50 uA (VIN 1.1 V) and at 100 uA (VIN 1.3 V) where a
+  release or a late landing falls inside a judged window.
+
+The four loadreg rows stay in signoff/pending with these figures.
+
+## The set kept (T5)
+
+T5 is the product's rule set (rtl/elbow_rail_ctrl.sv, doc/controller.md). On model/fits.csv:
+limit 0 / 2 / 0, walk 45 of 630 (0, 6, 11, 4, 7, 1 and 16 by level), step 0 of 90 (undershoot at
+most 103 mV, recovery at most 1.75 us), start-up 0 of 18 (at most 5.03 us and 42.5 mV), second step
+0 of 54, light 7 of 135, 43 flops and 3 clock gates. Its sign-off figures are in the README.

@@ -71,3 +71,23 @@ undershoot 134.13 against 134.14 mV, recovery 1.985 us both; iq at tt 220 agains
 against 3.2899 uA (+0.14 %). The run times are taken under different loads, so the gain is read as
 5 to 15 %; the figures move in their fourth digit. Taken; what it does to the whole run is in the
 design review table (doc/design_review.rst, CI time).
+
+**23 Dec 2026: the settled walk and the model bench take CI past its budget.** Run S6 (`.ci/run`
+on a fresh clone of commit 771f9bd, nothing else on the machine) took 30.7 minutes and about 212
+core-minutes of simulation (run folders, from each run.sp or command to its last log write, a
+command's own runs counted once; the flow's 7.0 minutes not counted): loadreg 128.3 (16 runs of
+the 22 us walk, 7.4 to 9.1 minutes each), startup 18.0, the model bench 17.6 (three transistor
+steps with their array and comparator runs), step 15.1, enable 10.5, the two array benches 13.3,
+iq 3.5, the rest 5.7. Against S5 the walk grew from 18 to 22 us (R-23) and the model bench is new.
+
+Taken, each measured by hand before CI:
+- The drivers' parallel fingers merged into one instance with m = N (layout/pex_drop_shorted.py):
+  Magic writes each finger of a driver as its own transistor, 89 of them for 8 bits. A finger
+  merged keeps the same nets, width and length, with the mean of the fingers' diffusion areas and
+  perimeters on each net; the 255 units touch VOUT and stay one instance each, so every unit
+  keeps its own mismatch draw. array_core goes from 344 instances to 291. The iq deck at tt, the
+  two netlists run side by side with six other runs on the machine: 161 s against 185 s (13 %
+  less), iq_ua 3.2918 against 3.2847 uA (+0.2 %).
+- `make check` runs the two configurations side by side (the drawn array's 60 short runs fill
+  the cores that the whole-IP runs leave), each into its own log, printed in order at the end.
+Their effect on CI is measured by the next fresh-clone run (Design review, CI time).
