@@ -31,14 +31,9 @@ sim: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side (the drawn array's short benches fill the cores the whole-IP
-# runs leave), each into its own log, printed in order when all have ended.
 signoff: build
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
-	@rm -f build/signoff_*.rc; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  { signoff run $$c > build/signoff_$$n.log 2>&1; echo $$? > build/signoff_$$n.rc; } & done; wait; \
-	rc=0; for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat build/signoff_$$n.log; \
-	  [ "$$(cat build/signoff_$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; exit $$rc
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 check: test signoff
 

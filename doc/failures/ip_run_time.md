@@ -80,7 +80,7 @@ the 22 us walk, 7.4 to 9.1 minutes each), startup 18.0, the model bench 17.6 (th
 steps with their array and comparator runs), step 15.1, enable 10.5, the two array benches 13.3,
 iq 3.5, the rest 5.7. Against S5 the walk grew from 18 to 22 us (R-23) and the model bench is new.
 
-Taken, each measured by hand before CI:
+Tried, each measured by hand before CI:
 - The drivers' parallel fingers merged into one instance with m = N (layout/pex_drop_shorted.py):
   Magic writes each finger of a driver as its own transistor, 89 of them for 8 bits. A finger
   merged keeps the same nets, width and length, with the mean of the fingers' diffusion areas and
@@ -88,6 +88,13 @@ Taken, each measured by hand before CI:
   keeps its own mismatch draw. array_core goes from 344 instances to 291. The iq deck at tt, the
   two netlists run side by side with six other runs on the machine: 161 s against 185 s (13 %
   less), iq_ua 3.2918 against 3.2847 uA (+0.2 %).
-- `make check` runs the two configurations side by side (the drawn array's 60 short runs fill
+- `make check` ran the two configurations side by side (the drawn array's 60 short runs filling
   the cores that the whole-IP runs leave), each into its own log, printed in order at the end.
-Their effect on CI is measured by the next fresh-clone run (Design review, CI time).
+
+Run S7 (`.ci/run` on a fresh clone of commit 936472a, with both) took 26.0 minutes and 181.7
+core-minutes: the merged fingers took loadreg from 128.3 to 105.7 core-minutes (5.97 to 7.32
+minutes a run), step from 15.1 to 11.5 and the model bench from 17.6 to 13.4. But the array_core
+configuration's 60 runs, sharing the cores with eight whole-IP runs, took 13.7 core-minutes of
+wall time against 7.5 when they ran alone: on oversubscribed cores the run folders count the
+waiting too. Kept: the merged fingers. Not kept: the configurations side by side (about a minute
+of wall time for 6 more counted core-minutes); `make check` runs them one after the other again.
