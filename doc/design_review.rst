@@ -117,8 +117,8 @@ Design review of the plan
        run times kept (see `CI time`_).
      - Run folders of the fresh-clone CI.
      - S5: 20.6 minutes on 8 cores, 145 core-minutes of simulation. S6: 30.7 minutes, about
-       212 core-minutes.
-     - Open: see `CI time`_ and R-23.
+       212 core-minutes. S8: 24.0 minutes, 156.8 core-minutes.
+     - Closed at S8 (see `CI time`_).
    * - DR-10
      - The droop window's margin is thin. Offsets at 3 sigma leave 9 mV before the ripple, and
        false searches follow.
@@ -198,7 +198,8 @@ Review of the first landing
        settled walk.
      - S6 (settled walk): no search and 4.2 to 7.8 mV p-p at four cases; fast_hot 1.1 V 2
        searches and 12.2 mV, slow_cold 1.3 V 10.1 mV; searches in 6 of 10 samples (up to 2),
-       11.1 and 13.9 mV in 2. Model (T5): walk 45 of 630 levels fail.
+       11.1 and 13.9 mV in 2; S8 the same nominal figures, searches in 3 of 10 samples and
+       11.1 mV in 1. Model (T5): walk 45 of 630 levels fail.
      - Open (pending loadreg rows, three sets on transistors: R8mwd, T5, T7).
    * - R-2
      - Regulation at VIN 1.3 V misses: 33.0 mV (tt), 27.0 mV (fast_hot), 53.0 mV (slow_cold, a
@@ -427,8 +428,8 @@ The rebuilt controller's plan
      - The walk 50 uA (6 us), 1 mA, 500 uA, 100 uA, 50 uA (4 us each), 22 us. The step deck
        loses its release, about 176 core-minutes.
      - The CI time table from the run folders.
-     - S6: 30.7 minutes, about 212 core-minutes.
-     - Open (see `CI time`_).
+     - S6: 30.7 minutes, about 212 core-minutes. S8: 24.0 minutes, 156.8 core-minutes.
+     - Closed at S8 (see `CI time`_).
    * - R-24
      - The CLKD bound of 20 ns contradicted CLKU at most 16 ns with 4 ns between them.
      - minor
@@ -483,6 +484,14 @@ The rebuilt controller's plan
 Runs named
 ----------
 
+S8
+   ``signoff run signoff/elbow_rail.toml`` inside ``.ci/run`` on a fresh clone of commit bbda2ef
+   with an empty HOME, 23 Dec 2026, 07:29 to 07:53 UTC, nothing else on the machine; exit 0,
+   SIGNOFF OPEN, array_core SIGNOFF PASS. As S6, with array_core's drivers' parallel fingers merged
+   in the simulated extraction (doc/failures/ip_run_time.md). The README's and the datasheet's
+   tables are S8's; doc/datasheet_figures.md holds every figure. S7 (commit 936472a) gave the same
+   figures, to every digit, with the two configurations run side by side.
+
 S6
    ``signoff run signoff/elbow_rail.toml`` inside ``.ci/run`` on a fresh clone of commit 771f9bd
    with an empty HOME, 23 Dec 2026, 05:57 to 06:28 UTC, nothing else on the machine; exit 0,
@@ -532,6 +541,69 @@ S3
 
 CI time
 -------
+
+Run S8 was ``.ci/run`` on a fresh clone of commit bbda2ef with an empty HOME and shared/ beside
+it, on this 8-core machine with nothing else running, from 07:29:05 to 07:53:07 UTC: **24.0
+minutes**, exit 0. Measured as for S6 below:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 10 15 15
+
+   * - configuration, bench
+     - runs
+     - core-minutes
+     - minutes a run
+   * - elbow_rail, loadreg (22 us settled walk)
+     - 16
+     - 94.6
+     - 5.5 to 6.2
+   * - elbow_rail, startup
+     - 4
+     - 13.5
+     - 3.1 to 3.6
+   * - elbow_rail, model (array, comparator and step runs, and the loop model)
+     - 3
+     - 11.7
+     - 3.9 to 4.0
+   * - elbow_rail, step (two passes, 14.2 us)
+     - 3
+     - 10.8
+     - 3.4 to 3.7
+   * - elbow_rail, enable
+     - 3
+     - 7.3
+     - 2.4 to 2.5
+   * - elbow_rail, iq
+     - 1
+     - 2.4
+     - 2.4
+   * - elbow_rail, array (extracted)
+     - 61
+     - 4.0
+     - 0.06 to 0.11
+   * - array_core, array (extracted, 60 DNL seeds)
+     - 60
+     - 8.3
+     - 0.09 to 0.22
+   * - elbow_rail, comp, model_blocks, logic, reset
+     - 
+     - 2.1
+     - 
+   * - elbow_rail, faults (comp_clku, comp_clkd, ctrl_kick_sign)
+     - 3
+     - 2.0
+     - 
+   * - all
+     -
+     - **156.8**
+     -
+
+The flow bench took 5.7 minutes beside the simulations. This meets the plan's 30 minutes and 180
+core-minutes. Against S6 the merged driver fingers took 13 % off each whole-IP run, and the runs
+of S8 ran faster again than those of S7 (loadreg 5.5 to 6.2 minutes against 6.0 to 7.3), where
+the drawn array's configuration shared the cores (doc/failures/ip_run_time.md). On a 2-core
+machine the simulations alone would take about 80 minutes, within CI's 120.
 
 Run S6 was ``.ci/run`` on a fresh clone of commit 771f9bd with an empty HOME and shared/ beside
 it, on this 8-core machine with nothing else running, from 05:57:43 to 06:28:28 UTC: **30.7

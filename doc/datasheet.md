@@ -8,11 +8,14 @@ array_core is drawn (Magic Tcl, 95.4 x 77.8 um, 7,422 um2) and simulated from it
 routed by OpenROAD (its power from the routed netlist). Rows not met stand in `signoff/pending`.
 
 **Sources.** Every figure names its run and its source:
-- **S6**: `signoff run signoff/elbow_rail.toml` inside `.ci/run` on a fresh clone of commit 771f9bd
+- **S8**: `signoff run signoff/elbow_rail.toml` inside `.ci/run` on a fresh clone of commit bbda2ef
   (23 Dec 2026; ngspice 45 with the kit's corner models; tt = typical, 1.2 V, 27 C; slow_cold = ss,
   1.1 V, -40 C; fast_hot = ff, 1.3 V, 105 C; fixed-seed mismatch where a row asks; array_core
-  from its extraction less the 69 dummies whose four terminals are one net). The same .ci/run
-  signed off the drawn array alone (`signoff run signoff/array_core.toml`, SIGNOFF PASS).
+  from its extraction less the 69 dummies whose four terminals are one net, the drivers' parallel
+  fingers merged). The same .ci/run signed off the drawn array alone (`signoff run
+  signoff/array_core.toml`, SIGNOFF PASS).
+- **S6**: the same on commit 771f9bd, the same design with the drivers' fingers still split in the
+  simulated netlist (which also redraws the mismatch seeds' values); the waveform plots below.
 - **SW** and **EN**: the records outside CI (doc/records.md): the step at ten clock phases on
   transistors beside the model, and EN and RST_N pulsed under 1 mA.
 - **M**: the loop model (`python3 model/run.py`, rule set T5, corner table model/fits.csv from the
@@ -31,39 +34,39 @@ routed by OpenROAD (its power from the routed netlist). Rows not met stand in `s
 | EN | digital in | high: regulate. Low: code 0 (array off), comparator cores held; CLKD/CLKU keep running. Two flops |
 | D[7:0] | digital out | the control word; bit i on turns on 2^i units |
 
-## Main figures (S6)
+## Main figures (S8)
 
 | row (specification) | limit | tt | slow_cold | fast_hot | source | status |
 |---|---|---|---|---|---|---|
-| function: mean VOUT error at 0.5 mA after start-up | 20 mV | 0.66 mV | 0.94 mV | 0.79 mV | schematic + extracted | met |
+| function: mean VOUT error at 0.5 mA after start-up | 20 mV | 0.66 mV | 0.93 mV | 0.79 mV | schematic + extracted | met |
 | startup, enable to within 20 mV, 0.5 mA | 10 us | 2.97 us | 3.15 us | 2.46 us | schematic + extracted | met |
-| ripple at 0.5 mA, peak to peak | 10 mV | 5.36 mV | 2.78 mV | 5.05 mV | schematic + extracted | met |
-| regulation, worst settled level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | 0.96 / 0.92 mV | 0.86 / 1.54 mV | 4.06 / 0.87 mV | schematic + extracted | met |
-| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 1.45 to 9.26 / 0.66 to 8.34 mV | | | schematic + extracted | met |
-| undershoot, 50 -> 500 uA, 10 ns edge, VDROOP crossed 20 to 40 ns after CLK | 200 mV (stretch 120) | 65.8 mV | 84.3 mV | 62.3 mV | schematic + extracted | met (stretch met) |
+| ripple at 0.5 mA, peak to peak | 10 mV | 5.35 mV | 2.80 mV | 5.04 mV | schematic + extracted | met |
+| regulation, worst settled level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | 0.97 / 0.92 mV | 0.69 / 1.53 mV | 4.05 / 0.90 mV | schematic + extracted | met |
+| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 1.31 to 8.29 / 0.65 to 8.60 mV | | | schematic + extracted | met |
+| undershoot, 50 -> 500 uA, 10 ns edge, VDROOP crossed 20 to 40 ns after CLK | 200 mV (stretch 120) | 65.9 mV | 84.3 mV | 62.3 mV | schematic + extracted | met (stretch met) |
 | recovery to within 20 mV | 2 us | 0.49 us | 0.68 us | 0.42 us | schematic + extracted | met |
 | full_scale, code 255, VIN 1.1 V, VOUT 0.9 V | 1.3 mA | | 2.02 mA | | extracted | met |
-| dnl, 20 seeds at each corner, VIN 1.2 V | 0.5 LSB | worst 0.186 LSB over the 60 runs | | | extracted | met |
-| iq, analog supply current less the load, 50 uA | 12 uA (stretch 6) | 3.28 uA | | | schematic + extracted | met (stretch met) |
-| model_agreement, the model's undershoot against the transistors' | 15 % | 0.47 % | 0.20 % | 0.45 % | model against schematic + extracted | met |
+| dnl, 20 seeds at each corner, VIN 1.2 V | 0.5 LSB | worst 0.162 LSB over the 60 runs (0.177 in the array_core configuration's 60) | | | extracted | met |
+| iq, analog supply current less the load, 50 uA | 12 uA (stretch 6) | 3.29 uA | | | schematic + extracted | met (stretch met) |
+| model_agreement, the model's undershoot against the transistors' | 15 % | 0.39 % | 0.24 % | 0.48 % | model against schematic + extracted | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | | RTL (Icarus) | met |
 | route, slack slow / fast | 0, >= 0 ns | 0 violations, +0.178 / +0.126 ns | | | routed netlist, the kit's Liberty | met |
 | logic power, steady regulation at 50 uA (reported) | | 37.8 uW | | | routed netlist, typical Liberty, activity from the loop model | |
 
-Settled load walk (loadreg bench, each level judged over its last 1.5 us, S6): no search and at
+Settled load walk (loadreg bench, each level judged over its last 1.5 us, S8): no search and at
 most 10 mV p-p at four of the six corner and VIN cases (4.2 to 7.8 mV); **missed** at fast_hot VIN
 1.1 V (2 searches and 12.2 mV at 1 mA) and slow_cold VIN 1.3 V (10.1 mV at the first level, 50 uA),
-and in mismatch samples at tt (searches in 6 of 10, up to 2; 11.1 and 13.9 mV p-p in 2 of 10).
+and in mismatch samples at tt (searches in 3 of 10, up to 2; 11.1 mV p-p in 1 of 10).
 
-## Power and efficiency (S6, tt, 50 uA load)
+## Power and efficiency (S8, tt, 50 uA load)
 
 | part | figure | source |
 |---|---|---|
-| analog quiescent current (comparators, bias, drivers, array leakage) | 3.28 uA | iq bench, schematic + extracted |
+| analog quiescent current (comparators, bias, drivers, array leakage) | 3.29 uA | iq bench, schematic + extracted |
 | VIN current with the 50 uA load | 52.9 uA | iq bench |
 | controller, from the activity of steady regulation | 37.8 uW, 31.5 uA at 1.2 V | flow bench: routed netlist, SPEF, typical Liberty, VCD of 10 us at 50 uA from the loop model |
 | controller at the flow's default activity (for comparison only) | 4.99 mW | flow bench |
-| current efficiency at 50 uA, analog alone | 93.8 % | (52.9 - 3.28) / 52.9 |
+| current efficiency at 50 uA, analog alone | 93.8 % | (52.9 - 3.29) / 52.9 |
 | current efficiency at 50 uA, with the controller | 58.8 % | 49.6 / (52.9 + 31.5) |
 
 The controller draws ten times the analog part: at 50 uA the limit cycle changes the code in every
@@ -72,8 +75,8 @@ The plan's budget of 10 uW is missed (pending).
 
 ## Load transients
 
-On transistors (S6, one phase, the step placed so that VOUT crosses VDROOP about 30 ns after a
-rising CLK edge): 65.8 / 84.3 / 62.3 mV undershoot and 0.49 / 0.68 / 0.42 us recovery at tt /
+On transistors (S8, one phase, the step placed so that VOUT crosses VDROOP about 30 ns after a
+rising CLK edge): 65.9 / 84.3 / 62.3 mV undershoot and 0.49 / 0.68 / 0.42 us recovery at tt /
 slow_cold / fast_hot. Over ten phases on transistors (SW, fast_hot and slow_cold): see
 doc/records.md.
 
@@ -92,14 +95,14 @@ phases, 50 uA to the load named, each corner at its own VIN):
 | 1000 uA | 1 nF | 222 mV | 248 mV | 204 mV |
 | 1000 uA | 2.2 nF | 126 mV | 149 mV | 114 mV |
 
-Figure of merit (Hazucha's, T_R = C dV / dI, FOM = T_R Iq / dI; dI = 450 uA, C = 1 nF, tt, S6):
+Figure of merit (Hazucha's, T_R = C dV / dI, FOM = T_R Iq / dI; dI = 450 uA, C = 1 nF, tt, S8):
 T_R = 146 ns; FOM = 1.07 ns with the analog Iq alone, 11.3 ns with the controller's 31.5 uA. The
 controller's constants (the +32 droop jump, the 4-code climb) assume 1 nF: at 2.2 nF the model
 recovers within 20 mV only after more than 5 us at some phases.
 
-## Every row, corner and sample of run S6
+## Every row, corner and sample of run S8
 
-The table generated from S6's values (doc/make_datasheet.py) is in
+The table generated from S8's values (doc/make_datasheet.py) is in
 [datasheet_figures.md](datasheet_figures.md).
 
 ## Curves

@@ -98,3 +98,7 @@ configuration's 60 runs, sharing the cores with eight whole-IP runs, took 13.7 c
 wall time against 7.5 when they ran alone: on oversubscribed cores the run folders count the
 waiting too. Kept: the merged fingers. Not kept: the configurations side by side (about a minute
 of wall time for 6 more counted core-minutes); `make check` runs them one after the other again.
+
+Run S8 (`.ci/run` on a fresh clone of commit bbda2ef: the merged fingers, the configurations one
+after the other) took 24.0 minutes and 156.8 core-minutes (loadreg 94.6, 5.5 to 6.2 minutes a
+run), within the plan's 30 minutes and 180 core-minutes (Design review, CI time).
