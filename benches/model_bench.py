@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import array_meas  # noqa: E402
 import comp_meas  # noqa: E402
 import ipmeas  # noqa: E402
+import measure as ms  # noqa: E402
 import run as loop  # noqa: E402
 
 FIT_CODE = 128
@@ -181,19 +182,25 @@ def transistor_step(folder, vdd):
 def pre_codes(t, code, t_step, depth=MATCH_DEPTH):
     """The codes in effect just before the step and one, two ... periods before that."""
     t, code = np.asarray(t, dtype=float), np.asarray(code)
-    when = t_step - 1.0 - PERIOD_NS * np.arange(depth)
-    if len(t) < 2 or len(t) != len(code) or np.any(when < t[0]) or np.any(when > t[-1]):
-        raise BenchError("the codes before the step lie outside the waveform")
-    return [int(c) for c in code[np.searchsorted(t, when, side="right") - 1]]
+    if len(t) != len(code):
+        raise BenchError("the time and code columns differ in length")
+    try:
+        return [int(c) for c in ms.code_at(t, code, t_step - 1.0 - PERIOD_NS * np.arange(depth))]
+    except ValueError as e:
+        raise BenchError(f"the codes before the step: {e}") from None
+
+
+def code_distance(a, b):
+    """Sum of |differences| of two code lists."""
+    return sum(abs(x - y) for x, y in zip(a, b))
 
 
 def best_match(reference, candidates):
-    """Index of the candidate code list nearest to the reference (sum of |differences|), the first
-    of equals."""
+    """Index of the candidate code list nearest to the reference (code_distance), the first of
+    equals."""
     if not candidates or any(len(c) != len(reference) for c in candidates):
         raise BenchError("no candidate codes to match, or of another length")
-    dist = [sum(abs(a - b) for a, b in zip(c, reference)) for c in candidates]
-    return int(np.argmin(dist))
+    return int(np.argmin([code_distance(c, reference) for c in candidates]))
 
 
 def model_step(params, step, work, shifts=1):
@@ -210,8 +217,9 @@ def model_step(params, step, work, shifts=1):
         t, v, code, mode, load = loop.run_case(vvp, os.path.join(work, f"model_trace_{k}.txt"), **args)
         runs.append((t1, t, v, code))
     if "codes" in step:
-        k = best_match(step["codes"], [pre_codes(t, code, t1) for t1, t, v, code in runs])
-        dist = sum(abs(a - b) for a, b in zip(pre_codes(runs[k][1], runs[k][3], runs[k][0]), step["codes"]))
+        cands = [pre_codes(t, code, t1) for t1, t, v, code in runs]
+        k = best_match(step["codes"], cands)
+        dist = code_distance(cands[k], step["codes"])
     else:
         k, dist = 0, 0
     t1, t, v, code = runs[k]

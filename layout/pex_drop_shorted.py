@@ -52,6 +52,10 @@ def _num(text):
     return float(t)
 
 
+def _mean(values):
+    return sum(values) / len(values)
+
+
 def merge_fingers(text, keep_net):
     """Merge parallel fingers of one device into an instance with m = N: same model, W, L, gate
     and bulk, and the same two nets at drain and source in either order. Devices with a terminal
@@ -92,11 +96,9 @@ def merge_fingers(text, keep_net):
             area[s].append(_num(p["as"]))
             perim[d].append(_num(p["pd"]))
             perim[s].append(_num(p["ps"]))
-        def mean(v):
-            return sum(v) / len(v) if v else 0.0
         name = f"Xm{after}"
-        lines.append(f"{name} {d0} {g} {s0} {b} {model} ad={mean(area[d0]):.4g} pd={mean(perim[d0]):.4g} "
-                     f"as={mean(area[s0]):.4g} ps={mean(perim[s0]):.4g} w={w} l={l} m={len(fingers)}")
+        lines.append(f"{name} {d0} {g} {s0} {b} {model} ad={_mean(area[d0]):.4g} pd={_mean(perim[d0]):.4g} "
+                     f"as={_mean(area[s0]):.4g} ps={_mean(perim[s0]):.4g} w={w} l={l} m={len(fingers)}")
         after += 1
     return "\n".join(lines) + "\n", before, after
 

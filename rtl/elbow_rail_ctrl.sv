@@ -118,7 +118,7 @@ module elbow_rail_ctrl (
   // moves from registered state
   logic signed [10:0] code_s, mean_s, landing_code_s, lift_code_s;
   logic [13:0] sum_end, sum_c;
-  logic [7:0] mean, land_hi, land_lo, land_up, c_sink, refill, c_refill_jump, c_start, c_start_lift, base, c_mid;
+  logic [7:0] mean, land_hi, land_lo, land_up, c_sink, refill, c_refill_jump, c_start, c_start_lift, base, c_lift_land;
   logic [13:0] excess;
   logic [7:0] c_p1, c_p2, c_p4, c_m1, c_p32, c_climb, c_lift, c_drop, c_back_up, c_back_down, c_cut;
   logic [4:0] back;
@@ -184,7 +184,7 @@ module elbow_rail_ctrl (
     // above the load as it started below it, were VOUT at VREF when it began; it begins up to
     // 20 mV below, after a droop or a start-up cut, so it ends further above the load.
     base      = lift_sum;
-    c_mid     = 8'(9'(base) + ((9'(lift_code) - 9'(base)) >> 2));
+    c_lift_land = 8'(9'(base) + ((9'(lift_code) - 9'(base)) >> 2));
 
     raise     = s.cnt[2:0] == (s.cnt[3] ? 3'd2 : 3'd1);
 
@@ -254,7 +254,7 @@ module elbow_rail_ctrl (
         end else if (!u) begin
           // Move back by the lift, or to the middle of the walk, because a walk from below
           // reaches VREF about as far above the load as it started below it.
-          n.code = (lift_code == base) ? c_drop : c_mid;
+          n.code = (lift_code == base) ? c_drop : c_lift_land;
           n.mode = TRACK;
           n.cnt  = GRACE;
         end else begin
