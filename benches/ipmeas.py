@@ -10,6 +10,9 @@ VREF = 0.9        # V, the regulation target
 VDROOP = 0.87     # V, the droop window's reference
 BAND = 0.020      # V, the +-20 mV band of the regulation rows
 TCLK = 100e-9     # s, the 10 MHz clock period
+# A step's final mean is taken 3 to 5 us after it, past the 2 us recovery allowance; 2 us of limit
+# cycle average out its phase.
+FINAL = (3e-6, 5e-6)
 
 
 class MeasureError(Exception):
@@ -236,7 +239,12 @@ def loadreg(d, vdd, levels=5, window=1.5e-6, after=2.5e-6):
     return out
 
 
-def step(d, vdd, before=1e-6, final=1e-6, allowance=2e-6):
+def final_window(ts):
+    """The span after a step's start over which its final mean is taken (s)."""
+    return ts + FINAL[0], ts + FINAL[1]
+
+
+def step(d, vdd, before=1e-6):
     t, v = d["time"], vec(d, "vout")
     prof = vec(d, "iprof")
     half = 0.5 * (prof.max() + prof.min())
@@ -245,11 +253,11 @@ def step(d, vdd, before=1e-6, final=1e-6, allowance=2e-6):
         raise MeasureError("expected one load step up and nothing else")
     # edge start, 5 ns before its midpoint
     ts, te = float(ups[0]) - 5e-9, float(t[-1])
-    # final mean only after the recovery allowance
-    if te - final < ts + allowance:
+    f0, f1 = final_window(ts)
+    if te < f1:
         raise MeasureError(f"the run ends {(te - ts) * 1e6:.3g} us after the step, too soon for the final mean")
     m0 = mean(t, v, ts - before, ts)
-    mf = mean(t, v, te - final, te)
+    mf = mean(t, v, f0, f1)
     vmin, _ = extremes(t, v, ts, te)
     rec, ok = settle_time(t, v, mf, BAND, ts, te)
     # VDROOP crossing against the rising CLK edge before it (DR-6)

@@ -154,10 +154,14 @@ def undershoot_mv(t, v, t_step, t_end):
 
 
 def recovery_us(t, v, t_step):
-    """Time from the step until VOUT stays within 20 mV of its mean over the last 1 us (us)."""
+    """Time from the step until VOUT stays within 20 mV of its final mean, as the step bench
+    takes it (us)."""
     t, v = np.asarray(t, dtype=float) * 1e-9, np.asarray(v, dtype=float)
-    final = ipmeas.mean(t, v, t[-1] - 1e-6, t[-1])
-    rec, _ = ipmeas.settle_time(t, v, final, ipmeas.BAND, t_step * 1e-9, t[-1])
+    f0, f1 = ipmeas.final_window(t_step * 1e-9)
+    if t[-1] < f1 - 1e-12:
+        raise BenchError("the run ends too soon after the step for the final mean")
+    final = ipmeas.mean(t, v, f0, f1)
+    rec, _ = ipmeas.settle_time(t, v, final, ipmeas.BAND, t_step * 1e-9, f1)
     return rec * 1e6
 
 
@@ -260,7 +264,7 @@ def blocks(env, work, vdd):
         for r in rows:
             f.write(",".join([env.get("SIGNOFF_CORNER", "")] + [f"{r[k]:.6g}" for k in keys[1:]]) + "\n")
     own = [r for r in rows if r["vin"] == vdd][0]
-    step = dict(t_step=PRED_STEP_NS, t_end=PRED_STEP_NS + 4000.0, i0_ua=0.0, i1_ua=450.0)
+    step = dict(t_step=PRED_STEP_NS, t_end=PRED_STEP_NS + 5100.0, i0_ua=0.0, i1_ua=450.0)
     figures = {f"lsb_ua_{r['vin']:g}".replace(".", "v"): r["lsb_ua"] for r in rows}
     figures.update(t_dec_ns=own["t_dec"], t_cap_ns=own["t_cap"], t_upd_ns=own["t_upd"],
                    fit_resid_ua=max(r["fit_resid_ua"] for r in rows),

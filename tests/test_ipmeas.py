@@ -231,8 +231,9 @@ def test_loadreg_levels_too_short_fail(tmp_path):
         ipmeas.loadreg(ipmeas.load(path), VDD)
 
 
-def step_wave(tmp_path, dip=0.1, tau=0.3e-6, final=0.89, t_end=9e-6, release=False):
-    """50 -> 500 uA at 5 us; VOUT falls by dip over 100 ns, then returns exponentially to final."""
+def step_wave(tmp_path, dip=0.1, tau=0.3e-6, final=0.89, t_end=10.2e-6, release=False, shift=None):
+    """50 -> 500 uA at 5 us; VOUT falls by dip over 100 ns, then returns exponentially to final.
+    shift = (t, dv) adds dv to VOUT from t on."""
     t = tgrid(t_end)
     ts = 5e-6
     if release:
@@ -245,6 +246,8 @@ def step_wave(tmp_path, dip=0.1, tau=0.3e-6, final=0.89, t_end=9e-6, release=Fal
     low = 0.9 - dip
     v[after] = np.where(x < 100e-9, 0.9 - dip * x / 100e-9,
                         final - (final - low) * np.exp(-(x - 100e-9) / tau))
+    if shift is not None:
+        v = v + np.where(t >= shift[0], shift[1], 0.0)
     en = np.where(t >= 0.5e-6, VDD, 0.0)
     return write(tmp_path / "ip.txt", {"time": t, "v(vout)": v, "v(en)": en, "v(iprof)": prof,
                                        "v(clk)": clock(t), **bits(np.zeros(len(t), int), t)}), tau
@@ -271,7 +274,19 @@ def test_step_not_recovered_is_the_whole_span(tmp_path):
     assert f["recovery_us"] > 2.0
 
 
-@pytest.mark.parametrize("kwargs", [{"t_end": 7.5e-6}, {"release": True}])
+def test_step_final_mean_is_3_to_5_us_after(tmp_path):
+    # what comes after 5 us is not part of the final mean
+    f = ipmeas.step(ipmeas.load(step_wave(tmp_path, shift=(10.05e-6, 0.05))[0]), VDD)
+    assert f["mean_after_mv"] == pytest.approx(890.0, abs=0.05)
+    # 50 mV more over the second half of the window moves the mean by 25 mV
+    f = ipmeas.step(ipmeas.load(step_wave(tmp_path, shift=(9e-6, 0.05))[0]), VDD)
+    assert f["mean_after_mv"] == pytest.approx(915.0, abs=0.1)
+    # and 50 mV more before the window not at all, once VOUT has settled there
+    f = ipmeas.step(ipmeas.load(step_wave(tmp_path, final=0.84, shift=(7e-6, 0.05))[0]), VDD)
+    assert f["mean_after_mv"] == pytest.approx(890.0, abs=0.05)
+
+
+@pytest.mark.parametrize("kwargs", [{"t_end": 9.5e-6}, {"release": True}])
 def test_step_short_run_or_release_fails(tmp_path, kwargs):
     path, _ = step_wave(tmp_path, **kwargs)
     with pytest.raises(ipmeas.MeasureError):

@@ -93,14 +93,14 @@ def write_ip(path, t_ns, vout, prof_ma, code=None, vdd=1.2):
 
 
 def test_transistor_step_reads_the_deck(tmp_path):
-    t = np.arange(0.0, 9000.0, 0.5)
+    t = np.arange(0.0, 10200.0, 0.5)
     prof = np.clip((t - 5000.0) / 10.0, 0, 1) * 0.45
     # the code counts 0 to 7 and again, a step every 100 ns: 1, 0 and 7 before a step at 5000 ns
     code = ((t // 100) % 8).astype(int)
     write_ip(tmp_path / "ip.txt", t, dip(t, 5000.0, 75.0), prof, code)
     s = mb.transistor_step(str(tmp_path), 1.2)
     assert s["codes"] == [1, 0, 7]
-    assert s["t_step"] == pytest.approx(5000.0, abs=0.5) and s["t_end"] == pytest.approx(8999.5)
+    assert s["t_step"] == pytest.approx(5000.0, abs=0.5) and s["t_end"] == pytest.approx(10199.5)
     assert s["i0_ua"] == pytest.approx(0.0, abs=1e-6) and s["i1_ua"] == pytest.approx(450.0, rel=1e-6)
     assert s["undershoot_mv"] == pytest.approx(75.0, abs=0.6)
     # back within 20 mV when 55 of the 75 mV have returned over 800 ns: 787 ns after the step
