@@ -64,22 +64,31 @@ $(COSIM_SO): rtl/elbow_rail_cosim.v rtl/elbow_rail_ctrl.sv rtl/elbow_rail_cg.sv
 model:
 	$(PYTHON) model/run.py --keep && $(PYTHON) model/plot.py
 
-# Loop model's corner table from the model_blocks bench, one run at a time
+# Loop model's corner table from the model_blocks bench, one run at a time: the sign-off corners
+# and the crossings of process and temperature
 FIT_CORNERS := tt slow_cold fast_hot
+FIT_CROSSINGS := ff_cold_high ss_hot tt_cold tt_hot
 .PHONY: model-fits
 model-fits: build
 	rm -rf build/fits
 	set -e; for c in $(FIT_CORNERS); do signoff sim signoff/elbow_rail.toml model_blocks --corner $$c --out build/fits/$$c; done
-	signoff sim benches/crossings.toml model_blocks --corner ff_cold_high --out build/fits/ff_cold_high
+	set -e; for c in $(FIT_CROSSINGS); do signoff sim benches/crossings.toml model_blocks --corner $$c --out build/fits/$$c; done
 	$(PYTHON) model/collect_fits.py build/fits > model/fits.csv.new && mv model/fits.csv.new model/fits.csv
 
 # Records outside CI (benches/records.toml, doc/records.md): the step at ten phases on transistors
-# beside the model at fast_hot and slow_cold, and EN and RST_N pulsed under 1 mA at each corner
+# beside the model at fast_hot and slow_cold, the step at the crossings, and EN and RST_N pulsed
+# under 1 mA at each corner
 JOBS   ?= 3
 PHASES := 0n,10n,20n,30n,40n,50n,60n,70n,80n,90n
-.PHONY: step-sweep en-toggle
+.PHONY: step-sweep step-crossings en-toggle
 step-sweep: build
 	set -e; for c in fast_hot slow_cold; do signoff sim -j $(JOBS) benches/records.toml model --corner $$c --at tphase=$(PHASES) --out build/records/step_$$c; done
+# The step at every crossing of VIN 1.1 / 1.3 V and -40 / 105 C with each corner's process and
+# passives, three phases and two states of the limit cycle
+CROSS_PHASES := 0n,30n,90n
+CROSS_EDGES  := 5.01u,9.01u
+step-crossings: build
+	set -e; for c in tt slow_cold fast_hot; do signoff sim -j $(JOBS) benches/records.toml step --corner $$c --at vdd=1.1,1.3 --at temp=-40,105 --at tphase=$(CROSS_PHASES) --at tedge=$(CROSS_EDGES) --out build/records/cross_$$c; done
 en-toggle: build
 	set -e; for c in tt slow_cold fast_hot; do signoff sim -j 1 benches/records.toml en_toggle --corner $$c --out build/records/toggle_$$c; done
 

@@ -40,15 +40,17 @@ def ripple_vs_load(limit_csv, out, title):
     rows = [r for r in csv.DictReader(open(limit_csv)) if r["kind"] == "nominal"]
     if not rows:
         raise ValueError(f"{limit_csv}: no nominal rows")
-    fig, ax = plt.subplots(figsize=(7, 3.5), dpi=90)
-    for case in dict.fromkeys(r["case"] for r in rows):
+    fig, ax = plt.subplots(figsize=(9, 3.8), dpi=90)
+    for k, case in enumerate(dict.fromkeys(r["case"] for r in rows)):
         rl = sorted((int(r["load"]), float(r["ripple_mv"])) for r in rows if r["case"] == case)
-        ax.plot([x for x, _ in rl], [y for _, y in rl], marker="o", ms=3, lw=0.8, label=case.replace("_", " ") + " V")
+        # past the colour cycle's ten, dashed lines keep each case apart
+        ax.plot([x for x, _ in rl], [y for _, y in rl], marker="o", ms=3, lw=0.8, ls="-" if k < 10 else "--",
+                label=case.replace("_", " ") + " V")
     ax.axhline(10, color="grey", lw=0.6, ls="--")
     ax.set_xlabel("load (uA)")
     ax.set_ylabel("ripple p-p (mV)")
     ax.set_title(title, fontsize=9)
-    ax.legend(fontsize=7, ncol=3)
+    ax.legend(fontsize=7, ncol=1, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     fig.tight_layout()
     fig.savefig(out)
 

@@ -5,8 +5,10 @@ import glob
 import os
 import sys
 
-# the sign-off corners keep their names; the crossing ff / -40 C is the model's ff_cold
-NAMES = {"tt": "tt", "slow_cold": "slow_cold", "fast_hot": "fast_hot", "ff_cold_high": "ff_cold"}
+# the sign-off corners and the temperature crossings keep their names; the crossing ff / -40 C is
+# the model's ff_cold
+NAMES = {"tt": "tt", "slow_cold": "slow_cold", "fast_hot": "fast_hot", "ff_cold_high": "ff_cold",
+         "ss_hot": "ss_hot", "tt_cold": "tt_cold", "tt_hot": "tt_hot"}
 COLUMNS = ["corner", "vin", "k_ua_v2", "vov", "leak_na", "t_dec", "t_cap", "t_upd", "t_drv", "lsb_ua",
            "fit_resid_ua"]
 

@@ -21,13 +21,15 @@ CLOCK_GATE = os.path.join(ROOT, "rtl", "elbow_rail_cg.sv")
 
 FITS_CSV = os.path.join(ROOT, "model", "fits.csv")
 ORDER = [("slow_cold", 1.1), ("slow_cold", 1.3), ("tt", 1.1), ("tt", 1.2), ("tt", 1.3), ("fast_hot", 1.1),
-         ("fast_hot", 1.3), ("ff_cold", 1.1), ("ff_cold", 1.3)]
+         ("fast_hot", 1.3), ("ff_cold", 1.1), ("ff_cold", 1.3), ("ss_hot", 1.1), ("ss_hot", 1.3),
+         ("tt_cold", 1.1), ("tt_cold", 1.3), ("tt_hot", 1.1), ("tt_hot", 1.3)]
 NUMBERS = ["k_ua_v2", "vov", "leak_na", "t_dec", "t_cap", "t_upd", "t_drv", "lsb_ua"]
 
 
 def read_fits(path=FITS_CSV):
     """Every corner and VIN of the model bench's table (make model-fits): every corner at both ends
-    of VIN, tt at 1.2 V, and the ff / -40 C crossing."""
+    of VIN, tt at 1.2 V, and the crossings of process and temperature (ff at -40 C, ss at 105 C,
+    tt at both ends)."""
     with open(path) as f:
         rows = list(csv.DictReader(line for line in f if not line.startswith("#")))
     table = {(r["corner"], float(r["vin"])): r for r in rows}
@@ -52,6 +54,7 @@ OFFSETS = ([("nominal", 0.0, 0.0)] + [("pair", a, b) for a in (-PAIR, PAIR) for 
            + [("alone", a, 0.0) for a in (-ALONE, ALONE)])
 LOADS_UA = [50, 100, 250, 500, 750, 1000]
 PHASES = [10.0 * k for k in range(10)]
+TCLK = 100.0
 
 
 def lsb_of(tag):
@@ -150,17 +153,21 @@ def walk_measure(meta, tr):
     return r
 
 
-# step: 50 -> 500 uA at ten phases after 12 us at 50 uA; the release 5 us later is recorded
+# step: 50 -> 500 uA at ten phases after 12 us at 50 uA, and in each of the next periods, so that
+# it meets every state of the limit cycle; the release 5 us later is recorded
 T_STEP, T_REL = 12000.0, 5000.0
+STATES = 8
 
 
 def step_cases():
     for tag in CASES:
-        for ph in PHASES:
-            t1 = T_STEP + ph
-            yield f"step_{tag}_ph{ph:g}", dict(case=tag, lsb=lsb_of(tag), phase_ns=ph, t_step=t1), dict(
-                corner_args(tag), i0_ua=0.0, t_end_ns=t1 + 2 * T_REL,
-                **steps_args([(t1, 500), (t1 + T_REL, 50)]))
+        for state in range(STATES):
+            for ph in PHASES:
+                t1 = T_STEP + TCLK * state + ph
+                yield f"step_{tag}_s{state}_ph{ph:g}", dict(case=tag, lsb=lsb_of(tag), state=state, phase_ns=ph,
+                                                            t_step=t1), dict(
+                    corner_args(tag), i0_ua=0.0, t_end_ns=t1 + 2 * T_REL,
+                    **steps_args([(t1, 500), (t1 + T_REL, 50)]))
 
 
 def step_parts(tr, t1, t_rec):
@@ -383,8 +390,9 @@ def count_flops(rtl):
 def score(res, p):
     """The score table: failing points of each scored record, and the figures behind them."""
     lim = res["limit"]
-    for kind, n in (("nominal", 54), ("pair", 216), ("alone", 108)):
+    for kind in ("nominal", "pair", "alone"):
         rl = [r for r in lim if r["kind"] == kind]
+        n = len(CASES) * len(LOADS_UA) * sum(o[0] == kind for o in OFFSETS)
         assert len(rl) == n, (kind, len(rl))
         p(f"score_limit_{kind}_fail", sum(r["fail"] for r in rl), f"of {n}")
     w = ms.worst([(abs(r["own_err_mv"]), f"{r['case']} {r['load']} uA {r['kind']}") for r in lim])
@@ -403,12 +411,12 @@ def score(res, p):
     p("score_walk_err_mv_worst", w[0], w[1])
 
     st = res["step"]
-    p("score_step_fail", sum(r["fail"] for r in st), f"of {len(st)} phases")
+    p("score_step_fail", sum(r["fail"] for r in st), f"of {len(st)} steps (phase and limit-cycle state)")
     p("score_step_over_120mv", sum(r["undershoot_mv"] > 120.0 for r in st))
     p("score_step_over_2us", sum(r["recovery_us"] > 2.0 for r in st))
-    w = ms.worst([(r["undershoot_mv"], f"{r['case']} ph {r['phase_ns']:g}") for r in st])
+    w = ms.worst([(r["undershoot_mv"], f"{r['case']} state {r['state']} ph {r['phase_ns']:g}") for r in st])
     p("score_step_undershoot_mv_worst", w[0], w[1])
-    w = ms.worst([(r["recovery_us"], f"{r['case']} ph {r['phase_ns']:g}") for r in st])
+    w = ms.worst([(r["recovery_us"], f"{r['case']} state {r['state']} ph {r['phase_ns']:g}") for r in st])
     p("score_step_recovery_us_worst", w[0], w[1])
     for part in ("sensing_ns", "refill_ns", "search_ns", "settling_ns"):
         p(f"score_step_{part}_worst", max(r[part] for r in st))
@@ -449,8 +457,9 @@ def summarize(rec, rows, p):
             p(f"walk_{tag}_fail", sum(r["fail"] for r in rl), "levels")
         elif rec == "step":
             for key in ("undershoot_mv", "recovery_us", "rel_overshoot_mv", "rel_recovery_us"):
-                w = ms.worst([(r[key], r["phase_ns"]) for r in rl])
-                p(f"step_{tag}_{key}_worst", w[0], f"phase {w[1]:g} ns")
+                w = ms.worst([(r[key], (r["state"], r["phase_ns"])) for r in rl])
+                p(f"step_{tag}_{key}_worst", w[0], f"state {w[1][0]}, phase {w[1][1]:g} ns")
+            p(f"step_{tag}_fail", sum(r["fail"] for r in rl), f"of {len(rl)}")
         elif rec == "startup":
             for r in rl:
                 p(f"startup_{tag}_load{r['load']}_us", r["startup_us"])

@@ -78,13 +78,13 @@ module elbow_rail_ctrl (
 
   // registered state
   localparam logic [2:0] TRACK = 3'd0, CLIMB_UP = 3'd1, DROOP_HOLD = 3'd2, LIFT_HOLD = 3'd3,
-      DRAIN = 3'd4, REFILL = 3'd5;
+      DRAIN = 3'd4, REFILL = 3'd5, FIRST_RUN = 3'd6;
 
   typedef struct packed {
     logic [7:0]  code;
     logic [12:0] sum;    // codes since the interval opened, its first period at half weight
     logic [4:0]  count;  // whole periods in that sum
-    logic [2:0]  mode;   // zero exactly while tracking
+    logic [2:0]  mode;   // zero exactly while tracking; FIRST_RUN still settles a search
     logic [3:0]  cnt;    // samples left before a release, droop raise phase, or held periods
   } st_t;
 
@@ -116,11 +116,11 @@ module elbow_rail_ctrl (
   end
 
   // moves from registered state
-  logic signed [10:0] code_s, mean_s, landing_code_s, lift_code_s;
+  logic signed [10:0] code_s, mean_s, landing_code_s, lift_code_s, droop_last_s;
   logic [13:0] sum_end, sum_c;
   logic [7:0] mean, land_hi, land_lo, land_up, c_sink, refill, c_refill_jump, c_start, c_start_lift, base, c_lift_land;
   logic [13:0] excess;
-  logic [7:0] c_p1, c_p2, c_p4, c_m1, c_p32, c_climb, c_lift, c_drop, c_back_up, c_back_down, c_cut;
+  logic [7:0] c_p1, c_p2, c_p4, c_m1, c_p16, c_p32, c_climb, c_lift, c_drop, c_back_up, c_back_down, c_cut;
   logic [4:0] back;
   logic [12:0] sum_acc;
   logic [4:0] count_acc;
@@ -135,13 +135,18 @@ module elbow_rail_ctrl (
     mean      = 8'(sum_end / (14'(landing_count) + 14'd1));
     mean_s    = 11'(mean);
 
+    // Take a droop's correction toward the code before its last raise when DROOP clears in the
+    // period after that raise, because VOUT was then already on its way back and the raise
+    // mostly overshoots the load.
+    droop_last_s = (s.cnt == 4'b1000) ? landing_code_s - 11'sd32 : landing_code_s;
+
     // correct the mean for the VDS bias toward the interval's last code
     land_hi   = sat(mean_s - (mean_s - landing_code_s) / 4);
     // Move a mean below VREF toward the last code by more for a longer interval, because a
     // long droop is a deep one, where a unit delivers up to half as much again.
-    if (landing_count >= 5'd8) land_lo = sat(mean_s + (landing_code_s - mean_s) / 2);
-    else if (landing_count >= 5'd4) land_lo = sat(mean_s + (landing_code_s - mean_s) / 4);
-    else if (landing_count >= 5'd2) land_lo = sat(mean_s + (landing_code_s - mean_s) / 8);
+    if (landing_count >= 5'd8) land_lo = sat(mean_s + (droop_last_s - mean_s) / 2);
+    else if (landing_count >= 5'd4) land_lo = sat(mean_s + (droop_last_s - mean_s) / 4);
+    else if (landing_count >= 5'd2) land_lo = sat(mean_s + (droop_last_s - mean_s) / 8);
     else land_lo = mean;
 
     c_sink    = sat(11'(land_lo) - (landing_code_s - 11'(land_lo)) / 2);
@@ -163,10 +168,13 @@ module elbow_rail_ctrl (
     // Move back at a crossing by 3, or after a walk of 8 periods or more by half the walk,
     // because a one-code walk of n periods overshoots the load by about n / 2. A walk of up to
     // 7 periods is the limit cycle's own at a fine LSB (1 mA, VIN 1.1 V), where a larger move
-    // back would be a search at a constant load.
-    back      = (s.count > 5'd7) ? 5'((6'(s.count) + 6'd3) >> 1) : 5'd3;
+    // back would be a search at a constant load. While a search settles (FIRST_RUN) the half
+    // walk applies from 5 periods, so the ringing after its cut dies before a release.
+    back      = (s.count > 5'd7 || (s.mode == FIRST_RUN && s.count > 5'd4))
+        ? 5'((6'(s.count) + 6'd3) >> 1) : 5'd3;
     c_back_up = sat(code_s + 11'(back));
     c_back_down = sat(code_s - 11'(back));
+    c_p16     = sat(code_s + 16);
     c_p32     = sat(code_s + 32);
     c_cut     = sat(code_s - 11'(s.code >> 3) - 11'd1);
     c_climb   = sat(11'(climb_code) + 11'(CLIMB));
@@ -248,14 +256,17 @@ module elbow_rail_ctrl (
 
       LIFT_HOLD: begin
         if (dr) begin
-          n.code = c_p32;
+          // A lift sits just below the load, so a droop from it takes the next binary step.
+          n.code = c_p16;
           n.mode = DROOP_HOLD;
           n.cnt  = 4'd0;
         end else if (!u) begin
           // Move back by the lift, or to the middle of the walk, because a walk from below
           // reaches VREF about as far above the load as it started below it.
           n.code = (lift_code == base) ? c_drop : c_lift_land;
-          n.mode = TRACK;
+          // A lift that reaches VREF in its first period carries VOUT on upward, so the track
+          // settles with an earlier cut and a larger move back.
+          n.mode = (lift_code == base && s.cnt == 4'd0) ? FIRST_RUN : TRACK;
           n.cnt  = GRACE;
         end else begin
           n.sum   = s.sum;
@@ -303,10 +314,16 @@ module elbow_rail_ctrl (
           n.cnt  = 4'd0;
         end else if (crossed) begin
           n.code = u ? c_back_up : c_back_down;
+          n.mode = (s.mode == FIRST_RUN && s.count > 5'd4) ? FIRST_RUN : TRACK;
           n.cnt  = RUN;
         end else if (!u && s.cnt == 4'd0) begin
           n.code = 8'd0;
           n.mode = DRAIN;
+        end else if (!u && s.mode == FIRST_RUN && s.cnt == GRACE - 4'd4) begin
+          // Cut a first run that is still above VREF at its 6th sample by an eighth, and keep
+          // its later cut and release.
+          n.code = c_cut;
+          n.cnt  = s.cnt - 4'd1;
         end else if (!u && s.cnt == RUN + 4'd1) begin
           // Cut a long first run after a search by an eighth and give it a normal run's
           // samples before a release. By then the walk has passed a landing up to 10 codes

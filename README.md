@@ -11,8 +11,9 @@ Status: third cut. The whole circuit runs on its transistors in ngspice at the t
 the controller acting through d_cosim and Verilator; array_core is drawn (layout/array_core.tcl) and
 signs off alone on its extracted layout (signoff/array_core.toml), and the whole-IP configuration
 simulates that extraction less its shorted dummies, its drivers' fingers merged (make pex). The
-comparators stay schematic. The controller was rebuilt (set T5): it tracks the load one code a
-period and lands on the charge balance after a droop, a release or the start-up. The loop model is
+comparators stay schematic. The controller (set W12) tracks the load one code a period and lands
+on the charge balance after a droop, a release or the start-up; a landing that carries VOUT up
+through VREF is settled with an earlier cut and a larger move back. The loop model is
 bound to the transistors by the model bench. What is not met or not built stands in
 `signoff/pending`, which `make check` prints with the sign-off's verdict: four loadreg rows at two
 cases and in some mismatch samples, the logic's power budget, two comparator-timing crossings of the corners, and a comparator weakness not mended.
@@ -36,7 +37,7 @@ cases and in some mismatch samples, the logic's power budget, two comparator-tim
 | gate_drv | `cells/gate_drv.sch` | one inverter chain per bit from VIN, G = not D ([notes](doc/blocks/array_core.md)) |
 | pmos_array | `cells/pmos_array.sch` | 255 sg13_lv_pmos units (W/L 1.0/1.8 um), each its own instance, with a ring of dummies |
 | array_core | `spice/array_core.spice`, `layout/array_core.tcl` | the drivers and the array; drawn in Magic Tcl: a 16 x 16 common-centroid grid in a ring of dummies, the drivers in a column beside it ([notes](doc/blocks/array_core.md)) |
-| controller | `rtl/elbow_rail_ctrl.sv`, `rtl/elbow_rail_cg.sv` | a one-code track with a move back at each VREF crossing, and landings on the charge balance after a droop, a release or the start-up; UP/DROOP captured on CLKD, code updated on CLKU; 43 flops, 3 clock gates ([user guide](doc/controller.md)) |
+| controller | `rtl/elbow_rail_ctrl.sv`, `rtl/elbow_rail_cg.sv` | a one-code track with a move back at each VREF crossing, binary jumps on a droop, and landings on the charge balance after a droop, a release or the start-up; UP/DROOP captured on CLKD, code updated on CLKU; 43 flops, 3 clock gates ([user guide](doc/controller.md)) |
 | ctrl_cosim | `spice/ctrl_cosim.spice`, `rtl/elbow_rail_cosim.v` | the controller in ngspice: d_cosim, Verilator library, bridges at VIN's levels |
 | elbow_rail | `spice/elbow_rail.spice` | the whole IP |
 | loop model | `model/` | real-number SystemVerilog model that runs the RTL in the loop (Icarus), with the corner table from the block benches (`model/fits.csv`), the score matrix and the self-checking logic bench |
@@ -99,6 +100,8 @@ model` (the loop model's records and the controller's score table), `make model-
 corner table from the model_blocks bench), `make reset` (the controller's reset test in Icarus),
 `python3 model/logic_bench.py` (the self-checking logic bench), and outside CI: `make step-sweep`
 (the step at ten phases on transistors beside the model, fast_hot and slow_cold; JOBS cores),
+`make step-crossings` (the step at every crossing of VIN and temperature, three phases and two
+states of the limit cycle),
 `make en-toggle` (EN and RST_N pulsed under 1 mA at each corner), `make crossings` (each block's
 shortest bench and start-up at the crossings of the corners), `make comp-noise` (the comparator's
 noise estimate from .noise). `python3 doc/make_datasheet.py SPEC_DIR LABEL` writes the datasheet's
