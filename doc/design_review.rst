@@ -12,9 +12,10 @@ extracted layout. A finding is serious where a binding row or a project row woul
 signed off on a false figure, and minor where it costs time, margin or clarity. A note records a
 measured option that was not adopted.
 
-The controller was rebuilt on the loop model (Architecture, "controller") and mended on the
-transistors' load walk: rule set T5 (doc/controller.md; every set tried in
-doc/failures/ctrl_rebuild_rule_sets.md). Its figures come from run S6 on transistors and from the
+The controller was rebuilt on the loop model (Architecture, "controller"), mended on the
+transistors' load walk (rule set T5; every set tried in doc/failures/ctrl_rebuild_rule_sets.md) and
+mended again on the step at the crossings of the corners: rule set W12 (doc/controller.md;
+doc/failures/ctrl_step_landing_high.md). Its figures come from run S9 on transistors and from the
 model matrix (steady state at six loads and every case with offsets, the settled load walk at ten
 clock phases, the step at ten phases, start-up at 0.5 and 1 mA, a second step inside a search, and
 start-up into 50 uA with offsets), marked model.
@@ -117,8 +118,9 @@ Design review of the plan
        run times kept (see `CI time`_).
      - Run folders of the fresh-clone CI.
      - S5: 20.6 minutes on 8 cores, 145 core-minutes of simulation. S6: 30.7 minutes, about
-       212 core-minutes. S8: 24.0 minutes, 156.8 core-minutes.
-     - Closed at S8 (see `CI time`_).
+       212 core-minutes. S8: 24.0 minutes, 156.8 core-minutes. S9: 31.9 minutes, 199.1
+       core-minutes.
+     - Open again at S9 (pending ci_time; see `CI time`_).
    * - DR-10
      - The droop window's margin is thin. Offsets at 3 sigma leave 9 mV before the ripple, and
        false searches follow.
@@ -199,7 +201,9 @@ Review of the first landing
      - S6 (settled walk): no search and 4.2 to 7.8 mV p-p at four cases; fast_hot 1.1 V 2
        searches and 12.2 mV, slow_cold 1.3 V 10.1 mV; searches in 6 of 10 samples (up to 2),
        11.1 and 13.9 mV in 2; S8 the same nominal figures, searches in 3 of 10 samples and
-       11.1 mV in 1. Model (T5): walk 45 of 630 levels fail.
+       11.1 mV in 1. Model (T5): walk 45 of 630 levels fail. S9 (W12): the same nominal
+       misses (the other four cases 4.8 to 7.8 mV); searches in 3 of 10 samples (up to 4),
+       20.0 mV at 1 mA in sample 3 and 11.1 mV in 1 more. Model (W12): walk 110 of 1050.
      - Open (pending loadreg rows, three sets on transistors: R8mwd, T5, T7).
    * - R-2
      - Regulation at VIN 1.3 V misses: 33.0 mV (tt), 27.0 mV (fast_hot), 53.0 mV (slow_cold, a
@@ -428,8 +432,9 @@ The rebuilt controller's plan
      - The walk 50 uA (6 us), 1 mA, 500 uA, 100 uA, 50 uA (4 us each), 22 us. The step deck
        loses its release, about 176 core-minutes.
      - The CI time table from the run folders.
-     - S6: 30.7 minutes, about 212 core-minutes. S8: 24.0 minutes, 156.8 core-minutes.
-     - Closed at S8 (see `CI time`_).
+     - S6: 30.7 minutes, about 212 core-minutes. S8: 24.0 minutes, 156.8 core-minutes. S9: 31.9
+       minutes, 199.1 core-minutes.
+     - Open again at S9 (pending ci_time; see `CI time`_).
    * - R-24
      - The CLKD bound of 20 ns contradicted CLKU at most 16 ns with 4 ns between them.
      - minor
@@ -481,16 +486,56 @@ The rebuilt controller's plan
      - Closed on the model; the light record's misses and S6's slow_cold 1.3 V first level are
        R-1.
 
+Review of the third landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 7 20 17 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - figure
+     - status
+   * - R-30
+     - Step recovery 2.31 us at ss, 105 C, VIN 1.1 V; 2.00 us at typical, later state.
+     - serious
+     - Set W12: landings after a droop.
+     - recovery_ss_hot, recovery_tt_late; XS1.
+     - S9: 1.02, 1.01, 0.64 us. XS1 worst 1.45 us.
+     - Closed.
+
 Runs named
 ----------
+
+S9
+   ``signoff run signoff/elbow_rail.toml`` inside ``.ci/run`` on a fresh clone of commit 7290659
+   with an empty HOME, 24 Dec 2026, 00:16 to 00:48 UTC, nothing else on the machine; exit 0,
+   SIGNOFF OPEN, array_core SIGNOFF PASS. As S8, with the controller of rule set W12 and the rows
+   recovery_ss_hot and recovery_tt_late. The README's and the datasheet's tables are S9's;
+   doc/datasheet_figures.md holds every figure.
+
+Model (W12)
+   ``python3 model/run.py --keep`` (the score) and ``python3 model/run.py fom`` on the RTL of W12
+   with model/fits.csv of fifteen cases; the score table is in doc/controller.md and
+   doc/failures/ctrl_step_landing_high.md.
+
+XS1, XR4, SW, EN
+   Records outside CI on the controller of W12 (commit 7290659), 23 and 24 Dec 2026: the step at
+   every crossing of VIN and temperature (XS1) and the start-up at the crossings (XR4) in
+   doc/crossings.md, the step at ten phases (SW) and EN and RST_N under 1 mA (EN) in
+   doc/records.md.
 
 S8
    ``signoff run signoff/elbow_rail.toml`` inside ``.ci/run`` on a fresh clone of commit bbda2ef
    with an empty HOME, 23 Dec 2026, 07:29 to 07:53 UTC, nothing else on the machine; exit 0,
    SIGNOFF OPEN, array_core SIGNOFF PASS. As S6, with array_core's drivers' parallel fingers merged
-   in the simulated extraction (doc/failures/ip_run_time.md). The README's and the datasheet's
-   tables are S8's; doc/datasheet_figures.md holds every figure. S7 (commit 936472a) gave the same
-   figures, to every digit, with the two configurations run side by side.
+   in the simulated extraction (doc/failures/ip_run_time.md), the controller of rule set T5. S7
+   (commit 936472a) gave the same figures, to every digit, with the two configurations run side by
+   side.
 
 S6
    ``signoff run signoff/elbow_rail.toml`` inside ``.ci/run`` on a fresh clone of commit 771f9bd
@@ -541,6 +586,72 @@ S3
 
 CI time
 -------
+
+Run S9 was ``.ci/run`` on a fresh clone of commit 7290659 with an empty HOME and shared/ beside
+it, on this 8-core machine with nothing else running, from 00:16:41 to 00:48:36 UTC on 24 Dec
+2026: **31.9 minutes**, exit 0. Measured as for S6 below:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 10 15 15
+
+   * - configuration, bench
+     - runs
+     - core-minutes
+     - minutes a run
+   * - elbow_rail, loadreg (22 us settled walk)
+     - 16
+     - 112.6
+     - 6.3 to 7.7
+   * - elbow_rail, step (two passes, the step after the edge at 5.01 us, or 9.01 us for
+       recovery_tt_late)
+     - 6
+     - 29.9
+     - 4.3 to 4.7; 7.0
+   * - elbow_rail, startup
+     - 4
+     - 15.2
+     - 3.6 to 4.0
+   * - elbow_rail, model (array, comparator and step runs, and the loop model)
+     - 3
+     - 14.2
+     - 4.5 to 4.9
+   * - elbow_rail, enable
+     - 3
+     - 8.6
+     - 2.8 to 3.0
+   * - elbow_rail, iq
+     - 1
+     - 2.8
+     - 2.8
+   * - elbow_rail, array (extracted)
+     - 61
+     - 4.6
+     - 0.06 to 0.11
+   * - array_core, array (extracted, 60 DNL seeds)
+     - 60
+     - 6.8
+     - 0.09 to 0.19
+   * - elbow_rail, comp, model_blocks, logic, reset
+     - 
+     - 2.4
+     - 
+   * - elbow_rail, faults (comp_clku, comp_clkd, ctrl_kick_sign)
+     - 3
+     - 2.0
+     - 
+   * - all
+     -
+     - **199.1**
+     -
+
+The flow bench took 6.9 minutes beside the simulations. S9 misses the plan's 30 minutes by 1.9 and
+its 180 core-minutes by 19.1 (pending ci_time). The rows recovery_ss_hot and recovery_tt_late add
+three step runs (16.3 core-minutes), and the step deck's longer final window (its mean 3 to 5 us
+after the step) makes each step run 4.3 to 4.7 minutes against S8's 3.4 to 3.7. Loadreg, startup,
+enable and iq, with the same decks as in S8, took 13 to 19 % longer a run, and the array bench,
+which has no controller, 15 % longer: a slower machine more than a slower controller. On a 2-core
+machine the simulations alone would take about 100 minutes, within CI's 120.
 
 Run S8 was ``.ci/run`` on a fresh clone of commit bbda2ef with an empty HOME and shared/ beside
 it, on this 8-core machine with nothing else running, from 07:29:05 to 07:53:07 UTC: **24.0

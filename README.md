@@ -16,7 +16,8 @@ on the charge balance after a droop, a release or the start-up; a landing that c
 through VREF is settled with an earlier cut and a larger move back. The loop model is
 bound to the transistors by the model bench. What is not met or not built stands in
 `signoff/pending`, which `make check` prints with the sign-off's verdict: four loadreg rows at two
-cases and in some mismatch samples, the logic's power budget, two comparator-timing crossings of the corners, and a comparator weakness not mended.
+cases and in some mismatch samples, the logic's power budget, the CI time, two comparator-timing
+crossings of the corners, and a comparator weakness not mended.
 
 ## Block diagram
 
@@ -44,8 +45,9 @@ cases and in some mismatch samples, the logic's power budget, two comparator-tim
 
 ## Results
 
-Run **S8**: `signoff run signoff/elbow_rail.toml` inside `.ci/run` on a fresh clone of commit
-bbda2ef (23 Dec 2026, 07:29 to 07:53 UTC, 24.0 minutes, 157 core-minutes of simulation, empty HOME, nothing else on the 8-core machine; exit 0,
+Run **S9**: `signoff run signoff/elbow_rail.toml` inside `.ci/run` on a fresh clone of commit
+7290659 (24 Dec 2026, 00:16 to 00:48 UTC, 31.9 minutes, 199 core-minutes of simulation, **over**
+the plan's 30 minutes and 180 core-minutes (pending ci_time); empty HOME, nothing else on the 8-core machine; exit 0,
 SIGNOFF OPEN). The comparators are judged on their **schematic** (xschem leaves with estimated wire
 loads); array_core on its **extracted** layout (capacitance only; Magic's extraction less the 69
 dummies whose four terminals are one net, the drivers' parallel fingers merged), in every bench. tt = typical, 1.2 V, 27 C; slow_cold =
@@ -54,37 +56,42 @@ the drawn array alone (`signoff run signoff/array_core.toml`): SIGNOFF PASS, DRC
 
 | row (specification) | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| function_tt: mean VOUT error at 0.5 mA after start-up | 20 mV | 0.66 mV | | | met |
-| function (every corner) | 20 mV | 0.66 mV | 0.93 mV | 0.79 mV | met |
-| startup, enable to within 20 mV, 0.5 mA | 10 us | 2.97 us | 3.15 us | 2.46 us | met |
+| function_tt: mean VOUT error at 0.5 mA after start-up | 20 mV | 0.59 mV | | | met |
+| function (every corner) | 20 mV | 0.59 mV | 0.88 mV | 0.79 mV | met |
+| startup, enable to within 20 mV, 0.5 mA | 10 us | 3.47 us | 3.26 us | 2.46 us | met |
 | ripple at 0.5 mA, peak to peak | 10 mV | 5.35 mV | 2.80 mV | 5.04 mV | met |
-| regulation, worst settled level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | 0.97 / 0.92 mV | 0.69 / 1.53 mV | 4.05 / 0.90 mV | met |
-| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 1.31-8.29 / 0.65-8.60 mV | | | met |
+| regulation, worst settled level 50 uA..1 mA, VIN 1.1 / 1.3 V | 20 mV | 0.97 / 0.92 mV | 0.71 / 1.53 mV | 4.05 / 0.90 mV | met |
+| regulation_mismatch, tt, 5 seeds, VIN 1.1 / 1.3 V | 20 mV | 1.31-8.39 / 0.65-8.60 mV | | | met |
 | undershoot, 50 -> 500 uA, 10 ns edge | 200 mV (stretch 120) | 65.9 mV | 84.3 mV | 62.3 mV | met (stretch met) |
 | recovery to within 20 mV | 2 us | 0.49 us | 0.68 us | 0.42 us | met |
+| recovery at ss, 105 C, VIN 1.1 V (VDROOP 0 / 10 ns after CLK); typical, the step after the edge at 9.01 us | 2 us | 0.64 us (later state) | 1.02 / 1.01 us (105 C) | | met |
 | full_scale, VIN 1.1 V, VOUT 0.9 V | 1.3 mA | | 2.02 mA (extracted) | | met |
 | dnl, 20 seeds each corner, VIN 1.2 V | 0.5 LSB | worst 0.162 LSB over all 60 runs (extracted) | | | met |
 | iq at 50 uA, tt | 12 uA (stretch 6) | 3.29 uA | | | met (stretch met) |
 | model_agreement, undershoot, model against transistors | 15 % | 0.39 % | 0.24 % | 0.48 % | met |
 | logic_bench / logic_reset | 0 | 0 failures / 0 unknown outputs | | | met |
-| route, slack slow / fast (OpenROAD, 5% derate) | 0, >= 0 ns | 0 violations, +0.178 / +0.126 ns | | | met |
-| logic_power from the activity of steady regulation, 50 uA (reported) | | 37.8 uW | | | |
+| route, slack slow / fast (OpenROAD, 5% derate) | 0, >= 0 ns | 0 violations, +0.213 / +0.120 ns | | | met |
+| logic_power from the activity of steady regulation, 50 uA (reported) | | 38 uW | | | |
 
-The project's own rows, S8 (doc/design_review.rst): each settled loadreg level without a search
+The project's own rows, S9 (doc/design_review.rst): each settled loadreg level without a search
 and within 10 mV p-p at every corner, VIN and sample: **missed** at fast_hot VIN 1.1 V (2 searches,
 12.2 mV at 1 mA) and slow_cold VIN 1.3 V (10.1 mV at the start-up level), and in some mismatch
-samples (searches in 3 of 10, up to 2; 11.1 mV in 1 of 10); the other four cases 0 searches
-and 4.2 to 7.8 mV ([cause](doc/failures/ctrl_rebuild_rule_sets.md)). Start-up overshoot at 0.5 mA
-8.6 / 4.4 / 11.5 mV (at most 50); start-up into 1 mA at slow_cold 4.11 us; no search in steady state
-at 0.5 mA; EN low gives code 0 with CLKD running (20 edges in 2 us); the step's VDROOP crossing 31.7
-to 33.1 ns after the rising edge (rows 20 to 40); CLKD 1.70 to 2.88 ns after the slowest 1 mV
-decision; CLKU - CLKD 4.83 to 8.34 ns; CLKU 7.85 to 13.50 ns after CLK; kick shift 0.75 mV; the
-model's own undershoot from the block benches at tt 69.9 mV (at most 120); logic power 37.8 uW against
-the plan's 10 uW (**missed**, [note](doc/failures/flow_b14_power.md)). Every row, corner and sample
-of S8: [doc/datasheet_figures.md](doc/datasheet_figures.md); the datasheet:
+samples (searches in 3 of 10, up to 4; 20.0 mV and 11.1 mV in 2 of 10, the 20.0 mV in the 1 mA
+level of sample 3 at VIN 1.1 V, where set W12's droop landing comes out low); the other four cases
+0 searches and 4.8 to 7.8 mV ([cause](doc/failures/ctrl_rebuild_rule_sets.md),
+[sample 3](doc/failures/ctrl_step_landing_high.md)). Step recovery at ss, 105 C, VIN 1.1 V 1.02 and
+1.01 us, and at typical after the edge at 9.01 us 0.64 us (at most 2). Start-up overshoot at 0.5 mA
+14.7 / 2.4 / 11.5 mV (at most 50); start-up into 1 mA at slow_cold 4.63 us; no search in steady
+state at 0.5 mA; EN low gives code 0 with CLKD running (20 edges in 2 us); the step's VDROOP
+crossing 31.7 to 33.1 ns after the rising edge (rows 20 to 40); CLKD 1.70 to 2.88 ns after the
+slowest 1 mV decision; CLKU - CLKD 4.83 to 8.34 ns; CLKU 7.85 to 13.50 ns after CLK; kick shift
+0.75 mV; the model's own undershoot from the block benches at tt 69.9 mV (at most 120); logic power
+38 uW against the plan's 10 uW (**missed**, [note](doc/failures/flow_b14_power.md)). Every row,
+corner and sample of S9: [doc/datasheet_figures.md](doc/datasheet_figures.md); the datasheet:
 [doc/datasheet.md](doc/datasheet.md); the design review table:
 [doc/design_review.rst](doc/design_review.rst); records outside CI (the step at ten phases, EN and
-RST_N under 1 mA): [doc/records.md](doc/records.md); the crossings of the corners:
+RST_N under 1 mA): [doc/records.md](doc/records.md); the crossings of the corners, the step at every
+crossing of VIN and temperature among them (72 runs, at most 114.3 mV and 1.45 us):
 [doc/crossings.md](doc/crossings.md).
 
 ## Commands

@@ -89,7 +89,7 @@ landings correct for it toward the last code c:
 
 ## Figures on the model
 
-`python3 model/run.py` (the score, about 7 minutes on 8 cores) on this RTL with model/fits.csv,
+`python3 model/run.py` (the score, about 6 minutes on 8 cores) on this RTL with model/fits.csv,
 over fifteen cases: each corner at VIN 1.1 and 1.3 V, tt at 1.2 V, and the crossings of process and
 temperature (ff at -40 C, ss at 105 C, tt at -40 and 105 C), each at VIN 1.1 and 1.3 V:
 
@@ -109,8 +109,9 @@ of VIN, tt at 1.2 V, ff / -40 C), the counts are limit 0 / 2 / 0, walk 43 of 630
 start-up 0 of 18, second step 0 of 54 and light 7 of 135.
 
 These are **model** figures. The transistor figures are in the README and the datasheet; where
-the transistors still miss (the loadreg rows at fast_hot VIN 1.1 V and slow_cold VIN 1.3 V), the
-failure notes give the cause.
+the transistors still miss (the loadreg rows at fast_hot VIN 1.1 V and slow_cold VIN 1.3 V, and
+in mismatch samples, one of them a droop landing about 30 codes low at 1 mA), the failure notes
+give the cause.
 
 ## Tools
 

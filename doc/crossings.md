@@ -2,8 +2,10 @@
 
 The specification's three corners pair slow with cold and low VIN, fast with hot and high VIN. The
 crossings here pull those apart, and set passives against transistors: each block's shortest bench
-(comp, array) and the whole-IP start-up bench, once at each crossing. They are not sign-off rows and
-not part of CI (the configuration, `benches/crossings.toml`, lives outside signoff/).
+(comp, array) and the whole-IP start-up bench, once at each crossing, and the whole-IP step bench at
+every crossing of VIN and temperature with each process (last section). They are not sign-off rows
+and not part of CI (the configurations, `benches/crossings.toml` and `benches/records.toml`, live
+outside signoff/).
 
 **Runs.** XR2: `bash benches/crossings.sh build/crossings 3` (three runs at a time, one ngspice
 thread each, 22 Dec 2026, 16:01 to 16:23 UTC) in a scratch clone holding the sources of commit efec715: sa_comp from its
@@ -69,23 +71,28 @@ typical one: the step the loop sees is largest there (below).
 
 ## Whole IP (startup bench, `benches/startup.sp`, 0.5 mA)
 
-**Run XR3** (23 Dec 2026, 06:53 to 07:01 UTC): `signoff sim -j 7 benches/crossings.toml startup`
-on the controller of rule set T5 (commit 771f9bd, array_core with its drivers' fingers merged,
-doc/failures/ip_run_time.md), the seven crossings and tt, sa_comp schematic, array_core extracted.
+**Run XR4** (23 Dec 2026, 23:59 to 00:15 UTC on 24 Dec): `signoff sim -j 3 benches/crossings.toml startup
+--out build/crossings_startup` on the controller of rule set W12 (commit 7290659), the seven
+crossings above, the three crossings of temperature that the loop model's corner table also takes
+(ss_hot: ss, 105 C, VIN 1.1 V, wcs passives; tt_cold and tt_hot: typical at -40 and 105 C, VIN
+1.2 V) and tt; sa_comp schematic, array_core extracted.
 
 | corner | startup_us (<= 10) | vout_err_mv (<= 20) | ripple_mv (<= 10) | ss_searches (0) | overshoot_mv | code_mean |
 |---|---|---|---|---|---|---|
 | ss_hot_low | 3.47 | 0.25 | 1.67 | 0 | 3.1 | 92 |
-| ff_cold_high | 2.17 | 0.97 | 7.07 | 0 | 4.5 | 27.1 |
-| ff_hot_low | 3.80 | 0.73 | 2.28 | 0 | 9.8 | 79.7 |
-| sf | 2.79 | 0.18 | 3.39 | 0 | 3.0 | 45 |
+| ff_cold_high | 3.51 | 0.81 | 7.07 | 0 | 27.6 | 26.9 |
+| ff_hot_low | 3.39 | 0.68 | 2.26 | 0 | 7.9 | 79.7 |
+| sf | 2.99 | 0.18 | 3.39 | 0 | 2.3 | 45 |
 | fs | 2.55 | 0.44 | 5.20 | 0 | 16.1 | 47.7 |
 | ff_passives_wcs | 2.65 | 1.00 | 4.24 | 0 | 14.9 | 44 |
 | ss_passives_bcs | 2.76 | 0.95 | 3.15 | 0 | 28.3 | 49 |
-| tt (for reference) | 2.97 | 0.66 | 5.35 | 0 | 8.6 | 46.4 |
+| ss_hot | 3.47 | 0.50 | 1.90 | 0 | 3.1 | 92.1 |
+| tt_cold | 2.57 | 0.58 | 6.56 | 0 | 22.2 | 38.5 |
+| tt_hot | 2.83 | 0.41 | 2.83 | 0 | 22.0 | 55 |
+| tt (for reference) | 3.47 | 0.59 | 5.35 | 0 | 14.7 | 46.6 |
 
-Every crossing settles: ss, 105 C, 1.1 V, which cycled on the bracket search (XR2 below), now
-starts in 3.47 us with 1.67 mV of ripple and no search. No run stopped.
+Every crossing settles within 3.6 us with no search in steady state and at most 7.07 mV of ripple,
+and no run stopped. The start-up's overshoot is at most 28.3 mV (ss with bcs passives).
 
 XR2 (the bracket search; minutes are each run's wall time with three runs and up to eight other
 ngspice runs sharing the machine):
@@ -111,4 +118,39 @@ ripple; ff_cold_high not settled (29.3 mV, 148.5 mV ripple, 33 searches); ff_hot
 8.21219 us; sf 4.88 us; fs 10.97 us, 72.4 mV ripple, 28 searches; ff_passives_wcs 2.47 us;
 ss_passives_bcs 2.59 us.
 
-What was not run: mismatch at the crossings, and the loadreg and step benches at the crossings.
+## Whole IP, the 50 to 500 uA step (step bench, `benches/step.sp`)
+
+**Run XS1** (23 Dec 2026, 22:42 to 23:55 UTC): `make step-crossings` with JOBS=6, that is `signoff
+sim -j 6 benches/records.toml step --corner C --at vdd=1.1,1.3 --at temp=-40,105 --at
+tphase=0n,30n,90n --at tedge=5.01u,9.01u` for C = tt, slow_cold and fast_hot, on the controller
+of rule set W12 (commit 7290659), sa_comp schematic, array_core extracted, nominal models. Each
+corner keeps its process and passives (tt typical; slow_cold ss with wcs res, cap and hbt;
+fast_hot ff with bcs) and takes VIN and temperature from the --at lists: 72 runs, each crossing
+at three phases (VDROOP crossed 0, 30 and 90 ns after a rising CLK edge) and in two states of the
+50 uA limit cycle (the edges at 5.01 and 9.01 us). Recovery is counted from the start of the edge
+to within 20 mV of the mean 3 to 5 us after the step, as the sign-off rows count it.
+
+| process, passives | temp | VIN | worst undershoot, mV (edge, phase) | worst recovery, us (edge, phase) | best recovery, us | final mean, mV |
+|---|---|---|---|---|---|---|
+| tt, typical passives | -40 C | 1.1 V | 89.3 (5.01u, 0n) | 1.01 (9.01u, 90n) | 0.59 | 900.7 to 900.8 |
+| tt, typical passives | -40 C | 1.3 V | 77.4 (5.01u, 0n) | 0.58 (5.01u, 0n) | 0.33 | 900.7 to 900.8 |
+| tt, typical passives | 105 C | 1.1 V | 109.6 (9.01u, 0n) | 1.27 (9.01u, 30n) | 0.78 | 900.7 |
+| tt, typical passives | 105 C | 1.3 V | 80.6 (5.01u, 0n) | 0.53 (5.01u, 0n) | 0.34 | 900.8 to 901.0 |
+| ss, wcs passives | -40 C | 1.1 V | 95.1 (5.01u, 0n) | 0.73 (9.01u, 0n) | 0.62 | 900.9 |
+| ss, wcs passives | -40 C | 1.3 V | 75.5 (9.01u, 0n) | 1.23 (9.01u, 0n) | 0.42 | 900.2 to 901.3 |
+| ss, wcs passives | 105 C | 1.1 V | **114.3** (9.01u, 0n) | **1.45** (5.01u, 30n) | 0.88 | 900.5 |
+| ss, wcs passives | 105 C | 1.3 V | 78.2 (5.01u, 0n) | 1.29 (5.01u, 0n) | 0.36 | 900.4 to 900.9 |
+| ff, bcs passives | -40 C | 1.1 V | 86.2 (5.01u, 0n) | 1.05 (5.01u, 30n) | 0.46 | 900.5 to 900.7 |
+| ff, bcs passives | -40 C | 1.3 V | 78.3 (9.01u, 0n) | 1.24 (9.01u, 0n) | 0.32 | 900.6 to 900.8 |
+| ff, bcs passives | 105 C | 1.1 V | 107.4 (5.01u, 0n) | 1.33 (9.01u, 90n) | 0.82 | 900.2 |
+| ff, bcs passives | 105 C | 1.3 V | 75.9 (5.01u, 0n) | 0.47 (5.01u, 0n) | 0.32 | 900.8 to 901.0 |
+
+Every one of the 72 steps recovers within 2 us (at most 1.45 us, ss, 105 C, VIN 1.1 V, VDROOP
+crossed 31 ns after the edge) and undershoots at most 114.3 mV, within the specification's 200 mV
+and its 120 mV stretch. The hot end at VIN 1.1 V, where the unit current is smallest, gives the
+deepest undershoot at each process. At ff, -40 C, VIN 1.3 V, VDROOP crossed 90 ns after the edge at
+5.01 us, the step recovers in 0.54 us (doc/failures/ctrl_step_landing_high.md).
+
+What was not run: mismatch at the crossings, the loadreg bench at the crossings, and the step at
+the crossings of process with the passives of another corner (sf, fs, ff_passives_wcs,
+ss_passives_bcs).

@@ -211,7 +211,8 @@ The four loadreg rows stay in signoff/pending with these figures.
 
 ## The set kept (T5)
 
-T5 is the product's rule set (rtl/elbow_rail_ctrl.sv, doc/controller.md). On model/fits.csv:
+T5 was kept from this round; set W12 (doc/failures/ctrl_step_landing_high.md) replaced it, with
+T5's rules and four more for the landings after a droop. On model/fits.csv of that round (nine cases):
 limit 0 / 2 / 0, walk 45 of 630 (0, 6, 11, 4, 7, 1 and 16 by level), step 0 of 90 (undershoot at
 most 103 mV, recovery at most 1.75 us), start-up 0 of 18 (at most 5.03 us and 42.5 mV), second step
-0 of 54, light 7 of 135, 43 flops and 3 clock gates. Its sign-off figures are in the README.
+0 of 54, light 7 of 135, 43 flops and 3 clock gates. Its sign-off figures were run S8's.

@@ -86,4 +86,19 @@ tell; the raise's timing does tell whether VOUT was already coming back.
 
 **Result.** On the model (`python3 model/run.py --keep`, set W12, fifteen cases): no step of 1200
 over 2 us, the worst 1.69 us (tt, VIN 1.3 V) and undershoot at most 118.7 mV (ss / 105 C, VIN
-1.1 V); the other records as in the table's last row.
+1.1 V); the other records as in the table's last row. On transistors (schematic sa_comp, extracted
+array_core, commit 7290659): run S9 gives recovery_ss_hot 1.02 and 1.01 us and recovery_tt_late
+0.64 us, and the step bench's three corners as before (undershoot 65.9 / 84.3 / 62.3 mV, recovery
+0.49 / 0.68 / 0.42 us). Record XS1 (doc/crossings.md), the step at every crossing of VIN 1.1 / 1.3 V
+and -40 / 105 C with tt, ss and ff transistors, three phases and two states of the limit cycle:
+72 of 72 within 2 us, the worst 1.45 us at ss, 105 C, VIN 1.1 V, undershoot at most 114.3 mV.
+
+**What it cost.** In run S9 the loadreg bench's mismatch sample 3 at tt, VIN 1.1 V misses in its
+1 mA level (4 searches, 20.0 mV p-p), which set T5 met there (run S8). The droop from 50 uA to
+1 mA raised to 141 and 173 and DROOP cleared in the period after the last raise, so the first rule
+took the correction toward 141 and landed at 121, about 30 codes under the load; VOUT sat just above
+VDROOP (871 to 874 mV) and fell through it again, a second droop jumped 16 (the second rule), and
+the lift landed 12 codes low, which the track walked one code a period through the judged window.
+A deep droop at VIN 1.1 V is the case where the correction must lean toward the last code (above:
+V1, V7), and the raise's timing does not tell it apart from the ss, 105 C case. It stays in the
+pending rows loadreg_no_search_mismatch and loadreg_ripple_mismatch, not mended here.
