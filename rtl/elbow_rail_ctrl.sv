@@ -17,6 +17,7 @@ module elbow_rail_ctrl (
   localparam logic [3:0] RUN = 4'd3;  // the 5th sample above VREF starts a release
   localparam logic [3:0] GRACE = 4'd14;  // first run after a search: a cut at the 12th, a release at the 16th
   localparam logic [3:0] HOLD = 4'd3;  // periods a lift or a refill holds before it walks up
+  localparam logic [3:0] RAISED = 4'b1000;  // droop hold: the period after a raise
 
   // Clock the reset release only until it completes.
   logic rst_s1, rst_s2, rst_i_n, clk_reset;
@@ -138,7 +139,7 @@ module elbow_rail_ctrl (
     // Take a droop's correction toward the code before its last raise when DROOP clears in the
     // period after that raise, because VOUT was then already on its way back and the raise
     // mostly overshoots the load.
-    droop_last_s = (s.cnt == 4'b1000) ? landing_code_s - 11'sd32 : landing_code_s;
+    droop_last_s = (s.cnt == RAISED) ? landing_code_s - 11'sd32 : landing_code_s;
 
     // correct the mean for the VDS bias toward the interval's last code
     land_hi   = sat(mean_s - (mean_s - landing_code_s) / 4);
@@ -242,7 +243,7 @@ module elbow_rail_ctrl (
           // to come back through VDROOP once the code is above the load.
           if (raise) begin
             n.code = c_p32;
-            n.cnt  = 4'b1000;
+            n.cnt  = RAISED;
           end else n.cnt = s.cnt + 4'd1;
         end else begin
           // With VOUT already above VREF, sink below the landing by half the last code's

@@ -48,7 +48,8 @@ FIRST_RUN is an unused bit pattern of the mode register, so the flop count stays
 
 **Sets tried.** Each from T5 unless named. `python3 model/run.py step` on the fifteen cases
 (1200 steps); the whole score where a limit column is filled (limit nominal / pair / alone of
-90 / 360 / 180, walk of 1050 levels, second of 90, light of 225).
+90 / 360 / 180, walk of 1050 levels, second of 90, light of 225). The names V2 and V9 have no row: no
+score of a set under those names is kept.
 
 | set | change | step over 2 us | worst recovery (us) | limit | walk | second | light | kept |
 |---|---|---|---|---|---|---|---|---|
