@@ -316,7 +316,7 @@ Review of the revised plan
      - Straps on Metal4 and Metal5 fed from both sides, with the IR calculation from the drawn
        widths (doc/blocks/array_core.md).
      - layout/strap_ir.py. Row dnl on the extracted layout in S5.
-     - IR part +0.0039 LSB (0.0077 at the high sheet resistance, budget 0.05). DNL 0.177 and
+     - IR part +0.0040 LSB (0.0077 at the high sheet resistance, budget 0.05). DNL 0.177 and
        0.186 LSB.
      - Closed.
 

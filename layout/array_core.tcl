@@ -110,7 +110,9 @@ for {set j 0} {$j < $N} {incr j} {
     r nsc -1.45 [expr {$y-1.38}] [expr {$xr+1.45}] [expr {$y-1.22}]
     r metal1 -1.55 [expr {$y-1.45}] [expr {$xr+1.55}] [expr {$y-1.15}]
     r metal4 -4.0 [expr {$y-2.0}] [expr {$xr+4.0}] [expr {$y-0.275}]
-    r metal5 -6.0 [expr {$y-1.1}] [expr {$xr+6.0}] [expr {$y+1.29}]
+    # VIN strap 2.35 um wide: 0.25 um to the next row's, over the kit's 0.24 um beside a line wider
+    # than 0.39 um (Mn.e); the trunks join the straps into one shape, so the gaps are notches
+    r metal5 -6.0 [expr {$y-1.1}] [expr {$xr+6.0}] [expr {$y+1.25}]
 }
 r nwell -2.0 -2.1 [expr {$xr+2.0}] [expr {$yt+1.2}]
 # VOUT trunks (Metal4) on both sides, joined by a bar below and above the grid

@@ -13,7 +13,7 @@ I0, GS, GD = 10.81e-6, 39.9e-6, -27.3e-6
 # Copy of what layout/array_core.tcl draws (um): strap widths and centres (from the row's unit), trunk centres and widths, bar centres
 # and heights; the feed's height on the left trunk
 NET = {
-    "VIN": dict(w=2.39, dy=0.095, trunk_x=(-5.25, XR + 5.25), trunk_w=1.5, bar_y=(-5.25, YT + 4.95), bar_h=1.5),
+    "VIN": dict(w=2.35, dy=0.075, trunk_x=(-5.25, XR + 5.25), trunk_w=1.5, bar_y=(-5.25, YT + 4.95), bar_h=1.5),
     "VOUT": dict(w=1.725, dy=-1.1375, trunk_x=(-3.25, XR + 3.25), trunk_w=1.5, bar_y=(-3.35, YT + 2.85), bar_h=1.3),
 }
 FEED_Y = 10.5

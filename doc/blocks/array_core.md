@@ -97,12 +97,13 @@ its trunks and rings about 66 x 56 um, the drivers and their gate channel (29 um
 - **Dummies** (ring and spare): gate and drain tied to the source on Metal1, so all four terminals
   are VIN, as in the schematic.
 - **Wiring**: each row has an n-well tie strip (Metal1 over an n+ tie, carrying VIN; the source of
-  every unit joins it), a VOUT strap on Metal4 (1.725 um wide) and a VIN strap on Metal5 (2.39 um
-  wide) over the whole row. Drains reach the VOUT strap through Via2-Via3, sources the VIN strap through
-  Via2-Via4. The straps end on trunks at both sides (VOUT Metal4, VIN Metal5, 1.5 um wide), which a
-  bar below and a bar above the grid join into rings. Gate lines are Metal3, one per bit and column
-  (four in each centre column), from the line's lowest unit up to a Metal2 gate bus above the grid,
-  one track per bit, which runs left to a Metal4 channel line per bit down to its driver.
+  every unit joins it), a VOUT strap on Metal4 (1.725 um wide) and a VIN strap on Metal5 (2.35 um wide,
+  0.25 um from the next row's: the kit's Mn.e asks 0.24 um beside a line wider than 0.39 um over a run
+  of more than 1 um) over the whole row. Drains reach the VOUT strap through Via2-Via3, sources the VIN
+  strap through Via2-Via4. The straps end on trunks at both sides (VOUT Metal4, VIN Metal5, 1.5 um
+  wide), which a bar below and a bar above the grid join into rings. Gate lines are Metal3, one per bit
+  and column (four in each centre column), from the line's lowest unit up to a Metal2 gate bus above
+  the grid, one track per bit, which runs left to a Metal4 channel line per bit down to its driver.
 - **Drivers** (gate_drv): one row per bit, bit 7 at the top; each stage a PMOS over an NMOS with the
   schematic's total widths and finger counts (MP7_3 60 um in 15 fingers, and so on), VDD rail over an
   n-well tie, VSS rail over a substrate tie, VSS spine on Metal2 at the left, VDD fed on Metal5 to
@@ -111,7 +112,12 @@ its trunks and rings about 66 x 56 um, the drivers and their gate channel (29 um
   trunk, VDD on the left Metal5 trunk, VSS on the Metal2 spine.
 
 Checks (run L1): KLayout DRC of the kit, no violation; LVS, 360 devices and 11 ports match; the fault
-below caught. Failures met while drawing: doc/failures/array_layout_first_draw.md.
+below caught. The kit's deck as installed does not flag Mn.e at a gap inside one merged shape, such as
+those between the VIN straps, which the trunks join (it reports none for a 0.21 um gap between two
+straps joined by a trunk). Those gaps are held to the rule by the drawing. A scratch KLayout script
+that applies the kit's M1.e, M1.f, Mn.e and Mn.f to the merged Metal1 to Metal5, gaps inside a shape
+included, finds no violation in the layout as drawn now (24 Dec 2026; not part of CI). Failures met
+while drawing: doc/failures/array_layout_first_draw.md.
 
 ## Wiring: the first cut's estimates against extraction
 
@@ -145,29 +151,28 @@ Extraction is capacitance only, so the straps were sized by calculation. The kit
 resistances (its Magic extraction rules, ihp-sg13g2-extract.tech): Metal4 and Metal5 0.088 ohm/sq
 typical, 0.103 at the high corner; Via2 to Via4 9 ohm a cut. Drawn (layout/array_core.tcl):
 
-- VIN strap, Metal5, 2.39 um wide, 64.9 um between the trunk centres: 27.2 squares, **2.39 ohm**
-  end to end (2.80 at the high corner).
+- VIN strap, Metal5, 2.35 um wide, 64.9 um between the trunk centres: 27.6 squares, **2.43 ohm**
+  end to end (2.84 at the high corner).
 - VOUT strap, Metal4, 1.725 um wide, 60.9 um between the trunk centres: 35.3 squares, **3.11 ohm**
   (3.64).
-- Per column pitch (3.2 um): VIN 0.118 ohm, VOUT 0.163 ohm. Trunks 1.5 um wide, 0.153 ohm per row
+- Per column pitch (3.2 um): VIN 0.120 ohm, VOUT 0.163 ohm. Trunks 1.5 um wide, 0.153 ohm per row
   pitch; bars 1.3 (VOUT) and 1.5 um (VIN) high.
 - A row with all 16 units on draws 173 uA; fed from both ends, the drop at its middle is about
-  I R / 8 = 52 uV on VIN and 67 uV on VOUT.
+  I R / 8 = 53 uV on VIN and 67 uV on VOUT.
 - Each unit's own via stack (two or three cuts, 18 to 27 ohm) is the same for every unit: a gain,
   not a DNL.
 
 A unit's current moves by gs = 39.9 uS per volt on its source and gd = -27.3 uS per volt on its drain
-(single-unit ngspice operating point on the kit's tt models, 27 C, VIN 1.2 V, VOUT 0.9 V, gate at 0:
-I0 10.81 uA; schematic, scratch). layout/strap_ir.py solves the drawn network (every row's two
-straps, a node at each column, both trunks, both bars, fed at the VDD and VOUT labels on the left
-trunks, which is worse than a feed from both sides) for every code, with each unit's current
-linearised as above, and gives (`python3 layout/strap_ir.py`, at commit 3578cf7; a calculation, not a
-simulation):
+(single-unit ngspice operating point on the kit's tt models, 27 C, VIN 1.2 V, VOUT 0.9 V, gate at 0: I0
+10.81 uA; schematic, scratch). layout/strap_ir.py solves the drawn network (every row's two straps, a
+node at each column, both trunks, both bars, fed at the VDD and VOUT labels on the left trunks, which
+is worse than a feed from both sides) for every code, with each unit's current linearised as above, and
+gives (`python3 layout/strap_ir.py`, with the 2.35 um VIN straps; a calculation, not a simulation):
 
 | sheet resistance | full scale lost to the straps | 127 -> 128 | worst step |
 |---|---|---|---|
-| typical, 0.088 ohm/sq | 0.55 % | +0.0039 LSB | 0.0066 LSB (253 -> 254) |
-| high corner, 0.103 ohm/sq | 0.65 % | +0.0046 LSB | 0.0077 LSB (253 -> 254) |
+| typical, 0.088 ohm/sq | 0.55 % | +0.0040 LSB | 0.0066 LSB (253 -> 254) |
+| high corner, 0.103 ohm/sq | 0.65 % | +0.0047 LSB | 0.0077 LSB (253 -> 254) |
 
 The IR-drop part of the DNL is thus at most 0.008 LSB, within the 0.05 LSB budget (Architecture,
 Budgets) by six times; it grows in proportion to the wiring's resistance, so the budget would be reached

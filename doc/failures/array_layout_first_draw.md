@@ -19,3 +19,9 @@ count, so LVS passes, and the extraction (capacitance only, no gradients in the 
 same DNL. The column table in the script is the one place where the centroid is set; its comment
 gives each pair's distance from the centre, and the planted fault (tests/faults/layout_bit6_column_as_bit7.patch)
 covers the slip that changes a count.
+
+## Found after the first commit
+
+| seen | cause | fix |
+|---|---|---|
+| Mn.e on Metal5, 17 places, one between each two rows' VIN straps (0.21 um apart over the whole 66.4 um row, beside 2.39 um wide straps), reported against the kit's rules from outside this project's checks | the straps were spaced to Mn.b (0.21 um), not to Mn.e (0.24 um beside a line wider than 0.39 um over more than 1 um); the trunks join the straps into one shape, and the kit's deck as installed does not flag Mn.e at a gap inside one shape, so signoff's drc passed | the straps drawn 2.35 um wide, 0.25 um apart; a scratch KLayout script that applies M1.e, M1.f, Mn.e and Mn.f to merged metal (gaps inside a shape included) found the 17 before the fix and none after it |
