@@ -508,8 +508,40 @@ Review of the third landing
      - S9: 1.02, 1.01, 0.64 us. XS1 worst 1.45 us.
      - Closed.
 
+Review of the fourth landing
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 7 20 17 20 10
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+     - figure
+     - status
+   * - R-31
+     - array_core:drc:array_core/M5.e: each two rows' Metal5 VIN straps 0.21 um apart beside
+       2.39 um wide straps, against the kit's 0.24 um (17 places). The kit's deck as installed
+       does not flag Mn.e inside one merged shape, so signoff's drc passed.
+     - serious
+     - Straps 2.35 um wide, 0.25 um apart; the strap calculation on the new width.
+     - Scratch KLayout script: M1.e, M1.f, Mn.e, Mn.f on merged Metal1 to Metal5. S10.
+     - 0 violations (17 before the fix). S10: array_core SIGNOFF PASS, dnl 0.177 LSB; IR part
+       +0.0040 LSB.
+     - Closed.
+
 Runs named
 ----------
+
+S10
+   ``signoff run signoff/elbow_rail.toml`` inside ``.ci/run`` on a fresh clone of commit c5a8f22
+   with an empty HOME, 24 Dec 2026, 22:29 to 23:05 UTC, nothing else on the machine; exit 0,
+   SIGNOFF OPEN, array_core SIGNOFF PASS. As S9, with array_core's Metal5 VIN straps 2.35 um wide
+   and 0.25 um apart (R-31). Every row's verdict is S9's; the figures' differences from S9 are in
+   the README. The README's and the datasheet's tables and doc/datasheet_figures.md stay S9's.
 
 S9
    ``signoff run signoff/elbow_rail.toml`` inside ``.ci/run`` on a fresh clone of commit 7290659
@@ -586,6 +618,16 @@ S3
 
 CI time
 -------
+
+Run S10 was ``.ci/run`` on a fresh clone of commit c5a8f22 with an empty HOME and shared/ beside it,
+on an 8-core machine with nothing else running, from 22:29:31 to 23:05:35 UTC on 24 Dec 2026: **36.1
+minutes**, exit 0, and **230.2 core-minutes**, measured as for S9: loadreg 134.5 (16 runs, 7.2 to
+9.5 minutes a run), step 30.6, startup 17.6, model 15.3, enable 8.9, iq 3.1, elbow_rail's array 5.2,
+array_core's array 10.0, comp, model_blocks, logic and reset 2.6, faults 2.5; the flow 6.9 beside.
+Each bench took 2 to 47 % longer than in S9 (loadreg 19 %, array_core's DC runs 47 %). Why is not
+measured: S10's circuits differ from S9's only in the capacitance of array_core's straps, and S10
+ran on a machine started that evening, which may not be S9's host. S10 misses the plan's 30 minutes
+by 6.1 and its 180 core-minutes by 50.2 (pending ci_time).
 
 Run S9 was ``.ci/run`` on a fresh clone of commit 7290659 with an empty HOME and shared/ beside
 it, on this 8-core machine with nothing else running, from 00:16:41 to 00:48:36 UTC on 24 Dec

@@ -52,7 +52,18 @@ SIGNOFF OPEN). The comparators are judged on their **schematic** (xschem leaves 
 loads); array_core on its **extracted** layout (capacitance only; Magic's extraction less the 69
 dummies whose four terminals are one net, the drivers' parallel fingers merged), in every bench. tt = typical, 1.2 V, 27 C; slow_cold =
 ss, 1.1 V, -40 C; fast_hot = ff, 1.3 V, 105 C. No whole-IP run stopped. The same .ci/run signed off
-the drawn array alone (`signoff run signoff/array_core.toml`): SIGNOFF PASS, DRC clean, LVS match.
+the drawn array alone (`signoff run signoff/array_core.toml`): SIGNOFF PASS, LVS match.
+
+Run **S10**, the same on a fresh clone of commit c5a8f22 (24 Dec 2026, 22:29 to 23:05 UTC, 36.1
+minutes, 230 core-minutes of simulation, pending ci_time), in which the circuits differ from S9's
+only in array_core's Metal5 VIN straps, drawn 2.35 um wide and 0.25 um apart to meet the kit's Mn.e
+(the RTL's one change gives a constant a name): exit 0, elbow_rail SIGNOFF OPEN with the same five
+rows failing, all on the pending list, and array_core SIGNOFF PASS (DRC clean in the kit's deck;
+Mn.e inside one merged shape, which that deck does not flag, checked by a scratch script outside CI:
+doc/blocks/array_core.md). Every row's verdict is S9's. Its figures differ from S9's by at most 0.62
+mV in the ripple rows (loadreg ripple at fast_hot VIN 1.3 V, 7.05 against 6.43 mV), 0.05 mV in the
+other rows in mV, 0.008 points in model agreement, 0.001 uA in iq, 0.01 ns in the droop phase and
+0.1 ns in recovery; start-up time, full scale and DNL are the same. The tables below are S9's.
 
 | row (specification) | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|

@@ -14,6 +14,10 @@ routed by OpenROAD (its power from the routed netlist). Rows not met stand in `s
   from its extraction less the 69 dummies whose four terminals are one net, the drivers' parallel
   fingers merged). The same .ci/run signed off the drawn array alone (`signoff run
   signoff/array_core.toml`, SIGNOFF PASS).
+- **S10**: the same on commit c5a8f22, whose circuits differ from S9's only in array_core's Metal5
+  VIN straps (2.35 um wide, 0.25 um apart, for the kit's Mn.e). Every row's verdict is S9's, and its
+  figures differ from S9's by at most 0.62 mV in the ripple rows and 0.05 mV in the other rows in mV
+  (the README gives the rest); the figures here are S9's.
 - **S6**: the same on commit 771f9bd, with controller set T5 and the drivers' fingers still split
   in the simulated netlist; the DNL plot below.
 - **SW** and **EN**: the records outside CI (doc/records.md): the step at ten clock phases on
